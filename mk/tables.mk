@@ -1,0 +1,7 @@
+.PHONY: tables size
+
+tables:
+	$(PYTHON) -m ringwell.tables
+
+size: tables
+	$(PYTHON) -m ringwell.size

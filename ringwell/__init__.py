@@ -1,0 +1,1 @@
+"""ringwell strike sensor: sizing, measurement and model code."""

@@ -1,0 +1,78 @@
+* ringwell powerup bench
+.param tramp=1u tknee=100n vknee={0.1*vdd} trelease=2u
+.include spice/ringwell_core.sp
+.include spice/ringwell.sp
+.include tb/load.sp
+.include tb/drivers.sp
+
+* SUPPLY
+* One supply for sensor, load and drivers, ramped from zero through a knee that lies on the
+* line for the fast ramp
+VDD vdd 0 PWL(0 0 {tknee} {vknee} {tramp} {vdd})
+
+* CONTROLS
+* Driver inputs follow the supply, so RST and EN are high from the moment the drivers can switch
+VRST rst_src 0 PWL(0 0 {tknee} {vknee} {tramp} {vdd} {trelease} {vdd} {trelease+50p} 0)
+XBRST rst_src rst vdd 0 ringwell_tb_buf
+XBEN vdd en vdd 0 ringwell_tb_buf
+XBRNG 0 rngp vdd 0 ringwell_tb_buf
+
+* SENSOR
+XDUT pb0 pb1 pb2 pb3 pb4 pb5 nb0 nb1 nb2 nb3 nb4 nb5 rst en rngp flag vdd 0 ringwell
+CFLAG flag 0 50f
+
+* MONITORED LOAD
+XBIN0 0 in0 vdd 0 ringwell_tb_buf
+XCH0 in0 out0 pb0 nb0 y5_0 y6_0 vdd 0 ringwell_load_chain
+COUT0 out0 0 2f
+XBIN1 0 in1 vdd 0 ringwell_tb_buf
+XCH1 in1 out1 pb1 nb1 y5_1 y6_1 vdd 0 ringwell_load_chain
+COUT1 out1 0 2f
+XBIN2 0 in2 vdd 0 ringwell_tb_buf
+XCH2 in2 out2 pb2 nb2 y5_2 y6_2 vdd 0 ringwell_load_chain
+COUT2 out2 0 2f
+XBIN3 0 in3 vdd 0 ringwell_tb_buf
+XCH3 in3 out3 pb3 nb3 y5_3 y6_3 vdd 0 ringwell_load_chain
+COUT3 out3 0 2f
+XBIN4 0 in4 vdd 0 ringwell_tb_buf
+XCH4 in4 out4 pb4 nb4 y5_4 y6_4 vdd 0 ringwell_load_chain
+COUT4 out4 0 2f
+XBIN5 0 in5 vdd 0 ringwell_tb_buf
+XCH5 in5 out5 pb5 nb5 y5_5 y6_5 vdd 0 ringwell_load_chain
+COUT5 out5 0 2f
+
+.control
+set num_threads=1
+save v(flag)
+
+* Gear, because trapezoidal integration rings over the long steps of the quiet stretches
+option method=gear
+
+* FAST RAMP, THEN RELEASE
+* RST holds until 1 us after the ramp, then FLAG must stay low for 2 ms while the keeper bias
+* settles from where power-up left it
+tran 10n 2.002m 0 1u
+let held = time lt 2u
+let peak = vecmax(v(flag) * held)
+set fast_peak = $&peak
+let released = time ge 2u
+let early_flag_v = vecmax(v(flag) * released)
+echo "early_flag_v = $&early_flag_v"
+
+* SLOW RAMP
+* RST held throughout. The supply reaches 0.3 V in 100 ns, then ramps over 1 ms: below about
+* 0.3 V, while the ties are off, the load's floating p-wells run away on a slow ramp and stop the
+* solver, and no device switches there.
+alterparam tramp=1m
+alterparam vknee=0.3
+alterparam trelease=1
+reset
+option method=gear
+tran 100n 1.2m 0 1u
+let flag_peak_v = vecmax(v(flag))
+if flag_peak_v < $fast_peak
+  let flag_peak_v = $fast_peak
+end
+echo "flag_peak_v = $&flag_peak_v"
+.endc
+.end

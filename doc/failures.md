@@ -1,0 +1,47 @@
+# Design failures
+
+Each entry is a failure met while the first circuit was built, with its cause and the fix. Figures come from `make strike` runs at the corner named (schematic, tt unless stated).
+
+## Gate-on-well sense moved HEAD by 30 mV
+The published topology, a body-tied nfet_01v8_lvt of 4 um with its gate on PB and six drains on HEADN, moved HEADN by 20 to 30 mV for a 20 fC strike at tt and never flagged. The well excursion was only 0.26 V, and at that gate voltage the device gives tens of nanoamperes, while six drains put about 25 fF on HEAD. The body tie also coupled HEAD upwards by 14 mV through the drain junction at the moment of the strike.
+
+Fix: the sense gate is biased at VBN or VBP from a replica in the tail, so every sense device idles at a known current set by the bias, and the well reaches the gate through a 32 fF MIM capacitor. The excursion then multiplies a current that is already tens of nanoamperes.
+
+## Long thin tie hung 22 fF on the well
+MT0 as nfet_01v8 0.42/16 put about 22 fF of channel on PB (75 fF in all against 39 fF for the chain's own well), which cut the 20 fC excursion to 0.26 V.
+
+Fix: thick-oxide ties (nfet_g5v0d10v5 0.42/4, pfet_g5v0d10v5 0.42/1.5) reach the same 85 to 240 kohm with a fraction of the gate area. The 20 fC excursion rose to 0.35 V (PB, tt).
+
+## Two kit well diodes in parallel stalled the transient
+The chain's p-well diode and the head's sense-well diode, both parasitic__diode_pw2dn from PB to VDD, stopped every strike run with "timestep too small" soon after RST was released. Each card carries a series resistance near 1e-11 ohm, and two in parallel leave the matrix close to singular.
+
+Fix: each chain's well reaches its pin through a 20 ohm route resistor in tb/load.sp, which is also the estimate of that metal route.
+
+## Bench defaults overrode the row parameters
+signoff writes the row parameters ahead of the deck, and ngspice keeps the last definition, so the deck's own `.param hit=1` sent every hit=6 run to chain 1 (well_peak_v = 0).
+
+Fix: the benches define no row parameter. `make strike` writes them ahead of the deck in the same way.
+
+## Leakage resistor could not hold the sense gate
+A standard-Vt nfet 0.42/1 with its gate at VBN left the sense gate 0.12 V below VBN, and the pfet version left the p-head's gate at VDD, so the sense devices idled far below their design current. The device conducts femtoamperes at Vgs = 0, which the default gmin of 1e-12 S on every junction swamps.
+
+Fix: lvt devices for XRB, and `gmin=1e-15` in every simulation (kit.py and signoff/ringwell.toml). The gates then sit within 3 mV of the bias.
+
+## lvt p-sense leaked past the bias at ff
+With pfet_01v8_lvt 4/0.35 sense devices and a 32 um replica, VBP sat 10 mV below VDD at ff, where the replica's drain is too low to saturate. The six sense devices, at full drain voltage, then leaked about 6 uA into HEADP and raised FLAG with no strike.
+
+Fix: a 0.5 um channel for the p-sense and its replica, whose drain-induced gain is small, and a replica narrow enough to run well above its leakage.
+
+## Long INV1 device loaded HEAD
+Drawing INV1's weak device as 0.42/8 with its gate on HEAD added about 30 fF to HEAD and slowed both tails.
+
+Fix: a minimum device on HEAD, starved by a long series device whose gate is at a rail.
+
+## P-side INV1 needed HEADP at 0.35 V
+An nfet_01v8_lvt on HEADP, even body-tied, needed HEADP near 0.35 V to pull DETB down, and HEADP stalled at 0.3 V with 2 uA from the struck head.
+
+Fix: HEADP is sunk by a diode-connected nfet_01v8_lvt, and INV1's nfet mirrors the heads' current onto DETB against a thick-pfet keeper. HEADP then moves by decades of current. The p-side flags 20 fC at tt in 7.1 ns.
+
+## Still open
+- Detection at ss: the n-side flags 20 fC in 7.1 ns and the p-side does not flag within 20 ns, because the bias current falls fivefold at ss. Attempts are in doc/sizing.md.
+- Range 1 at ff: 10 fC flags both polarities, because the keeper margin at ff lets a 0.1 V excursion through.
