@@ -1,6 +1,7 @@
-"""Sign-off figures from ngspice transient results of the strike, rearm and toggle benches."""
+"""Sign-off figures from ngspice transient results of the strike, rearm, toggle and system benches."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -170,7 +171,41 @@ def false_flags(data, info):
     return count
 
 
+def checkpoint_errors(data, info):
+    """Checkpoints at which FLAG, against vdd/2, is not at its expected level.
+
+    The info holds `checks = N` and, for each k from 1 to N, `checkk_t` in seconds and
+    `checkk_level` as 0 or 1. The checkpoints need not be in time order.
+    """
+    t = _vector(data, "time")
+    flag = _vector(data, "flag")
+    level = _positive(info, "vdd") / 2
+    count = _number(info, "checks")
+    _check_sorted(t)
+    if count < 1 or count != int(count):
+        raise ValueError(f"info 'checks' must be a positive whole number, not {count:g}")
+    count = int(count)
+    for name in info:
+        match = _CHECK_KEY.match(name)
+        if match and not 1 <= int(match.group(1)) <= count:
+            raise ValueError(f"info {name!r} lies outside checks 1 to {count}")
+
+    errors = 0
+    for index in range(1, count + 1):
+        when = _number(info, f"check{index}_t")
+        expected = _number(info, f"check{index}_level")
+        if expected not in (0, 1):
+            raise ValueError(f"info 'check{index}_level' must be 0 or 1, not {expected:g}")
+        _check_covers(t, when, when, f"checkpoint {index}")
+        high = float(np.interp(when, t, flag)) >= level
+        errors += int(high != bool(expected))
+    return errors
+
+
 # CHECKS
+
+_CHECK_KEY = re.compile(r"^check(\d+)_(t|level)$")
+
 
 def _trace(t, v):
     t = np.asarray(t, dtype=float)
@@ -233,7 +268,12 @@ def toggle_figures(data, info):
     return {"false_flags": false_flags(data, info)}
 
 
-KINDS = {"strike": strike_figures, "rearm": rearm_figures, "toggle": toggle_figures}
+def system_figures(data, info):
+    return {"errors": checkpoint_errors(data, info)}
+
+
+KINDS = {"strike": strike_figures, "rearm": rearm_figures, "toggle": toggle_figures,
+         "system": system_figures}
 
 
 def read_info(path):

@@ -2,10 +2,11 @@
 .subckt ringwell_head_n PB HEAD RNGI VBN VDD VSS
 
 * TIES
-* Thick oxide: 0.42/4 gives R0 of 85 to 155 kohm over corners with a third of the channel
-* capacitance per area, where a thin 0.42/16 device hung 22 fF on the well
-XMT0 PB VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.42/0.55 gives R1 near 5 kohm and tau1 near 0.4 ns, which flags 50 fC at tt and ff
+* Thick oxide: 0.42/5 gives R0 of 105 to 190 kohm over corners with a third of the channel
+* capacitance per area, where a thin 0.42/16 device hung 22 fF on the well. At 0.42/4 tau0
+* sat on its 3 ns floor at ff.
+XMT0 PB VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.42/0.55 gives R1 near 5 kohm and tau1 near 0.2 ns at tt, which flags 50 fC at tt and ff
 XMT1 PB RNGI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SENSE
@@ -16,9 +17,9 @@ XMT1 PB RNGI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 p
 XMS HEAD GATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 32 fF against about 3 fF on the gate passes 90 % of the excursion
 XCC GATE PB sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-* An lvt device with its gate at VBN leaks enough to hold the gate at VBN against junction
-* leakage, and its current saturates at that leakage, so the gate still follows the well over
-* the strike. A standard-Vt device here left the gate 0.12 V low.
-XRB GATE VBN VBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A short lvt device with its gate at VBN leaks enough to hold the gate at VBN against junction
+* leakage down to ss, and its current saturates at that leakage, so the gate still follows the
+* well over the strike. A standard-Vt device here left the gate 0.12 V low.
+XRB GATE VBN VBN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ringwell_head_n

@@ -28,9 +28,9 @@ XDPW PBI VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=21.75 perim=32
 XDNW VSS NBI sky130_fd_pr__model__parasitic__diode_pd2nw area=24.14 perim=31.8
 
 * WIRE LOADS
-* Estimated: each well pin runs about 20 um of metal 1 to its head. The route's resistance also
-* keeps the well diode apart from the sense well's diode in the head, two kit diodes whose tiny
-* series resistance in parallel stalls the transient solver.
+* Estimated: each well pin runs about 20 um of metal 1 to its head. Keep the resistance, which
+* parts this well diode from any kit diode on the pin, since two such diodes in parallel stall
+* the transient solver.
 RWPB PBI PB 20
 RWNB NBI NB 20
 CWPB PB VSS 2f

@@ -1,18 +1,17 @@
 * ringwell powerup bench
-.param tramp=1u tknee=100n vknee={0.1*vdd} trelease=2u
+.param tramp=1u trelease=2u
 .include spice/ringwell_core.sp
 .include spice/ringwell.sp
 .include tb/load.sp
 .include tb/drivers.sp
 
 * SUPPLY
-* One supply for sensor, load and drivers, ramped from zero through a knee that lies on the
-* line for the fast ramp
-VDD vdd 0 PWL(0 0 {tknee} {vknee} {tramp} {vdd})
+* One supply for sensor, load and drivers, ramped from zero
+VDD vdd 0 PWL(0 0 {tramp} {vdd})
 
 * CONTROLS
 * Driver inputs follow the supply, so RST and EN are high from the moment the drivers can switch
-VRST rst_src 0 PWL(0 0 {tknee} {vknee} {tramp} {vdd} {trelease} {vdd} {trelease+50p} 0)
+VRST rst_src 0 PWL(0 0 {tramp} {vdd} {trelease} {vdd} {trelease+50p} 0)
 XBRST rst_src rst vdd 0 ringwell_tb_buf
 XBEN vdd en vdd 0 ringwell_tb_buf
 XBRNG 0 rngp vdd 0 ringwell_tb_buf
@@ -41,6 +40,23 @@ XBIN5 0 in5 vdd 0 ringwell_tb_buf
 XCH5 in5 out5 pb5 nb5 y5_5 y6_5 vdd 0 ringwell_load_chain
 COUT5 out5 0 2f
 
+* WELL BLEEDS
+* Below the ties' threshold the wells float, and the load's p-wells are pumped past VDD until the
+* solver stops. 1 Mohm to each well's own rail, a seventh of the tie's conductance, holds them
+* there; no strike lands in this bench, so the slower well decay goes unseen.
+RBP0 pb0 0 1meg
+RBP1 pb1 0 1meg
+RBP2 pb2 0 1meg
+RBP3 pb3 0 1meg
+RBP4 pb4 0 1meg
+RBP5 pb5 0 1meg
+RBN0 nb0 vdd 1meg
+RBN1 nb1 vdd 1meg
+RBN2 nb2 vdd 1meg
+RBN3 nb3 vdd 1meg
+RBN4 nb4 vdd 1meg
+RBN5 nb5 vdd 1meg
+
 .control
 set num_threads=1
 save v(flag)
@@ -60,11 +76,8 @@ let early_flag_v = vecmax(v(flag) * released)
 echo "early_flag_v = $&early_flag_v"
 
 * SLOW RAMP
-* RST held throughout. The supply reaches 0.3 V in 100 ns, then ramps over 1 ms: below about
-* 0.3 V, while the ties are off, the load's floating p-wells run away on a slow ramp and stop the
-* solver, and no device switches there.
+* RST held throughout. Options go after the reset, which clears them.
 alterparam tramp=1m
-alterparam vknee=0.3
 alterparam trelease=1
 reset
 option method=gear

@@ -7,21 +7,21 @@
 
 * SUPPLY
 * One supply for sensor, load and drivers
-VDD vdd 0 PWL(0 0 100n {vdd})
+VDD vdd 0 PWL(0 0 1u {vdd})
 
 * CONTROLS
 * RST is held through power-up, pulsed for 2 ns at least 60 ns after each strike, and held across
 * each range change. The driver inputs follow the supply during the ramp.
-VRST rst_src 0 PWL(0 0 100n {vdd} 200n {vdd} 200.05n 0
-+ 320n 0 320.05n {vdd} 322n {vdd} 322.05n 0
-+ 470n 0 470.05n {vdd} 472n {vdd} 472.05n 0
-+ 540n 0 540.05n {vdd} 620n {vdd} 620.05n 0
-+ 750n 0 750.05n {vdd} 752n {vdd} 752.05n 0
-+ 890n 0 890.05n {vdd} 892n {vdd} 892.05n 0
-+ 960n 0 960.05n {vdd} 1060n {vdd} 1060.05n 0
-+ 1140n 0 1140.05n {vdd} 1142n {vdd} 1142.05n 0)
-VEN en_src 0 PWL(0 0 100n {vdd} 1200n {vdd} 1200.05n 0)
-VRNG rng_src 0 PWL(0 0 580n 0 580.05n {vdd} 1000n {vdd} 1000.05n 0)
+VRST rst_src 0 PWL(0 0 1u {vdd} 1100n {vdd} 1100.05n 0
++ 1220n 0 1220.05n {vdd} 1222n {vdd} 1222.05n 0
++ 1370n 0 1370.05n {vdd} 1372n {vdd} 1372.05n 0
++ 1440n 0 1440.05n {vdd} 1520n {vdd} 1520.05n 0
++ 1650n 0 1650.05n {vdd} 1652n {vdd} 1652.05n 0
++ 1790n 0 1790.05n {vdd} 1792n {vdd} 1792.05n 0
++ 1860n 0 1860.05n {vdd} 1960n {vdd} 1960.05n 0
++ 2040n 0 2040.05n {vdd} 2042n {vdd} 2042.05n 0)
+VEN en_src 0 PWL(0 0 1u {vdd} 2100n {vdd} 2100.05n 0)
+VRNG rng_src 0 PWL(0 0 1480n 0 1480.05n {vdd} 1900n {vdd} 1900.05n 0)
 XBRST rst_src rst vdd 0 ringwell_tb_buf
 XBEN en_src en vdd 0 ringwell_tb_buf
 XBRNG rng_src rngp vdd 0 ringwell_tb_buf
@@ -51,22 +51,40 @@ XBIN5 0 in5 vdd 0 ringwell_tb_buf
 XCH5 in5 out5 pb5 nb5 y5_5 y6_5 vdd 0 ringwell_load_chain
 COUT5 out5 0 2f
 
+* WELL CLAMPS
+* Below the ties' threshold the wells float, and the load's p-wells are pumped past VDD until the
+* solver stops. 1 Mohm to each well's own rail holds them through the ramp and fades out by
+* 1.02 us, long before the first strike.
+VCLAMP clamp 0 PWL(0 1 1u 1 1.02u 0)
+BCP0 pb0 0 I = v(pb0) * v(clamp) / 1meg
+BCP1 pb1 0 I = v(pb1) * v(clamp) / 1meg
+BCP2 pb2 0 I = v(pb2) * v(clamp) / 1meg
+BCP3 pb3 0 I = v(pb3) * v(clamp) / 1meg
+BCP4 pb4 0 I = v(pb4) * v(clamp) / 1meg
+BCP5 pb5 0 I = v(pb5) * v(clamp) / 1meg
+BCN0 nb0 vdd I = (v(nb0) - v(vdd)) * v(clamp) / 1meg
+BCN1 nb1 vdd I = (v(nb1) - v(vdd)) * v(clamp) / 1meg
+BCN2 nb2 vdd I = (v(nb2) - v(vdd)) * v(clamp) / 1meg
+BCN3 nb3 vdd I = (v(nb3) - v(vdd)) * v(clamp) / 1meg
+BCN4 nb4 vdd I = (v(nb4) - v(vdd)) * v(clamp) / 1meg
+BCN5 nb5 vdd I = (v(nb5) - v(vdd)) * v(clamp) / 1meg
+
 * STRIKES
 * Range 0, 20 fC: p-well of chain 1, then n-well of chain 6
-ISA y5_0 pb0 EXP(0 {20f/(tf-tr)} 250n {tr} 250n {tf})
-ISB nb5 y6_5 EXP(0 {20f/(tf-tr)} 400n {tr} 400n {tf})
+ISA y5_0 pb0 EXP(0 {20f/(tf-tr)} 1150n {tr} 1150n {tf})
+ISB nb5 y6_5 EXP(0 {20f/(tf-tr)} 1300n {tr} 1300n {tf})
 * Range 1: 10 fC on the p-well of chain 6, 50 fC on the n-well of chain 1
-ISC y5_5 pb5 EXP(0 {10f/(tf-tr)} 680n {tr} 680n {tf})
-ISD nb0 y6_0 EXP(0 {50f/(tf-tr)} 820n {tr} 820n {tf})
+ISC y5_5 pb5 EXP(0 {10f/(tf-tr)} 1580n {tr} 1580n {tf})
+ISD nb0 y6_0 EXP(0 {50f/(tf-tr)} 1720n {tr} 1720n {tf})
 * Range 0, 20 fC on the p-well of chain 4, 10 ns after the release that follows the range change
-ISE y5_3 pb3 EXP(0 {20f/(tf-tr)} 1070n {tr} 1070n {tf})
+ISE y5_3 pb3 EXP(0 {20f/(tf-tr)} 1970n {tr} 1970n {tf})
 * EN low, 50 fC on the p-well of chain 3
-ISF y5_2 pb2 EXP(0 {50f/(tf-tr)} 1250n {tr} 1250n {tf})
+ISF y5_2 pb2 EXP(0 {50f/(tf-tr)} 2150n {tr} 2150n {tf})
 
 .control
 set num_threads=1
 save v(flag) v(vdd)
-tran 10p 1300.01n 0 50p
+tran 10p 2200.01n 0 10n
 let supply = vecmax(v(vdd))
 write system.raw v(flag)
 
@@ -75,45 +93,45 @@ write system.raw v(flag)
 * flag raised by the release itself is told apart from the strike's
 echo "vdd = $&supply" > system.txt
 echo "checks = 20" >> system.txt
-echo "check1_t = 120e-9" >> system.txt
+echo "check1_t = 1020e-9" >> system.txt
 echo "check1_level = 0" >> system.txt
-echo "check2_t = 220e-9" >> system.txt
+echo "check2_t = 1120e-9" >> system.txt
 echo "check2_level = 0" >> system.txt
-echo "check3_t = 270e-9" >> system.txt
+echo "check3_t = 1170e-9" >> system.txt
 echo "check3_level = 1" >> system.txt
-echo "check4_t = 340e-9" >> system.txt
+echo "check4_t = 1240e-9" >> system.txt
 echo "check4_level = 0" >> system.txt
-echo "check5_t = 420e-9" >> system.txt
+echo "check5_t = 1320e-9" >> system.txt
 echo "check5_level = 1" >> system.txt
-echo "check6_t = 490e-9" >> system.txt
+echo "check6_t = 1390e-9" >> system.txt
 echo "check6_level = 0" >> system.txt
-echo "check7_t = 560e-9" >> system.txt
+echo "check7_t = 1460e-9" >> system.txt
 echo "check7_level = 0" >> system.txt
-echo "check8_t = 600e-9" >> system.txt
+echo "check8_t = 1500e-9" >> system.txt
 echo "check8_level = 0" >> system.txt
-echo "check9_t = 640e-9" >> system.txt
+echo "check9_t = 1540e-9" >> system.txt
 echo "check9_level = 0" >> system.txt
-echo "check10_t = 700e-9" >> system.txt
+echo "check10_t = 1600e-9" >> system.txt
 echo "check10_level = 0" >> system.txt
-echo "check11_t = 770e-9" >> system.txt
+echo "check11_t = 1670e-9" >> system.txt
 echo "check11_level = 0" >> system.txt
-echo "check12_t = 840e-9" >> system.txt
+echo "check12_t = 1740e-9" >> system.txt
 echo "check12_level = 1" >> system.txt
-echo "check13_t = 910e-9" >> system.txt
+echo "check13_t = 1810e-9" >> system.txt
 echo "check13_level = 0" >> system.txt
-echo "check14_t = 980e-9" >> system.txt
+echo "check14_t = 1880e-9" >> system.txt
 echo "check14_level = 0" >> system.txt
-echo "check15_t = 1020e-9" >> system.txt
+echo "check15_t = 1920e-9" >> system.txt
 echo "check15_level = 0" >> system.txt
-echo "check16_t = 1065e-9" >> system.txt
+echo "check16_t = 1965e-9" >> system.txt
 echo "check16_level = 0" >> system.txt
-echo "check17_t = 1090e-9" >> system.txt
+echo "check17_t = 1990e-9" >> system.txt
 echo "check17_level = 1" >> system.txt
-echo "check18_t = 1160e-9" >> system.txt
+echo "check18_t = 2060e-9" >> system.txt
 echo "check18_level = 0" >> system.txt
-echo "check19_t = 1220e-9" >> system.txt
+echo "check19_t = 2120e-9" >> system.txt
 echo "check19_level = 0" >> system.txt
-echo "check20_t = 1270e-9" >> system.txt
+echo "check20_t = 2170e-9" >> system.txt
 echo "check20_level = 0" >> system.txt
 .endc
 .end

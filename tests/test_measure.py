@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 
 from ringwell import measure
-from ringwell.measure import (crossings, delay, false_flags, rearm_figures, strike_figures,
-                              worst)
+from ringwell.measure import (checkpoint_errors, crossings, delay, false_flags, rearm_figures,
+                              strike_figures, worst)
 from ringwell.rawfile import RawFileError, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -219,6 +219,73 @@ def test_false_flags_counts():
     assert false_flags(data, {"t_arm": 3.2e-9, "vdd": 1.98}) == 3
     assert false_flags(data, {"t_arm": 50e-9, "vdd": 1.98}) == 1
     assert false_flags(data, {"t_arm": 10e-9, "vdd": 3.0}) == 1
+
+
+# SYSTEM
+
+def system_trace():
+    """FLAG high from 5 to 10 ns and from 20 ns on."""
+    t = make_cases.grid(30, 0.1)
+    flag = make_cases.pwl(t, [(0, 0), (4.9, 0), (5.1, 1.8), (9.9, 1.8), (10.1, 0), (19.9, 0), (20.1, 1.8)])
+    return {"time": t, "flag": flag}
+
+
+SYSTEM_CHECKS = [(2e-9, 0), (7e-9, 1), (15e-9, 0), (25e-9, 1)]
+
+
+def system_info(checks, extra=None):
+    info = {"vdd": 1.8, "checks": len(checks)}
+    for index, (when, level) in enumerate(checks, start=1):
+        info[f"check{index}_t"] = when
+        info[f"check{index}_level"] = level
+    info.update(extra or {})
+    return info
+
+
+def test_checkpoints_all_met():
+    assert checkpoint_errors(system_trace(), system_info(SYSTEM_CHECKS)) == 0
+
+
+def test_checkpoint_wrong_level_counts_once():
+    checks = list(SYSTEM_CHECKS)
+    checks[2] = (15e-9, 1)
+    assert checkpoint_errors(system_trace(), system_info(checks)) == 1
+
+
+def test_checkpoints_in_any_order():
+    checks = [SYSTEM_CHECKS[3], (15e-9, 1), SYSTEM_CHECKS[0], SYSTEM_CHECKS[1]]
+    assert checkpoint_errors(system_trace(), system_info(checks)) == 1
+    assert checkpoint_errors(system_trace(), system_info(SYSTEM_CHECKS[::-1])) == 0
+
+
+@pytest.mark.parametrize("drop, message", [("check2_level", "check2_level"), ("checks", "checks"),
+                                           ("vdd", "vdd")])
+def test_checkpoint_missing_key(drop, message):
+    info = system_info(SYSTEM_CHECKS)
+    del info[drop]
+    with pytest.raises(ValueError, match=message):
+        checkpoint_errors(system_trace(), info)
+
+
+@pytest.mark.parametrize("extra, message", [
+    ({"check5_t": 1e-9}, "outside checks"),
+    ({"check2_level": 0.5}, "0 or 1"),
+    ({"check4_t": 40e-9}, "does not cover"),
+    ({"checks": 0}, "positive whole number"),
+])
+def test_checkpoint_rejects(extra, message):
+    with pytest.raises(ValueError, match=message):
+        checkpoint_errors(system_trace(), system_info(SYSTEM_CHECKS, extra))
+
+
+def test_cli_system(tmp_path, capsys):
+    data = system_trace()
+    raw = make_cases.binary_raw([("time", "time"), ("v(flag)", "voltage")], [data["time"], data["flag"]])
+    (tmp_path / "system.raw").write_bytes(raw)
+    lines = [f"{name} = {value}" for name, value in system_info(SYSTEM_CHECKS).items()]
+    (tmp_path / "system.txt").write_text("\n".join(lines) + "\n")
+    assert measure.main(["system", str(tmp_path)]) == 0
+    assert capsys.readouterr().out == "errors = 0\n"
 
 
 # COMMAND LINE

@@ -1,54 +1,48 @@
 # Sizing
 
-The heads are sized in charge. A strike of charge Q lifts PB (or pulls NB down) by about Q/C, the sense device turns that excursion into current on HEAD, and HEAD must move 0.3 V toward the tail's trip within 1.2 ns of a 20 fC strike at ss. The ties set how long the excursion lasts. Every figure below comes from kit simulations at the three locked corners, run on this machine with the command named beside each table.
+The heads are sized in charge. A strike of charge Q lifts PB (or pulls NB down) by about Q/C, the sense device, whose gate follows the well through CC, turns that excursion into current on HEAD, and HEAD must move 0.3 V toward the tail's trip within 1.2 ns of a 20 fC strike at ss. The ties set how long the excursion lasts. Every figure below comes from kit simulations at the three locked corners, run on this machine with the command named beside each table. The well, range 0 and range 1 figures are for the heads as drawn in spice/; the HEAD capacitance and sense current figures are for the candidate heads of the earlier sense study.
 
 ## Measured data
 
 ### Well capacitance
 
-Each well is estimated from its geometry with kit devices, and the charge is integrated over a 0.45 V swing from rest, so C is the large-signal dQ/dV average. The components are:
+Each well is estimated with kit devices, and the charge is integrated over a 0.45 V swing from rest, so C is the large-signal dQ/dV average, probed at 100 MHz. The components are:
 
-- well: the p-well hole of 14.5 x 1.5 um over the VDD-tied deep n-well (parasitic__diode_pw2dn), and the n-well of 14.2 x 1.7 um in the substrate (parasitic__diode_pd2nw, whose card is the n-well to p-well junction).
+- well: the p-well hole of 14.5 x 1.5 um over the VDD-tied deep n-well (parasitic__diode_pw2dn), and the n-well of 14.2 x 1.7 um in the substrate (parasitic__diode_pd2nw, the kit's n-well to p-well junction, which is what an n-well in the substrate meets; tb/load.sp uses the same card).
 - chain junctions: the junctions of the ten inv_2 stages, with areas taken from the kit's inv_2 layout. The sources sit at zero bias, and half the drains are high and half low.
 - chain gates: the gate-to-body charge of the same twenty devices, about three quarters of their oxide capacitance.
-- sense: a body-tied sense device of 4 um (nfet_01v8_lvt 0.15 um, pfet_01v8_lvt 0.35 um), counted with its body junctions.
-- sense well: the sense device's own well, (W + 2) x 2.5 um, wired to the monitored well.
-- tie: MT0 as drawn in spice/ today (nfet 0.42/16, pfet 0.42/4) and MT1 off (nfet 0.42/0.6, pfet 1/0.3), including the channel charge that MT0 passes to the well.
+- head: ringwell_head_n or ringwell_head_p from spice/ as drawn, in range 0 at rest (HEAD at VDD or 0, RNGI low, RNGB high), with VBN or VBP from a DC source at the tail's operating point. It is the current into the head's well pin, which is the difference with and without the head. The head holds MT0, MT1 off, and CC in series with the sense gate.
 - route: 20 um of 0.14 um met1 to the head.
 
-From `python3 -m ringwell.wells`, run on this machine (fF).
+The bias comes from the tail's own operating point, armed with HEAD at rest: VBN is 0.414 V, 0.486 V and 0.326 V at tt, ss and ff, and VBP is VDD - 0.196 V, VDD - 0.385 V and VDD - 0.039 V. In the sweep the sense gate sits at its DC level, held by XRB. The head (ramp) column instead ramps the well through the swing in 50 ps and 100 ps, so that the gate follows the well through CC, and removes MT0's conduction by extrapolating to zero ramp time.
 
-| Well | Corner | Well | Chain junctions | Chain gates | Sense | Sense well | Tie | Route | Total |
-|---|---|---|---|---|---|---|---|---|---|
-| PB | tt | 14.0 | 9.0 | 11.1 | 7.1 | 8.3 | 23.6 | 1.7 | 74.8 |
-| PB | ss | 17.3 | 9.9 | 12.1 | 7.0 | 10.2 | 21.4 | 1.7 | 79.6 |
-| PB | ff | 11.0 | 7.8 | 10.2 | 7.1 | 6.5 | 23.9 | 1.7 | 68.0 |
-| NB | tt | 14.4 | 12.6 | 16.8 | 6.5 | 7.8 | 5.9 | 1.7 | 65.8 |
-| NB | ss | 16.8 | 12.9 | 18.5 | 4.6 | 9.1 | 4.0 | 1.7 | 67.6 |
-| NB | ff | 12.3 | 12.2 | 15.4 | 9.3 | 6.6 | 6.3 | 1.7 | 63.9 |
+From `python3 -m ringwell.wells`, run on this machine (fF). Heads as drawn.
+
+| Well | Corner | Well | Chain junctions | Chain gates | Head | Route | Total | Head (ramp) |
+|---|---|---|---|---|---|---|---|---|
+| PB | tt | 14.0 | 9.0 | 11.1 | 4.8 | 1.7 | 40.6 | 5.1 |
+| PB | ss | 17.3 | 9.9 | 12.1 | 4.5 | 1.7 | 45.5 | 4.7 |
+| PB | ff | 11.0 | 7.8 | 10.1 | 4.8 | 1.7 | 35.4 | 5.0 |
+| NB | tt | 14.4 | 12.6 | 16.8 | 3.9 | 1.7 | 49.4 | 4.6 |
+| NB | ss | 16.8 | 12.9 | 18.5 | 3.5 | 1.7 | 53.4 | 3.6 |
+| NB | ff | 12.3 | 12.2 | 15.4 | 4.1 | 1.7 | 45.7 | 5.0 |
 
 Excursion Q/C for the same wells (V). Values above 0.7 V are not reached, because the monitored sources forward-bias and clamp the well near 0.7 V.
 
 | Well | Corner | 10 fC | 20 fC | 50 fC |
 |---|---|---|---|---|
-| PB | tt | 0.134 | 0.267 | 0.669 |
-| PB | ss | 0.126 | 0.251 | 0.628 |
-| PB | ff | 0.147 | 0.294 | clamps (0.735) |
-| NB | tt | 0.152 | 0.304 | clamps (0.760) |
-| NB | ss | 0.148 | 0.296 | clamps (0.740) |
-| NB | ff | 0.157 | 0.313 | clamps (0.783) |
+| PB | tt | 0.246 | 0.492 | clamps (1.231) |
+| PB | ss | 0.220 | 0.440 | clamps (1.099) |
+| PB | ff | 0.282 | 0.564 | clamps (1.411) |
+| NB | tt | 0.202 | 0.405 | clamps (1.012) |
+| NB | ss | 0.187 | 0.374 | clamps (0.936) |
+| NB | ff | 0.219 | 0.438 | clamps (1.095) |
 
-The wells are about twice the 34 fF and 39 fF of the hand estimate, so a 20 fC strike moves them by 0.25 V to 0.31 V instead of 0.42 V to 0.45 V. Three terms were not in that estimate:
-
-- MT0's channel. A 0.42/16 nfet holds about 56 fF of gate, and roughly 21 fF to 24 fF of it follows PB. The channel's own RC is near 1 ns, so the full amount is seen within the 1.2 ns window but not during the first 100 ps of a strike.
-- The monitored devices' gate-to-body charge, 10 fF to 18 fF.
-- The body-tied sense device's well and junctions, about 14 fF at 4 um.
-
-With a gate-driven sense device and no sense well the totals at ss fall to 65.7 fF (PB) and 57.0 fF (NB). With the proposed ties below, the body-tied totals at ss are 74.4 fF (PB) and 67.3 fF (NB).
+The drawn head adds 3.5 fF to 4.8 fF. The body-tied candidate head of the sense study, with its sense well and a thin 0.42/16 (PB) or 0.42/4 (NB) MT0, added 18 fF to 39 fF, so the totals fall from 64 fF to 80 fF to 35 fF to 53 fF, and a 20 fC strike now moves the wells by 0.37 V to 0.56 V instead of 0.25 V to 0.31 V. The well junction and the chain's gate-to-body charge are now the largest terms. Letting the gate follow adds at most 0.9 fF, under 2% of any total.
 
 ### HEAD capacitance
 
-The drain junction and Cgd of one sense device at rest, averaged over a 0.3 V swing of HEAD from its reset level. Six drains share HEAD, so C_HEAD per um is six times the single-device figure, and the tail adds an estimated 7 fF. Two fingers share one drain strip, as in the heads in spice/. From `python3 -m ringwell.tables` (build/tables/head_capacitance.csv), run on this machine.
+The drain junction and Cgd of one sense device at rest, averaged over a 0.3 V swing of HEAD from its reset level. Six drains share HEAD, so C_HEAD per um is six times the single-device figure, and the tail adds an estimated 7 fF. Two fingers share one drain strip. The heads in spice/ draw single-finger 2 um sense devices, nfet_01v8 at 0.15 um and pfet_01v8_lvt at 0.5 um, which this table does not cover. From `python3 -m ringwell.tables` (build/tables/head_capacitance.csv), run on this machine.
 
 | Device | Fingers | tt (fF/um) | ss (fF/um) | ff (fF/um) | C_HEAD at ss (fF/um) |
 |---|---|---|---|---|---|
@@ -74,7 +68,7 @@ Drain current per um at |Vds| = 1 V, 1.4 V and -40 C. Gate-driven devices have t
 
 In the kit's models pfet_01v8_lvt at 0.35 um is the strongest candidate at ss, not the weakest. Its off current is high at the other corners, 2.1 nA/um at tt and 0.26 uA/um at ff (85 C), against 8 pA/um and 1 nA/um for nfet_01v8_lvt (build/tables/off_current.csv).
 
-Sense charge into HEAD within 1.2 ns of a 20 fC strike at ss, for a 4 um sense device with the proposed ties. The excursion follows the strike's collected charge and decays with tau0. The HEAD charge needed is six two-finger drains moved 0.3 V. The 7 fF tail adds 2.1 fC and the keeper's share is below 1e-19 C. The shortfall is the ratio of the two per-um figures. From `python3 -m ringwell.size` (build/size/proposed.txt), run on this machine.
+Sense charge into HEAD within 1.2 ns of a 20 fC strike at ss, for a 4 um candidate sense device on its well with the thin ties of the sense study (range 0 below), gate-on-well or body-tied as in the study, not as drawn. The excursion follows the strike's collected charge and decays with tau0. The HEAD charge needed is six two-finger drains moved 0.3 V. The 7 fF tail adds 2.1 fC and the keeper's share is below 1e-19 C. The shortfall is the ratio of the two per-um figures. From `python3 -m ringwell.size` (build/size/proposed.txt), run on this machine.
 
 | Device | Drive | C well (fF) | Excursion (V) | tau0 (ns) | Current at peak (A/um) | Charge (fC/um) | Needed (fC/um) | Shortfall |
 |---|---|---|---|---|---|---|---|---|
@@ -88,32 +82,39 @@ No candidate meets the budget at any width up to 6 um (N) or 12 um (P). Width do
 
 ### Range 0 ties
 
-R0 is the tie's resistance at |Vgs| = VDD and |Vds| = 10 mV (build/tables/tie_resistance.csv). L is chosen for tau0 = 8 ns at tt with the well capacitance that the tie itself adds. A 0.42 um nfet_01v8 longer than about 18 um fails its operating point at ss, so ties longer than 16 um are built as stacks. From `python3 -m ringwell.size`, run on this machine.
+R0 is the well's resistance to its rail at rest with MT1 off, taken from the head's conductance at 0 V in the well sweep. tau0 is R0 times the total from the well table. The target is 8 ns at tt and 3 ns to 20 ns at every corner. From `python3 -m ringwell.size`, run on this machine. MT0 as drawn.
+
+| Well | MT0 | R0 tt (kohm) | R0 ss (kohm) | R0 ff (kohm) | tau0 tt (ns) | tau0 ss (ns) | tau0 ff (ns) |
+|---|---|---|---|---|---|---|---|
+| PB | nfet_g5v0d10v5 0.42/4 | 92.7 | 151.7 | 85.0 | 3.8 | 6.9 | 3.0 |
+| NB | pfet_g5v0d10v5 0.42/1.5 | 105.1 | 237.0 | 88.1 | 5.2 | 12.7 | 4.0 |
+
+Both ties stay inside the window, but PB sits on its floor at ff and both fall short of 8 ns at tt, since the drawn wells are about half the candidate wells the target was set on.
+
+For the sense study, thin ties were solved for tau0 = 8 ns at tt with the candidate heads, from R0 at |Vgs| = VDD and |Vds| = 10 mV (build/tables/tie_resistance.csv). A 0.42 um nfet_01v8 longer than about 18 um fails its operating point at ss, so ties longer than 16 um are built as stacks. Same command.
 
 | Well | Tie | tau0 tt (ns) | tau0 ss (ns) | tau0 ff (ns) |
 |---|---|---|---|---|
 | PB | nfet_01v8 0.42/12.0 | 8.0 | 10.2 | 7.4 |
 | NB | pfet_01v8 0.42/3.6 | 8.1 | 16.9 | 6.6 |
 
-The ties now in spice/ (0.42/16 and 0.42/4) give about 11.5 ns and 9 ns at tt.
-
 ### Range 1 sweep
 
-A double-exponential strike (tr 10 ps, tf 100 ps) drives the well's kit devices, with the body-tied 4 um sense device and the present ties, in parallel with an ideal resistor R = tau1/C. The resistor is ideal in this sweep only. C is the large-signal total from the well table. Peak excursion in V, and time above 0.3 V in ns. From `python3 -m ringwell.tables` (build/tables/range1_sweep.csv), run on this machine.
+A double-exponential strike (tr 10 ps, tf 100 ps) drives the well's kit devices, with the head as drawn in range 0 and biased by its own tail, in parallel with an ideal resistor R = tau1/C. The resistor is ideal in this sweep only. C is the large-signal total from the well table. Peak excursion in V, and time above 0.3 V in ns. From `python3 -m ringwell.tables` (build/tables/range1_sweep.csv), run on this machine.
 
 | Corner | Well | tau1 (ns) | R (kohm) | Peak 10 fC | Peak 20 fC | Peak 50 fC | Above 0.3 V, 20 fC | Above 0.3 V, 50 fC |
 |---|---|---|---|---|---|---|---|---|
-| ss | PB | 0.1 | 1.3 | 0.05 | 0.09 | 0.23 | 0 | 0 |
-| ss | PB | 0.3 | 3.8 | 0.07 | 0.14 | 0.36 | 0 | 0.21 |
-| ss | PB | 1 | 12.6 | 0.10 | 0.19 | 0.49 | 0 | 0.77 |
-| ss | NB | 0.1 | 1.5 | 0.05 | 0.11 | 0.27 | 0 | 0 |
-| ss | NB | 0.3 | 4.4 | 0.09 | 0.17 | 0.43 | 0 | 0.30 |
-| ss | NB | 1 | 14.8 | 0.12 | 0.23 | 0.56 | 0 | 0.95 |
-| ff | PB | 0.1 | 1.5 | 0.05 | 0.11 | 0.27 | 0 | 0 |
-| ff | PB | 0.3 | 4.4 | 0.08 | 0.17 | 0.42 | 0 | 0.29 |
-| ff | PB | 1 | 14.7 | 0.11 | 0.23 | 0.55 | 0 | 0.84 |
-| ff | NB | 0.1 | 1.6 | 0.06 | 0.12 | 0.29 | 0 | 0 |
-| ff | NB | 0.3 | 4.7 | 0.09 | 0.19 | 0.44 | 0 | 0.33 |
-| ff | NB | 1 | 15.7 | 0.13 | 0.25 | 0.56 | 0 | 0.87 |
+| ss | PB | 0.1 | 2.2 | 0.08 | 0.16 | 0.40 | 0 | 0.16 |
+| ss | PB | 0.3 | 6.6 | 0.13 | 0.25 | 0.62 | 0 | 0.47 |
+| ss | PB | 1 | 22.0 | 0.17 | 0.34 | 0.79 | 0.33 | 1.32 |
+| ss | NB | 0.1 | 1.9 | 0.07 | 0.14 | 0.34 | 0 | 0.11 |
+| ss | NB | 0.3 | 5.6 | 0.11 | 0.22 | 0.53 | 0 | 0.41 |
+| ss | NB | 1 | 18.7 | 0.15 | 0.29 | 0.69 | 0 | 1.22 |
+| ff | PB | 0.1 | 2.8 | 0.10 | 0.21 | 0.50 | 0 | 0.21 |
+| ff | PB | 0.3 | 8.5 | 0.16 | 0.32 | 0.65 | 0.12 | 0.46 |
+| ff | PB | 1 | 28.2 | 0.21 | 0.42 | 0.67 | 0.53 | 0.89 |
+| ff | NB | 0.1 | 2.2 | 0.08 | 0.16 | 0.39 | 0 | 0.15 |
+| ff | NB | 0.3 | 6.6 | 0.13 | 0.25 | 0.57 | 0 | 0.43 |
+| ff | NB | 1 | 21.9 | 0.17 | 0.33 | 0.62 | 0.26 | 0.88 |
 
-At tau1 = 0.1 ns the peak is 0.37 Q/C, as expected, and even 50 fC stays below 0.3 V. Only tau1 = 1 ns holds 50 fC above 0.3 V for most of a nanosecond at both corners while 10 fC stays below 0.13 V. That needs MT1 of about nfet 0.42/1.1 and pfet 1/0.37 at ss.
+At tau1 = 0.1 ns the peak is about 0.36 Q/C. On the smaller drawn wells only tau1 = 0.1 ns keeps 10 fC under the 0.15 V range 1 limit at both corners, and there 50 fC stays above 0.3 V for 0.11 ns to 0.21 ns. At 0.3 ns 50 fC holds for 0.41 ns to 0.47 ns, but 10 fC reaches 0.16 V on PB at ff. At 1 ns 20 fC crosses 0.3 V in three of the four cases. At the study's widths even a minimum-length MT1 gives 0.15 ns (nfet 0.42/0.15) and 0.35 ns (pfet 1/0.15) at ss, not 0.1 ns. The drawn MT1, with R1 from the tie table in parallel with R0, gives tau1 of 0.23, 0.32 and 0.20 ns (PB, nfet 0.42/0.55) and 0.35, 0.75 and 0.28 ns (NB, pfet 1/0.37) at tt, ss and ff (`python3 -m ringwell.size`).
