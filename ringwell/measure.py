@@ -131,7 +131,9 @@ def rearm_figures(data, info):
         raise ValueError(f"t_second {t_second:g} s is not after t_reset {t_reset:g} s")
     _check_covers(t, t_reset, t_second + window, "reset and second strike")
 
-    full_clear = (t_second - t_reset) * NANO
+    # A clear that is not shown prints the whole window, never the reset-to-strike gap, which
+    # can sit at the limit itself and pass.
+    full_clear = window * NANO
     full_rearm = window * NANO
 
     # Check the interpolated end points as well as the samples, since t_second rarely falls on a sample.

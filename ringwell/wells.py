@@ -163,12 +163,12 @@ def chain_lines(well, node, bare=False):
 
 
 def head_line(well, node, bias_node, name="XH"):
-    """The head subcircuit as drawn, at rest in range 0, with its bias pin on bias_node."""
+    """The head subcircuit as drawn, armed and at rest in range 0, with its bias pin on bias_node."""
     if well == "PB":
-        head, rng = "vdd", "0"
+        head, rng, arm = "vdd", "0", "0"
     else:
-        head, rng = "0", "vdd"
-    return f"{name} {node} {head} {rng} {bias_node} vdd 0 {HEAD_CELL[well]}"
+        head, rng, arm = "0", "vdd", "vdd"
+    return f"{name} {node} {head} {rng} {bias_node} {arm} vdd 0 {HEAD_CELL[well]}"
 
 
 def sense_lines(well, node, width, body_tied, model=None):

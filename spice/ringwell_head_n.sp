@@ -1,5 +1,5 @@
 * ringwell_head_n: p-well tie and sense device
-.subckt ringwell_head_n PB HEAD RNGI VBN VDD VSS
+.subckt ringwell_head_n PB HEAD RNGI VBN ARMB VDD VSS
 
 * TIES
 * Thick oxide: 0.42/5 gives R0 of 105 to 190 kohm over corners with a third of the channel
@@ -21,5 +21,11 @@ XCC GATE PB sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * leakage down to ss, and its current saturates at that leakage, so the gate still follows the
 * well over the strike. A standard-Vt device here left the gate 0.12 V low.
 XRB GATE VBN VBN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* GATE REFRESH
+* Connects the gate to VBN whenever the tail is disarmed, so power-up and every reset start the
+* sense device at its bias, where the leakage resistor alone takes milliseconds at ss. Its
+* charge at turn-off pulls the gate down, away from a false flag.
+XSW GATE ARMB VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends ringwell_head_n

@@ -1,5 +1,5 @@
 * ringwell_head_p: n-well tie and sense device
-.subckt ringwell_head_p NB HEAD RNGB VBP VDD VSS
+.subckt ringwell_head_p NB HEAD RNGB VBP ARM VDD VSS
 
 * TIES
 * Thick oxide: 0.42/1.5 gives R0 of 90 to 240 kohm over corners with a third of the channel
@@ -16,5 +16,10 @@ XMS HEAD GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4
 XCC GATE NB sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * A short lvt device with its gate at VBP holds the gate at VBP, as in the p-well head
 XRB GATE VBP VBP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* GATE REFRESH
+* Connects the gate to VBP whenever the tail is disarmed, as in the p-well head. Its charge at
+* turn-off lifts the gate, away from a false flag.
+XSW GATE ARM VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends ringwell_head_p

@@ -17,14 +17,15 @@ XDH HEAD HEAD DSRC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd
 XDS DSRC DETB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INV1, HEAD TO DETB
-* XN1 mirrors the diode's current onto DETB against the keeper source XPK, so DETB falls once the
-* heads' current passes that of the keeper, about three times six idle heads at tt
-XN1 DETB HEAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XN1 mirrors 0.42 of the diode's current onto DETB against the keeper source XPK, so DETB falls
+* once the heads' current passes 2.3 times that of six idle heads at tt. At a 1:1 mirror the
+* idle heads alone matched the keeper and FLAG rose 50 ns after release.
+XN1 DETB HEAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPK DETB VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INV2, DETB TO HEAD
 * The pull-up sits on an ARMB device, so the reset never fights the latch
-XP2 HEAD DETB PARM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XP2 HEAD DETB PARM VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XPA PARM ARMB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * RESET

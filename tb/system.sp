@@ -69,6 +69,12 @@ BCN3 nb3 vdd I = (v(nb3) - v(vdd)) * v(clamp) / 1meg
 BCN4 nb4 vdd I = (v(nb4) - v(vdd)) * v(clamp) / 1meg
 BCN5 nb5 vdd I = (v(nb5) - v(vdd)) * v(clamp) / 1meg
 
+* STEP PACING
+* Steps under 10 ns carry the internal nodes of the tails' long-channel stacks past VDD during the
+* ramp until the solver stops, so the run allows 10 ns steps and this source's corners cut them
+* to 1 ns from the end of the ramp on. A strike's latch needs steps that short.
+VPACE pace 0 PWL(0 0 1n 1 2n 0) td=1.02u r=0
+
 * STRIKES
 * Range 0, 20 fC: p-well of chain 1, then n-well of chain 6
 ISA y5_0 pb0 EXP(0 {20f/(tf-tr)} 1150n {tr} 1150n {tf})
@@ -89,49 +95,60 @@ let supply = vecmax(v(vdd))
 write system.raw v(flag)
 
 * CHECKPOINTS
-* 20 ns after each event, except the release before strike E, checked 5 ns after it so that a
-* flag raised by the release itself is told apart from the strike's
+* 20 ns after each event, and 1 ns before each strike so that a flag raised before it is not
+* taken for its detection. The release before strike E is checked 5 ns after it, since the
+* strike follows at 10 ns.
 echo "vdd = $&supply" > system.txt
-echo "checks = 20" >> system.txt
+echo "checks = 25" >> system.txt
 echo "check1_t = 1020e-9" >> system.txt
 echo "check1_level = 0" >> system.txt
 echo "check2_t = 1120e-9" >> system.txt
 echo "check2_level = 0" >> system.txt
-echo "check3_t = 1170e-9" >> system.txt
-echo "check3_level = 1" >> system.txt
-echo "check4_t = 1240e-9" >> system.txt
-echo "check4_level = 0" >> system.txt
-echo "check5_t = 1320e-9" >> system.txt
-echo "check5_level = 1" >> system.txt
-echo "check6_t = 1390e-9" >> system.txt
+echo "check3_t = 1149e-9" >> system.txt
+echo "check3_level = 0" >> system.txt
+echo "check4_t = 1170e-9" >> system.txt
+echo "check4_level = 1" >> system.txt
+echo "check5_t = 1240e-9" >> system.txt
+echo "check5_level = 0" >> system.txt
+echo "check6_t = 1299e-9" >> system.txt
 echo "check6_level = 0" >> system.txt
-echo "check7_t = 1460e-9" >> system.txt
-echo "check7_level = 0" >> system.txt
-echo "check8_t = 1500e-9" >> system.txt
+echo "check7_t = 1320e-9" >> system.txt
+echo "check7_level = 1" >> system.txt
+echo "check8_t = 1390e-9" >> system.txt
 echo "check8_level = 0" >> system.txt
-echo "check9_t = 1540e-9" >> system.txt
+echo "check9_t = 1460e-9" >> system.txt
 echo "check9_level = 0" >> system.txt
-echo "check10_t = 1600e-9" >> system.txt
+echo "check10_t = 1500e-9" >> system.txt
 echo "check10_level = 0" >> system.txt
-echo "check11_t = 1670e-9" >> system.txt
+echo "check11_t = 1540e-9" >> system.txt
 echo "check11_level = 0" >> system.txt
-echo "check12_t = 1740e-9" >> system.txt
-echo "check12_level = 1" >> system.txt
-echo "check13_t = 1810e-9" >> system.txt
+echo "check12_t = 1579e-9" >> system.txt
+echo "check12_level = 0" >> system.txt
+echo "check13_t = 1600e-9" >> system.txt
 echo "check13_level = 0" >> system.txt
-echo "check14_t = 1880e-9" >> system.txt
+echo "check14_t = 1670e-9" >> system.txt
 echo "check14_level = 0" >> system.txt
-echo "check15_t = 1920e-9" >> system.txt
+echo "check15_t = 1719e-9" >> system.txt
 echo "check15_level = 0" >> system.txt
-echo "check16_t = 1965e-9" >> system.txt
-echo "check16_level = 0" >> system.txt
-echo "check17_t = 1990e-9" >> system.txt
-echo "check17_level = 1" >> system.txt
-echo "check18_t = 2060e-9" >> system.txt
+echo "check16_t = 1740e-9" >> system.txt
+echo "check16_level = 1" >> system.txt
+echo "check17_t = 1810e-9" >> system.txt
+echo "check17_level = 0" >> system.txt
+echo "check18_t = 1880e-9" >> system.txt
 echo "check18_level = 0" >> system.txt
-echo "check19_t = 2120e-9" >> system.txt
+echo "check19_t = 1920e-9" >> system.txt
 echo "check19_level = 0" >> system.txt
-echo "check20_t = 2170e-9" >> system.txt
+echo "check20_t = 1965e-9" >> system.txt
 echo "check20_level = 0" >> system.txt
+echo "check21_t = 1990e-9" >> system.txt
+echo "check21_level = 1" >> system.txt
+echo "check22_t = 2060e-9" >> system.txt
+echo "check22_level = 0" >> system.txt
+echo "check23_t = 2120e-9" >> system.txt
+echo "check23_level = 0" >> system.txt
+echo "check24_t = 2149e-9" >> system.txt
+echo "check24_level = 0" >> system.txt
+echo "check25_t = 2170e-9" >> system.txt
+echo "check25_level = 0" >> system.txt
 .endc
 .end

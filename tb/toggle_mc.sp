@@ -7,9 +7,18 @@
 
 .control
 set num_threads=1
-save v(flag) v(vdd)
+save v(flag) v(vdd) v(xdut.xcore.headn) v(xdut.xcore.headp)
 tran 10p 210n 0 50p
 let supply = v(vdd)[0]
+
+* HEAD MARGINS
+* How far each HEAD came toward its trip while armed, so mismatch shows as a spread even where
+* no sample flags
+let armed = time ge 12n
+let headn_drop_v = supply - vecmin(v(xdut.xcore.headn) + 10 * (1 - armed))
+let headp_rise_v = vecmax(v(xdut.xcore.headp) * armed)
+echo "headn_drop_v = $&headn_drop_v"
+echo "headp_rise_v = $&headp_rise_v"
 write toggle.raw v(flag)
 echo "t_arm = 1e-08" > toggle.txt
 echo "vdd = $&supply" >> toggle.txt

@@ -166,7 +166,8 @@ def test_strike_rejects_short_record_and_bad_polarity():
 
 # REARM
 
-REARM_INFO = {"t_reset": 20e-9, "t_second": 25e-9, "window": 5e-9, "vdd": 1.8}
+# The window differs from the 5 ns reset-to-strike gap, so a full-window figure shows which it is
+REARM_INFO = {"t_reset": 20e-9, "t_second": 25e-9, "window": 6e-9, "vdd": 1.8}
 
 
 def test_rearm_clean():
@@ -178,7 +179,7 @@ def test_rearm_clean():
 def test_rearm_fires_again_after_release():
     corners = [(0, 0), (5.5, 0), (5.7, 1.8), (20.5, 1.8), (20.9, 0), (22.5, 0), (22.7, 1.8)]
     figures = rearm_figures(make_cases.rearm_trace(corners), REARM_INFO)
-    assert figures == {"clear_ns": pytest.approx(5.0), "rearm_delay_ns": pytest.approx(5.0)}
+    assert figures == {"clear_ns": pytest.approx(6.0), "rearm_delay_ns": pytest.approx(6.0)}
 
 
 def test_rearm_high_after_release_then_low():
@@ -186,13 +187,13 @@ def test_rearm_high_after_release_then_low():
                (26.5, 1.8), (26.7, 0)]
     info = dict(REARM_INFO, t_second=28e-9, window=4e-9)
     figures = rearm_figures(make_cases.rearm_trace(corners), info)
-    assert figures == {"clear_ns": pytest.approx(8.0), "rearm_delay_ns": pytest.approx(4.0)}
+    assert figures == {"clear_ns": pytest.approx(4.0), "rearm_delay_ns": pytest.approx(4.0)}
 
 
 def test_rearm_high_at_second_strike():
     corners = [(0, 0), (5.5, 0), (5.7, 1.8), (20.5, 1.8), (20.9, 0), (24.8, 0), (24.95, 1.8)]
     figures = rearm_figures(make_cases.rearm_trace(corners), REARM_INFO)
-    assert figures == {"clear_ns": pytest.approx(5.0), "rearm_delay_ns": pytest.approx(5.0)}
+    assert figures == {"clear_ns": pytest.approx(6.0), "rearm_delay_ns": pytest.approx(6.0)}
 
 
 def test_rearm_clear_counts_last_fall():
@@ -206,7 +207,7 @@ def test_rearm_clear_counts_last_fall():
 def test_rearm_without_first_latch():
     corners = [(0, 0), (21.0, 0), (21.2, 1.8), (21.4, 0), (25.8, 0), (26.2, 1.8)]
     figures = rearm_figures(make_cases.rearm_trace(corners), REARM_INFO)
-    assert figures["clear_ns"] == pytest.approx(5.0)
+    assert figures["clear_ns"] == pytest.approx(6.0)
     assert figures["rearm_delay_ns"] == pytest.approx(1.0, abs=1e-3)
 
 

@@ -117,4 +117,34 @@ A double-exponential strike (tr 10 ps, tf 100 ps) drives the well's kit devices,
 | ff | NB | 0.3 | 6.6 | 0.13 | 0.25 | 0.57 | 0 | 0.43 |
 | ff | NB | 1 | 21.9 | 0.17 | 0.33 | 0.62 | 0.26 | 0.88 |
 
-At tau1 = 0.1 ns the peak is about 0.36 Q/C. On the smaller drawn wells only tau1 = 0.1 ns keeps 10 fC under the 0.15 V range 1 limit at both corners, and there 50 fC stays above 0.3 V for 0.11 ns to 0.21 ns. At 0.3 ns 50 fC holds for 0.41 ns to 0.47 ns, but 10 fC reaches 0.16 V on PB at ff. At 1 ns 20 fC crosses 0.3 V in three of the four cases. At the study's widths even a minimum-length MT1 gives 0.15 ns (nfet 0.42/0.15) and 0.35 ns (pfet 1/0.15) at ss, not 0.1 ns. The drawn MT1, with R1 from the tie table in parallel with R0, gives tau1 of 0.23, 0.32 and 0.20 ns (PB, nfet 0.42/0.55) and 0.35, 0.75 and 0.28 ns (NB, pfet 1/0.37) at tt, ss and ff (`python3 -m ringwell.size`).
+At tau1 = 0.1 ns the peak is about 0.36 Q/C. On the smaller drawn wells only tau1 = 0.1 ns keeps 10 fC under 0.15 V, the level we aimed range 1 at, at both corners, and there 50 fC stays above 0.3 V for 0.11 ns to 0.21 ns. At 0.3 ns 50 fC holds for 0.41 ns to 0.47 ns, but 10 fC reaches 0.16 V on PB at ff. At 1 ns 20 fC crosses 0.3 V in three of the four cases. At the study's widths even a minimum-length MT1 gives 0.15 ns (nfet 0.42/0.15) and 0.35 ns (pfet 1/0.15) at ss, not 0.1 ns. The drawn MT1, with R1 from the tie table in parallel with R0, gives tau1 of 0.23, 0.32 and 0.20 ns (PB, nfet 0.42/0.55) and 0.35, 0.75 and 0.28 ns (NB, pfet 1/0.37) at tt, ss and ff (`python3 -m ringwell.size`).
+
+## Design attempts
+
+The rows at ss are the hardest, as the review predicted, and the sense study above bounds them: a gate-on-well device is four to five decades short on the p-well side and 40 to 80 times on the n-well side. Each attempt below was run with `make strike` at the corner named (20 fC, range 0, chain 1, schematic), and the delay is the strike bench's `delay_ns`, whose window of 20 ns means no flag.
+
+### P-well side (r0_pwell_20f, and mc_missed_20f and reset_rearm for that polarity)
+
+| Attempt | Change | tt (ns) | ss (ns) |
+|---|---|---|---|
+| 1 | Published topology: body-tied nfet_01v8_lvt 4/0.15, gate on PB, thin tie 0.42/16 | 20 (HEADN moved 30 mV) | 20 |
+| 2 | Thick tie 0.42/4, sense gate biased at VBN from a 16-fold replica and coupled through 32 fF, sense 4/0.5 | 20 (HEADN stalled at 1.44 V) | 20 |
+| 3 | Sense 2/0.15 for a smaller gate, INV1 pull-down starved by a series device | 0.98 | 7.05 |
+| 4 | Leakage resistor widened to 1/0.15, tie lengthened to 0.42/5 | 1.02 | 20 (HEADN stalled at 0.91 V) |
+
+Attempt 3 is the best figure at ss. At ss the bias current falls to about 25 nA, and at -40 C the leakage resistor conducts less than the simulator's gmin of 1e-15 S, so the sense gate rests about 0.1 V below VBN and the idle current falls further. The gate's bias then rests on femtoampere leakages, and a refresh of the gate during reset is the next step. We keep attempt 4 because it holds the gate at tt and ff and flags the n-well side at ss.
+
+### N-well side (r0_nwell_20f, and mc_missed_20f and reset_rearm for that polarity)
+
+| Attempt | Change | tt (ns) | ss (ns) |
+|---|---|---|---|
+| 1 | Published topology: body-tied pfet_01v8_lvt 4/0.35, gate on NB | 20 (HEADP reached 0.24 V) | 20 |
+| 2 | Biased and coupled sense (pfet_01v8 2/0.35), INV1 nfet_01v8_lvt body-tied, pull-up starved 0.42/20 | 20 (HEADP reached 0.3 V) | 20 |
+| 3 | Sense pfet_01v8_lvt 2/0.5, HEADP sunk in a diode whose current INV1 mirrors onto DETB | 7.09 | 20 |
+| 4 | Leakage resistor widened to 1/0.35 | 5.18 | 11.8 |
+
+Attempt 4 is the best figure: 11.8 ns at ss, against 2 ns. The p-side bias is about 40 nA at ss, and the tail moves DETB with the mirrored current alone, so a faster tail needs either more idle current, which the 0.5 uA limit at tt does not allow with thick-oxide bias sources, or a bias that rises at ss.
+
+### Range 1
+
+tau1 of 0.2 ns (p-well) and 0.35 ns (n-well) at tt flag 50 fC at tt (0.45 ns and 13.2 ns at 1 ns tau1 on the n-well side) but still flag 10 fC at ff, where a 0.1 V excursion passes the keeper's margin, and miss 50 fC at ss. The range 1 rows stay open.
