@@ -1,5 +1,5 @@
 * ringwell powerup bench
-.param tramp=1u trelease=2u
+.param tramp=1u trelease=10u
 .include spice/ringwell_core.sp
 .include spice/ringwell.sp
 .include tb/load.sp
@@ -43,7 +43,7 @@ COUT5 out5 0 2f
 * WELL BLEEDS
 * Below the ties' threshold the wells float, and the load's p-wells are pumped past VDD until the
 * solver stops. 1 Mohm to each well's own rail, a seventh of the tie's conductance, holds them
-* there; no strike lands in this bench, so the slower well decay goes unseen.
+* there. It only shortens the wells' decay, which no strike in this bench exercises.
 RBP0 pb0 0 1meg
 RBP1 pb1 0 1meg
 RBP2 pb2 0 1meg
@@ -65,13 +65,13 @@ save v(flag)
 option method=gear
 
 * FAST RAMP, THEN RELEASE
-* RST holds until 1 us after the ramp, then FLAG must stay low for 2 ms while the keeper bias
-* settles from where power-up left it
-tran 10n 2.002m 0 1u
-let held = time lt 2u
+* RST holds until 9 us after the ramp, the least hold the pin table allows, then FLAG must stay
+* low for 2 ms while the sense gates and keepers hold their bias
+tran 10n 2.01m 0 1u
+let held = time lt 10u
 let peak = vecmax(v(flag) * held)
 set fast_peak = $&peak
-let released = time ge 2u
+let released = time ge 10u
 let early_flag_v = vecmax(v(flag) * released)
 echo "early_flag_v = $&early_flag_v"
 

@@ -3,6 +3,8 @@
 .param tfirst=12n treset=75n tsecond=80n
 .csparam treset={treset}
 .csparam tsecond={tsecond}
+* The n-well run at ss stops on its last step at the default charge tolerance
+.option chgtol=1e-16
 .include spice/ringwell_core.sp
 .include spice/ringwell.sp
 .include tb/load.sp

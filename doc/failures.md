@@ -40,8 +40,23 @@ Fix: a minimum device on HEAD, starved by a long series device whose gate is at 
 ## P-side INV1 needed HEADP at 0.35 V
 An nfet_01v8_lvt on HEADP, even body-tied, needed HEADP near 0.35 V to pull DETB down, and HEADP stalled at 0.3 V with 2 uA from the struck head.
 
-Fix: HEADP is sunk by a diode-connected nfet_01v8_lvt, and INV1's nfet mirrors the heads' current onto DETB against a thick-pfet keeper. HEADP then moves by decades of current. The p-side flags 20 fC at tt in 7.1 ns.
+Fix: HEADP is sunk by a diode-connected nfet_01v8_lvt, and INV1's nfet mirrors the heads' current onto DETB against a thick-pfet keeper. HEADP then moves by decades of current, and the p-side flagged 20 fC at tt in 7.1 ns before the changes below.
+
+## Sense gate lost its bias at ss
+At ss the leakage resistor conducts less than the simulator's gmin, so the sense gates rested 0.1 V from the bias and at -40 C the n-side missed 20 fC. After a power-up the gates took milliseconds to settle, and FLAG rose after an early release.
+
+Fix: a switch in each head connects the gate to its bias while the tail is disarmed. The n-side then flags 20 fC in 1.68 ns at ss.
+
+## Idle p-heads tripped the p-tail
+With the gate refresh, each p-sense device idles near 43 nA at tt, 3.4 times its share of the bias, because of the drain-voltage difference from its replica. Six of them matched the keeper on DETB, and FLAG rose 50 to 400 ns after release with no strike, also with the keeper doubled, because INV2's pull-up then leaked into HEADP.
+
+Fix: a 0.42:1 mirror onto DETB and an hvt pull-up in INV2, which keep the p-tail quiet for 1 us at tt. The p-side then misses 20 fC within 20 ns at tt and ss, which stays open.
+
+## Longer sense channels starved detection
+Both sides idle at several times their share of the bias (about 1.5 times on the n-side and 3 to 8 times on the p-side at ff), because the sense drains sit near the rails while the replicas' drains sit at VBN and VBP, and at ff the six idle heads then trip both tails within 300 ns of release. Sense devices of 1/0.5 (n) and 1/1 (p) with replicas of the same length cut the excess to 1.3 to 2.3 times and kept both tails quiet for 600 ns at every corner, but 20 fC then missed at tt on both sides. With the keeper margins reduced to restore detection, the idle tails tripped again at tt and ff.
+
+Fix: none yet. We kept the 2/0.15 and 2/0.5 sense devices, which detect on the n-side at every corner and false-flag at ff. A replica whose drain is held at the heads' level is the next step.
 
 ## Still open
-- Detection at ss: the n-side flags 20 fC in 7.1 ns and the p-side does not flag within 20 ns, because the bias current falls fivefold at ss. Attempts are in doc/sizing.md.
-- Range 1 at ff: 10 fC flags both polarities, because the keeper margin at ff lets a 0.1 V excursion through.
+- P-side detection: 20 fC does not flag within 20 ns at tt or ss. Attempts are in doc/sizing.md.
+- False flags at ff: both tails trip within 300 ns of release with no strike, which fails the toggle, mismatch and power-up release rows at ff.

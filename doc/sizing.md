@@ -131,8 +131,9 @@ The rows at ss are the hardest, as the review predicted, and the sense study abo
 | 2 | Thick tie 0.42/4, sense gate biased at VBN from a 16-fold replica and coupled through 32 fF, sense 4/0.5 | 20 (HEADN stalled at 1.44 V) | 20 |
 | 3 | Sense 2/0.15 for a smaller gate, INV1 pull-down starved by a series device | 0.98 | 7.05 |
 | 4 | Leakage resistor widened to 1/0.15, tie lengthened to 0.42/5 | 1.02 | 20 (HEADN stalled at 0.91 V) |
+| 5 | Gate refreshed to VBN while the tail is disarmed, keeper raised to 3 IB | 1.22 | 1.68 |
 
-Attempt 3 is the best figure at ss. At ss the bias current falls to about 25 nA, and at -40 C the leakage resistor conducts less than the simulator's gmin of 1e-15 S, so the sense gate rests about 0.1 V below VBN and the idle current falls further. The gate's bias then rests on femtoampere leakages, and a refresh of the gate during reset is the next step. We keep attempt 4 because it holds the gate at tt and ff and flags the n-well side at ss.
+Attempt 5 meets 2 ns at all three corners for chain 1. In attempts 3 and 4 the leakage resistor at -40 C conducted less than the simulator's gmin of 1e-15 S, so the sense gate rested about 0.1 V below VBN. The refresh switch sets the gate at every reset and at power-up, and the resistor only has to hold it while armed. The row stays open until the corner runs of signoff confirm it, and the mismatch set at ss is counted separately.
 
 ### N-well side (r0_nwell_20f, and mc_missed_20f and reset_rearm for that polarity)
 
@@ -142,8 +143,10 @@ Attempt 3 is the best figure at ss. At ss the bias current falls to about 25 nA,
 | 2 | Biased and coupled sense (pfet_01v8 2/0.35), INV1 nfet_01v8_lvt body-tied, pull-up starved 0.42/20 | 20 (HEADP reached 0.3 V) | 20 |
 | 3 | Sense pfet_01v8_lvt 2/0.5, HEADP sunk in a diode whose current INV1 mirrors onto DETB | 7.09 | 20 |
 | 4 | Leakage resistor widened to 1/0.35 | 5.18 | 11.8 |
+| 5 | Gate refresh as on the p-well side | 6.76 | 9.47 |
+| 6 | Mirror 0.42:1 onto DETB, INV2 pull-up hvt, because attempt 5 raised FLAG 50 ns after release with no strike at tt | 20 | 20 |
 
-Attempt 4 is the best figure: 11.8 ns at ss, against 2 ns. The p-side bias is about 40 nA at ss, and the tail moves DETB with the mirrored current alone, so a faster tail needs either more idle current, which the 0.5 uA limit at tt does not allow with thick-oxide bias sources, or a bias that rises at ss.
+Attempt 5 is the best figure (9.47 ns at ss), but it is not a usable circuit, because its idle heads alone pull DETB down within 100 ns of release. Each p-sense device idles near 43 nA at tt, 3.4 times IB/16, because its drain sits 1.8 V below its source while the replica's sits 0.2 V below. The six idle currents then match the thick-pfet keeper on DETB. Attempt 6 restores a margin of 2.3 and stays quiet for 1 us at tt, but then a 20 fC strike does not flag within 20 ns at any corner but ff (15.6 ns). A p-side replica whose drain sits at the heads' level, so that the idle current follows IB/16, is the next step.
 
 ### Range 1
 
