@@ -30,7 +30,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R4
      - A range-1 tie near the strike's decay time leaves 50 fC with too little sense charge at ss.
      - Blocks rows
-     - tau1 was chosen from the measured sweep (0.4 ns on the p-well, 1 ns on the n-well side). 50 fC still misses at ss and 10 fC still flags at ff, so the range-1 rows stay in signoff/pending.
+     - tau1 was chosen from the measured sweep, about 0.2 ns on the p-well and 0.35 ns on the n-well side at tt. 10 fC stays silent at every corner, but 50 fC misses at ss on the p-well side and at tt and ff on the n-well side, so those two rows stay in signoff/pending.
      - tau1 sweep in doc/sizing.md, rows ``r1_*``
    * - R5
      - At power-up with RST held, a ratioed reset loses and FLAG follows EN.
@@ -55,13 +55,13 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - A1
      - Built as planned, the gate-on-well head moved HEADN by 30 mV for 20 fC at tt and never flagged.
      - Blocks rows
-     - Sense gates are biased from a replica in the tail (VBN, VBP) through a leakage resistor, and the well reaches the gate through a 32 fF MIM capacitor. The heads gained a bias pin. The p-tail sinks HEAD in a diode and mirrors its current onto DETB.
+     - Sense gates are biased from a replica in the tail (VBN, VBP) through a leakage resistor and refreshed by a switch while the tail is disarmed, and the well reaches the gate through a 32 fF MIM capacitor. The heads gained a bias pin and an arming pin. The n-well tail sinks HEADP in a diode and mirrors its current onto DETB.
      - strike bench at tt, doc/failures.md
    * - C1
      - A keeper bias that starts weak lets HEADN drift to trip after a cold power-up with RST released early, and no bench looks there.
      - Blocks a row
-     - The keepers are thick-oxide current sources that conduct as soon as VDD is up, and the sense gates start at their weak end because the coupling capacitors hold them near the well while the bias settles. The powerup bench releases RST 1 us after a 1 us ramp and watches FLAG for 2 ms at every corner.
-     - ``powerup_release`` (own row)
+     - The keepers are thick-oxide current sources that conduct as soon as VDD is up, so no leakage-biased mirror has to settle. The sense bias charges the heads' gates through the refresh switches in about 2 us at ss, so the pin table requires RST held 9 us after power-up. The powerup bench releases RST at that time and watches FLAG for 2 ms. It stays low at tt and ss, and rises at ff through the idle false flag that toggle_quiet also shows, so the row is open.
+     - ``powerup_release`` (own row), signoff/pending
    * - C2
      - Rows held on extracted transistors are judged only in a schematic configuration.
      - Blocks release

@@ -27,36 +27,36 @@ A standard-Vt nfet 0.42/1 with its gate at VBN left the sense gate 0.12 V below 
 
 Fix: lvt devices for XRB, and `gmin=1e-15` in every simulation (kit.py and signoff/ringwell.toml). The gates then sit within 3 mV of the bias.
 
-## lvt p-sense leaked past the bias at ff
+## lvt n-well sense leaked past the bias at ff
 With pfet_01v8_lvt 4/0.35 sense devices and a 32 um replica, VBP sat 10 mV below VDD at ff, where the replica's drain is too low to saturate. The six sense devices, at full drain voltage, then leaked about 6 uA into HEADP and raised FLAG with no strike.
 
-Fix: a 0.5 um channel for the p-sense and its replica, whose drain-induced gain is small, and a replica narrow enough to run well above its leakage.
+Fix: a 0.5 um channel for the n-well sense device and its replica, whose drain-induced gain is small, and a replica narrow enough to run well above its leakage.
 
 ## Long INV1 device loaded HEAD
 Drawing INV1's weak device as 0.42/8 with its gate on HEAD added about 30 fF to HEAD and slowed both tails.
 
 Fix: a minimum device on HEAD, starved by a long series device whose gate is at a rail.
 
-## P-side INV1 needed HEADP at 0.35 V
+## N-well tail's INV1 needed HEADP at 0.35 V
 An nfet_01v8_lvt on HEADP, even body-tied, needed HEADP near 0.35 V to pull DETB down, and HEADP stalled at 0.3 V with 2 uA from the struck head.
 
-Fix: HEADP is sunk by a diode-connected nfet_01v8_lvt, and INV1's nfet mirrors the heads' current onto DETB against a thick-pfet keeper. HEADP then moves by decades of current, and the p-side flagged 20 fC at tt in 7.1 ns before the changes below.
+Fix: HEADP is sunk by a diode-connected nfet_01v8_lvt, and INV1's nfet mirrors the heads' current onto DETB against a thick-pfet keeper. HEADP then moves by decades of current, and the n-well side flagged 20 fC at tt in 7.1 ns before the changes below.
 
 ## Sense gate lost its bias at ss
-At ss the leakage resistor conducts less than the simulator's gmin, so the sense gates rested 0.1 V from the bias and at -40 C the n-side missed 20 fC. After a power-up the gates took milliseconds to settle, and FLAG rose after an early release.
+At ss the leakage resistor conducts less than the simulator's gmin, so the sense gates rested 0.1 V from the bias and at -40 C the p-well side missed 20 fC. After a power-up the gates took milliseconds to settle, and FLAG rose after an early release.
 
-Fix: a switch in each head connects the gate to its bias while the tail is disarmed. The n-side then flags 20 fC in 1.68 ns at ss.
+Fix: a switch in each head connects the gate to its bias while the tail is disarmed. The p-well side then flags 20 fC in 1.68 ns at ss.
 
-## Idle p-heads tripped the p-tail
-With the gate refresh, each p-sense device idles near 43 nA at tt, 3.4 times its share of the bias, because of the drain-voltage difference from its replica. Six of them matched the keeper on DETB, and FLAG rose 50 to 400 ns after release with no strike, also with the keeper doubled, because INV2's pull-up then leaked into HEADP.
+## Idle n-well heads tripped their tail
+With the gate refresh, each n-well sense device idles near 43 nA at tt, 3.4 times its share of the bias, because of the drain-voltage difference from its replica. Six of them matched the keeper on DETB, and FLAG rose 50 to 400 ns after release with no strike, also with the keeper doubled, because INV2's pull-up then leaked into HEADP.
 
-Fix: a 0.42:1 mirror onto DETB and an hvt pull-up in INV2, which keep the p-tail quiet for 1 us at tt. The p-side then misses 20 fC within 20 ns at tt and ss, which stays open.
+Fix: a 0.42:1 mirror onto DETB and an hvt pull-up in INV2, which keep that tail quiet for 1 us at tt. The n-well side then misses 20 fC within 20 ns at tt and ss, which stays open.
 
 ## Longer sense channels starved detection
-Both sides idle at several times their share of the bias (about 1.5 times on the n-side and 3 to 8 times on the p-side at ff), because the sense drains sit near the rails while the replicas' drains sit at VBN and VBP, and at ff the six idle heads then trip both tails within 300 ns of release. Sense devices of 1/0.5 (n) and 1/1 (p) with replicas of the same length cut the excess to 1.3 to 2.3 times and kept both tails quiet for 600 ns at every corner, but 20 fC then missed at tt on both sides. With the keeper margins reduced to restore detection, the idle tails tripped again at tt and ff.
+Both sides idle at several times their share of the bias (about 1.5 times on the p-well side and 3 to 8 times on the n-well side at ff), because the sense drains sit near the rails while the replicas' drains sit at VBN and VBP, and at ff the six idle heads then trip both tails within 300 ns of release. Sense devices of 1/0.5 (n) and 1/1 (p) with replicas of the same length cut the excess to 1.3 to 2.3 times and kept both tails quiet for 600 ns at every corner, but 20 fC then missed at tt on both sides. With the keeper margins reduced to restore detection, the idle tails tripped again at tt and ff.
 
-Fix: none yet. We kept the 2/0.15 and 2/0.5 sense devices, which detect on the n-side at every corner and false-flag at ff. A replica whose drain is held at the heads' level is the next step.
+Fix: none yet. We kept the 2/0.15 and 2/0.5 sense devices, which detect on the p-well side at every corner and false-flag at ff. A replica whose drain is held at the heads' level is the next step.
 
 ## Still open
-- P-side detection: 20 fC does not flag within 20 ns at tt or ss. Attempts are in doc/sizing.md.
+- N-well side detection: 20 fC does not flag within 20 ns at tt or ss. Attempts are in doc/sizing.md.
 - False flags at ff: both tails trip within 300 ns of release with no strike, which fails the toggle, mismatch and power-up release rows at ff.

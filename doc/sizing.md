@@ -146,7 +146,7 @@ Attempt 5 meets 2 ns at all three corners for chain 1. In attempts 3 and 4 the l
 | 5 | Gate refresh as on the p-well side | 6.76 | 9.47 |
 | 6 | Mirror 0.42:1 onto DETB, INV2 pull-up hvt, because attempt 5 raised FLAG 50 ns after release with no strike at tt | 20 | 20 |
 
-Attempt 5 is the best figure (9.47 ns at ss), but it is not a usable circuit, because its idle heads alone pull DETB down within 100 ns of release. Each p-sense device idles near 43 nA at tt, 3.4 times IB/16, because its drain sits 1.8 V below its source while the replica's sits 0.2 V below. The six idle currents then match the thick-pfet keeper on DETB. Attempt 6 restores a margin of 2.3 and stays quiet for 1 us at tt, but then a 20 fC strike does not flag within 20 ns at any corner but ff (15.6 ns). A p-side replica whose drain sits at the heads' level, so that the idle current follows IB/16, is the next step.
+Attempt 5 is the best figure (9.47 ns at ss), but it is not a usable circuit, because its idle heads alone pull DETB down within 100 ns of release. Each n-well sense device idles near 43 nA at tt, 3.4 times IB/16, because its drain sits 1.8 V below its source while the replica's sits 0.2 V below. The six idle currents then match the thick-pfet keeper on DETB. Attempt 6 restores a margin of 2.3 and stays quiet for 1 us at tt, but then a 20 fC strike does not flag within 20 ns at any corner but ff (15.6 ns). An n-well side replica whose drain sits at the heads' level, so that the idle current follows IB/16, is the next step.
 
 ### Range 1
 
