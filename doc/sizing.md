@@ -133,7 +133,7 @@ The rows at ss are the hardest, as the review predicted, and the sense study abo
 | 4 | Leakage resistor widened to 1/0.15, tie lengthened to 0.42/5 | 1.02 | 20 (HEADN stalled at 0.91 V) |
 | 5 | Gate refreshed to VBN while the tail is disarmed, keeper raised to 3 IB | 1.22 | 1.68 |
 
-Attempt 5 meets 2 ns at all three corners for chain 1. In attempts 3 and 4 the leakage resistor at -40 C conducted less than the simulator's gmin of 1e-15 S, so the sense gate rested about 0.1 V below VBN. The refresh switch sets the gate at every reset and at power-up, and the resistor only has to hold it while armed. The row stays open until the corner runs of signoff confirm it, and the mismatch set at ss is counted separately.
+Attempt 5 meets 2 ns at all three corners for chain 1. In attempts 3 and 4 the leakage resistor at -40 C conducted less than the simulator's gmin of 1e-15 S, so the sense gate rested about 0.1 V below VBN. The refresh switch sets the gate at every reset and at power-up, and the resistor only has to hold it while armed. The sign-off run confirms it: r0_pwell_20f is met at 1.68 ns worst (ss), and none of the 40 p-well mismatch samples at ss misses.
 
 ### N-well side (r0_nwell_20f, and mc_missed_20f and reset_rearm for that polarity)
 
@@ -145,8 +145,11 @@ Attempt 5 meets 2 ns at all three corners for chain 1. In attempts 3 and 4 the l
 | 4 | Leakage resistor widened to 1/0.35 | 5.18 | 11.8 |
 | 5 | Gate refresh as on the p-well side | 6.76 | 9.47 |
 | 6 | Mirror 0.42:1 onto DETB, INV2 pull-up hvt, because attempt 5 raised FLAG 50 ns after release with no strike at tt | 20 | 20 |
+| 7 | Replica of 48 sense devices, mirror 1:1 | 20 (quiet 600 ns) | 20 |
+| 8 | As 7 without the reset device on HEADP, so the diode holds HEADP at its rest level through reset | latched at release | latched at release |
+| 9 | The p-well tail mirrored (keeper 2 IB from a thick nfet stack, body-tied INV1 with a starved pull-up), replica of 48 | 20 (quiet 600 ns) | 20 |
 
-Attempt 5 is the best figure (9.47 ns at ss), but it is not a usable circuit, because its idle heads alone pull DETB down within 100 ns of release. Each n-well sense device idles near 43 nA at tt, 3.4 times IB/16, because its drain sits 1.8 V below its source while the replica's sits 0.2 V below. The six idle currents then match the thick-pfet keeper on DETB. Attempt 6 restores a margin of 2.3 and stays quiet for 1 us at tt, but then a 20 fC strike does not flag within 20 ns at any corner but ff (15.6 ns). An n-well side replica whose drain sits at the heads' level, so that the idle current follows IB/16, is the next step.
+Attempt 5 is the best figure (9.47 ns at ss), but it is not a usable circuit, because its idle heads alone pull DETB down within 100 ns of release. Each n-well sense device idles near 43 nA at tt, 3.4 times IB/16, because its drain sits 1.8 V below its source while the replica's sits 0.2 V below. The six idle currents then match the thick-pfet keeper on DETB. Attempt 6 restores a margin of 2.3 and stays quiet for 1 us at tt, but then a 20 fC strike does not flag within 20 ns at any corner but ff (15.6 ns). An n-well side replica whose drain sits at the heads' level, so that the idle current follows IB/16, is the next step. Attempts 7 to 9, which are not kept, show why the sense current itself is short: at tt the struck device peaks at 2.6 uA for a 0.33 V gate swing from 13 nA, a slope near 140 mV a decade, and that moves HEADP by 0.1 V against the keeper. The committed tail is attempt 6.
 
 ### Range 1
 
