@@ -2,7 +2,7 @@
 
 ringwell is a modular bulk built-in current sensor for a secure microcontroller on SKY130 (sky130A, 1.8 V devices). Heads tie each monitored well of the logic to its rail through a long-channel device and sense the excursion that a laser or particle strike causes. Six heads share one latching tail per polarity, and FLAG rises when either tail flips. FLAG stays high until RST, and pin RNG selects a fine (0) or coarse (1) detection range. The bulk carries no offset in normal operation, and there is no trim.
 
-The design derives from the paper on the modular bulk built-in current sensor (mBBICS), sections III.B to III.D, and the paper on the single BBICS for pull-up and pull-down networks. It differs in the heads: each sense device idles at a current set by its tail's bias, and the well reaches its gate through a MIM capacitor, so the keeper, a copy of the bias source, holds a fixed margin over the six idle heads in every corner.
+The design derives from the paper on the modular bulk built-in current sensor (mBBICS), sections III.B to III.D, and the paper on the single BBICS for pull-up and pull-down networks. It differs in the heads: each sense device idles at a current set by its tail's bias, and the well reaches its gate through a MIM capacitor, so the keeper, a copy of the bias source, follows the six idle heads over process, supply and temperature.
 
 ```
  PB[0..5] ── head_n x6 ──HEADN──► tail_n ──DET───┐
@@ -12,19 +12,9 @@ The design derives from the paper on the modular bulk built-in current sensor (m
  RST, EN, RNG ──► inputs ──► ARM, ARMB, RNGI, RNGB
 ```
 
-| Pin | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.4 V to 1.98 V, one domain with the monitored logic |
-| RST | input | high clears FLAG and re-arms both tails. Hold it at least 9 us after VDD is in range, while the sense bias settles |
-| EN | input | low holds both tails in reset and FLAG low |
-| RNG | input | 0 fine, 1 coarse. Change it only while ARM is low, and hold RST 60 ns after a change |
-| FLAG | output | high after a detected strike, until reset, and gated by ARM |
-| PB0..5 | analog | p-well of chain k, tied to VSS in its head |
-| NB0..5 | analog | n-well of chain k, tied to VDD in its head |
-
 ## Results
 
-Figures from the whole `signoff run signoff/ringwell.toml` of 22 December 2026 on the schematic netlists of spice/ (no layout is drawn yet), each the worst over the corners tt, ss and ff that its row names. Its verdict is SIGNOFF OPEN: every unmet row stands in signoff/pending.
+Figures from the whole `signoff run signoff/ringwell.toml` that `.ci/run` made on a clean clone of commit a8f59a5 on 22 December 2026, on the schematic netlists of spice/ (no layout is drawn yet), each the worst over the corners tt, ss and ff that its row names. Its verdict is SIGNOFF OPEN: every unmet row stands in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -54,15 +44,26 @@ The principal open items are the n-well side's detection, false flags at ff and 
 
 ## Quick start
 
-On a fresh machine with the kit and the tools below:
+On a fresh machine with the kit and the tools named below, after `bash .ci/run` has installed the Python packages:
 
 ```
-bash .ci/run                  # installs the Python packages, builds the tables, runs the test command
-make strike                   # one strike at the typical corner; prints the flag delay
-make strike RANGE=0 QF=20f TF=100p POL=n CORNER=ss VDD=1.4 TEMP=-40
+make strike      # one 20 fC strike at the typical corner; prints the flag delay
+make test        # the measurement tests, then the whole sign-off
 ```
 
-The test command is `make test`. It runs the measurement code's tests (`python3 -m pytest -q`) and then `signoff run signoff/ringwell.toml`, the whole sign-off.
+`make strike RANGE=0 QF=20f TF=100p POL=n CORNER=ss VDD=1.4 TEMP=-40` runs the strike bench at any other point; every argument has a default. The test command runs `python3 -m pytest -q` and then `signoff run signoff/ringwell.toml`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.4 V to 1.98 V, one domain with the monitored logic |
+| RST | input | high clears FLAG and re-arms both tails. Hold it at least 9 us after VDD is in range, while the sense bias settles |
+| EN | input | low holds both tails in reset and FLAG low |
+| RNG | input | 0 fine, 1 coarse. Change it only while ARM is low, and hold RST 60 ns after a change |
+| FLAG | output | high after a detected strike, until reset, and gated by ARM |
+| PB0..5 | analog | p-well of chain k, tied to VSS in its head |
+| NB0..5 | analog | n-well of chain k, tied to VDD in its head |
 
 ## Sign-off
 
