@@ -25,8 +25,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R3
      - A fixed keeper cannot both hold against leakage at ff and lose to the sense current at ss.
      - Blocks rows
-     - Each sense device idles at a current set by its tail's bias, far above its leakage, and the keeper is a copy of the device that sets that bias, so their ratio is fixed by geometry in every corner.
-     - quiescent bench, toggle rows at ff, powerup ``early_flag_v``
+     - Each sense device idles at a current set by its tail's bias, far above its leakage, and the keeper is a copy of the device that sets that bias, so their ratio is set by geometry. The sense devices' drains sit near the rails while the replicas' do not, and at ff the idle heads then carry enough more than their share to trip both tails with no strike. That case is open in signoff/pending.
+     - quiescent bench, ``toggle_quiet`` and ``mc_false_flags`` (unmet), ``powerup_release``
    * - R4
      - A range-1 tie near the strike's decay time leaves 50 fC with too little sense charge at ss.
      - Blocks rows
