@@ -57,6 +57,11 @@ Both sides idle at several times their share of the bias (about 1.5 times on the
 
 Fix: none yet. We kept the 2/0.15 and 2/0.5 sense devices, which detect on the p-well side at every corner and false-flag at ff. A replica whose drain is held at the heads' level is the next step.
 
+## Floating wells stopped the power-up ramps
+Below the thick ties' threshold the monitored wells float, and the ramp pushed the load's p-wells past VDD (0.56 V at a 0.25 V supply at ss) until ngspice stopped with "timestep too small". The kit's well diodes carry no DC current under its scale option, so nothing clamps a floating well in simulation.
+
+Fix: in the powerup and system benches only, 1 Mohm from each well to its rail holds the wells through the ramp; in the system bench it fades out at 1.02 us, long before the first strike. The circuit itself is unchanged, and the ramp behaviour of a real well stays unverified.
+
 ## Still open
 - N-well side detection: 20 fC does not flag within 20 ns at tt or ss. Attempts are in doc/sizing.md.
 - False flags at ff: both tails trip within 300 ns of release with no strike, which fails the toggle, mismatch and power-up release rows at ff.
