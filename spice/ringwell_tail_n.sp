@@ -17,8 +17,8 @@ XN1S N1S VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1
 
 * INV2, DET TO HEAD
 * The keeper copies the bias source at three times the width, so it carries 3 IB against the
-* 1.3 IB that six idle heads draw, and tracks them over corners because both follow IB. The pull-down
-* sits on an ARM device, so the reset never fights the latch.
+* 1.3 IB that six idle heads draw, and tracks them over corners because both follow IB. The
+* pull-down sits on an ARM device, so the reset never fights the latch.
 XPK1 KMID VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=20 ad=0.3654 as=0.3654 pd=3.26 ps=3.26
 XPK2 KSRC VSS KMID VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=20 ad=0.3654 as=0.3654 pd=3.26 ps=3.26
 XP2 HEAD DET KSRC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

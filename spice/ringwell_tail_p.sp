@@ -24,7 +24,8 @@ XN1 DETB HEAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1
 XPK DETB VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INV2, DETB TO HEAD
-* The pull-up sits on an ARMB device, so the reset never fights the latch
+* The pull-up sits on an ARMB device, so the reset never fights the latch. It is hvt because
+* DETB idles about 0.3 V below VDD, where a standard pfet leaked into HEAD and closed the loop.
 XP2 HEAD DETB PARM VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XPA PARM ARMB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 

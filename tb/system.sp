@@ -11,7 +11,8 @@ VDD vdd 0 PWL(0 0 1u {vdd})
 
 * CONTROLS
 * RST is held 9 us past the ramp, which the sense bias needs to settle at ss, then pulsed for
-* 2 ns at least 60 ns after each strike, and held across each range change. The driver inputs follow the supply during the ramp.
+* 2 ns at least 60 ns after each strike, and held across each range change. The driver inputs
+* follow the supply during the ramp.
 VRST rst_src 0 PWL(0 0 1u {vdd} 10100n {vdd} 10100.05n 0
 + 10220n 0 10220.05n {vdd} 10222n {vdd} 10222.05n 0
 + 10370n 0 10370.05n {vdd} 10372n {vdd} 10372.05n 0
