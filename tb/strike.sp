@@ -62,8 +62,12 @@ ISP5 nb5 y6_5 EXP(0 {ipk*(pol==1)*(hit==6)} {tstrike} {tr} {tstrike} {tf})
 * PROBE
 BPOL polv 0 V = pol
 * The latch output that rises on a detection: DET for the p-well, the inverse of DETB for the n-well
-BDET detv 0 V = (pol==0)*v(xdut.det) + (pol==1)*(v(vdd) - v(xdut.detb))
-BWELL wellv 0 V = (hit==1)*((pol==0)*v(pb0) + (pol==1)*v(nb0)) + (hit==2)*((pol==0)*v(pb1) + (pol==1)*v(nb1)) + (hit==3)*((pol==0)*v(pb2) + (pol==1)*v(nb2)) + (hit==4)*((pol==0)*v(pb3) + (pol==1)*v(nb3)) + (hit==5)*((pol==0)*v(pb4) + (pol==1)*v(nb4)) + (hit==6)*((pol==0)*v(pb5) + (pol==1)*v(nb5))
+BDET detv 0 V = pw0*v(xdut.det) + pw1*(v(vdd) - v(xdut.detb))
+* Selectors are evaluated as parameters, because inside a B-source hit==6 read false with
+* hit=6 and the hit=6 runs printed a well excursion of 0
+.param pw0={pol==0} pw1={pol==1}
+.param h1={hit==1} h2={hit==2} h3={hit==3} h4={hit==4} h5={hit==5} h6={hit==6}
+BWELL wellv 0 V = h1*(pw0*v(pb0) + pw1*v(nb0)) + h2*(pw0*v(pb1) + pw1*v(nb1)) + h3*(pw0*v(pb2) + pw1*v(nb2)) + h4*(pw0*v(pb3) + pw1*v(nb3)) + h5*(pw0*v(pb4) + pw1*v(nb4)) + h6*(pw0*v(pb5) + pw1*v(nb5))
 
 .control
 set num_threads=1

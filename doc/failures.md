@@ -62,6 +62,11 @@ Below the thick ties' threshold the monitored wells float, and the ramp pushed t
 
 Fix: in the powerup and system benches only, 1 Mohm from each well to its rail holds the wells through the ramp; in the system bench it fades out at 1.02 us, long before the first strike. The circuit itself is unchanged, and the ramp behaviour of a real well stays unverified.
 
+## Well probe read 0 for chain 6
+The strike bench's well probe, a B-source summing each well weighted by (hit==k), printed well_peak_v = 0 for every hit=6 run: inside the B-source, hit==6 evaluated false with hit=6. The strike itself, whose amplitudes are brace expressions, landed on chain 6 as intended.
+
+Fix: the selectors are brace-evaluated parameters (h1 to h6, pw0, pw1), which the B-sources multiply.
+
 ## Still open
 - N-well side detection: 20 fC does not flag within 20 ns at tt or ss. Attempts are in doc/sizing.md.
 - False flags at ff: both tails trip within 300 ns of release with no strike, which fails the toggle, mismatch and power-up release rows at ff.
