@@ -10,11 +10,10 @@ XMT0 PB VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 
 XMT1 PB RNGI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SENSE
-* The gate sits at VBN, so the device idles near 25 nA at tt, set by the tail's bias and not by
-* its threshold, and well above its own leakage in every corner. 2/0.15 keeps the gate under
-* 3 fF, so CC passes most of the excursion; its drain-induced shift puts the idle current about
-* three times IB/16.
-XMS HEAD GATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The gate sits at VBN, so the device idles at a current set by the tail's bias and not by its
+* threshold. 2/0.25 keeps the gain of 2/0.15 within 10 % with half its drain-induced gain, so the
+* tail's replica and keeper devices follow the heads.
+XMS HEAD GATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 32 fF against about 3 fF on the gate passes 90 % of the excursion
 XCC GATE PB sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * A short lvt device with its gate at VBN leaks enough to hold the gate at VBN against junction

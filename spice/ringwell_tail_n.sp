@@ -2,11 +2,27 @@
 .subckt ringwell_tail_n HEAD ARM DET VBN VDD VSS
 
 * SENSE BIAS
-* Two thick 0.42/20 pfets set IB near 120 nA at tt and 25 nA at ss. XMR is sixteen sense
-* devices in parallel, so every head idles near IB/16 times its drain-induced gain.
-XPB1 PBM VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPB2 VBN VSS PBM VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=40.64 ps=45.82
+* Eight thick 0.42/20 pfets in series source IB: 31 nA at tt, 6 nA at ss, 48 nA at ff
+XPB1 PB1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB2 PB2 VSS PB1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB3 PB3 VSS PB2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB4 PB4 VSS PB3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB5 PB5 VSS PB4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB6 PB6 VSS PB5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB7 PB7 VSS PB6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB8 VBN VSS PB7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Replica of three sense devices, so each head idles near 13 nA at tt and 2 nA at ss
+XMR VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* KEEPER
+* Three idle sense devices whose drains sit at KD, near HEAD's rest level, carry the heads' own current
+XD1 KD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD2 KD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD3 KD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt keeps KD near VDD, so the three share the heads' drain-induced gain
+XKD KD KD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Six times XKD: three times the six idle heads' current, and a small channel on HEAD in triode
+XK HEAD KD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.5 nf=6 ad=0.3654 as=0.4872 pd=3.26 ps=4.84
 
 * INV1, HEAD TO DET
 * The pull-down is starved by a long series device rather than drawn long itself, which puts
@@ -16,12 +32,7 @@ XN1 DET HEAD N1S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XN1S N1S VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INV2, DET TO HEAD
-* The keeper copies the bias source at three times the width, so it carries 3 IB against the
-* 1.3 IB that six idle heads draw, and tracks them over corners because both follow IB. The
-* pull-down sits on an ARM device, so the reset never fights the latch.
-XPK1 KMID VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=20 ad=0.3654 as=0.3654 pd=3.26 ps=3.26
-XPK2 KSRC VSS KMID VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=20 ad=0.3654 as=0.3654 pd=3.26 ps=3.26
-XP2 HEAD DET KSRC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The pull-down sits on an ARM device, so the reset never fights the latch
 XN2 HEAD DET NARM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 XNA NARM ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 

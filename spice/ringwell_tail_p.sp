@@ -2,37 +2,75 @@
 .subckt ringwell_tail_p HEAD ARMB DETB VBP VDD VSS
 
 * SENSE BIAS
-* Four thick 0.42/20 nfets in series set IB near 200 nA at tt. XMR is sixteen sense devices in
-* parallel, so every head idles near IB/16.
-XNB1 NBM1 VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB2 NBM2 VDD NBM1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB3 NBM3 VDD NBM2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB4 VBP VDD NBM3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=40.64 ps=45.82
+* Sixteen thick 0.42/20 nfets in series sink IB from X: 47 nA at tt, 14 nA at ss, 59 nA at ff
+XNB1 X VDD NB1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB2 NB1 VDD NB2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB3 NB2 VDD NB3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB4 NB3 VDD NB4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB5 NB4 VDD NB5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB6 NB5 VDD NB6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB7 NB6 VDD NB7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB8 NB7 VDD NB8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB9 NB8 VDD NB9 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB10 NB9 VDD NB10 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB11 NB10 VDD NB11 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB12 NB11 VDD NB12 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB13 NB12 VDD NB13 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB14 NB13 VDD NB14 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB15 NB14 VDD NB15 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB16 NB15 VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Replica of six sense devices. XMB holds its drain below VBP, so it runs saturated like the heads
+XMR X VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=12 ad=3.48 as=4.06 pd=28.74 ps=33.32
+* lvt follower: X sits 0.3 V to 0.7 V below VBP, which leaves the IB stack its headroom at ss
+XMB VSS X VBP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Four thick 0.42/20 pfets pull VBP up against the follower, a few nanoamperes
+XPF1 PF1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPF2 PF2 VSS PF1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPF3 PF3 VSS PF2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPF4 VBP VSS PF3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 72 fF sets the dominant pole of the bias loop on X
+XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* 18 fF holds VBP against the refresh switches' edges
+XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* HEAD SINK
-* The diode takes the heads' current and holds HEAD near 0.2 V, so HEAD moves by decades of
-* current rather than by a threshold. XDS opens it once the latch sets.
-XDH HEAD HEAD DSRC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDS DSRC DETB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* KEEPER
+* Three idle sense devices whose drains sit at KD, near HEAD's rest level, carry the heads' own current
+XD1 KD VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+XD2 KD VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+XD3 KD VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+* lvt keeps KD low, so the three share the heads' drain-induced gain
+XKD KD KD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Six times XKD: three times the six idle heads' current, and a small channel on HEAD in triode
+XK HEAD KD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.5 nf=6 ad=0.3654 as=0.4872 pd=3.26 ps=4.84
 
 * INV1, HEAD TO DETB
-* XN1 mirrors 0.42 of the diode's current onto DETB against the keeper source XPK, so DETB falls
-* once the heads' current passes 2.3 times that of six idle heads at tt. At a 1:1 mirror the
-* idle heads alone matched the keeper and FLAG rose 50 ns after release.
-XN1 DETB HEAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPK DETB VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* HEAD reaches G1 through 18 fF, about 0.85 of its rise, so the trip no longer waits for a threshold
+XCS HEAD G1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* 1/0.35 rests at a sixteenth of XP1's current. At 0.15 um its drain-induced gain ate that margin at ff
+XN1 DETB G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* One sense device as the pull-up, so DETB's margin follows the heads' bias
+XP1 DETB VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+* One sense device into sixteen XN1 in parallel sets G1's rest level
+XD4 VB1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+XB1 VB1 VB1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
+XCB1 VB1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* Leak and refresh of G1, as for the sense gates. ARMD holds the refresh about 1 ns past the
+* release, so G1 is set with HEAD at its armed rest level and not at the reset level of 0 V.
+XRL G1 VB1 VB1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSG G1 ARMD VB1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INV2, DETB TO HEAD
-* The pull-up sits on an ARMB device, so the reset never fights the latch. It is hvt because
-* DETB idles about 0.3 V below VDD, where a standard pfet leaked into HEAD and closed the loop.
-XP2 HEAD DETB PARM VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XPA PARM ARMB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* Standard Vt: an lvt pull-up leaked into HEAD at ff once DETB drooped, and latched with no strike
+XP2 HEAD DETB PARM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPA PARM ARMB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RESET
 XNR HEAD ARMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPI ARML ARMB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 XNI ARML ARMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPRD DETB ARML VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.42/4 devices delay ARMD by about 1 ns
+XPD ARMD ARML VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND ARMD ARML VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends ringwell_tail_p

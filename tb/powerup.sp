@@ -1,5 +1,5 @@
 * ringwell powerup bench
-.param tramp=1u trelease=10u
+.param tramp=1u trelease=61u
 .include spice/ringwell_core.sp
 .include spice/ringwell.sp
 .include tb/load.sp
@@ -65,13 +65,13 @@ save v(flag)
 option method=gear
 
 * FAST RAMP, THEN RELEASE
-* RST holds until 9 us after the ramp, the least hold the pin table allows, then FLAG must stay
+* RST holds until 60 us after the ramp, the least hold the pin table allows, then FLAG must stay
 * low for 2 ms while the sense gates and keepers hold their bias
 tran 10n 2.01m 0 1u
-let held = time lt 10u
+let held = time lt 61u
 let peak = vecmax(v(flag) * held)
 set fast_peak = $&peak
-let released = time ge 10u
+let released = time ge 61u
 let early_flag_v = vecmax(v(flag) * released)
 echo "early_flag_v = $&early_flag_v"
 

@@ -10,19 +10,19 @@
 VDD vdd 0 PWL(0 0 1u {vdd})
 
 * CONTROLS
-* RST is held 9 us past the ramp, which the sense bias needs to settle at ss, then pulsed for
+* RST is held 60 us past the ramp, which the sense bias needs to settle at ss, then pulsed for
 * 2 ns at least 60 ns after each strike, and held across each range change. The driver inputs
 * follow the supply during the ramp.
-VRST rst_src 0 PWL(0 0 1u {vdd} 10100n {vdd} 10100.05n 0
-+ 10220n 0 10220.05n {vdd} 10222n {vdd} 10222.05n 0
-+ 10370n 0 10370.05n {vdd} 10372n {vdd} 10372.05n 0
-+ 10440n 0 10440.05n {vdd} 10520n {vdd} 10520.05n 0
-+ 10650n 0 10650.05n {vdd} 10652n {vdd} 10652.05n 0
-+ 10790n 0 10790.05n {vdd} 10792n {vdd} 10792.05n 0
-+ 10860n 0 10860.05n {vdd} 10960n {vdd} 10960.05n 0
-+ 11040n 0 11040.05n {vdd} 11042n {vdd} 11042.05n 0)
-VEN en_src 0 PWL(0 0 1u {vdd} 11100n {vdd} 11100.05n 0)
-VRNG rng_src 0 PWL(0 0 10480n 0 10480.05n {vdd} 10900n {vdd} 10900.05n 0)
+VRST rst_src 0 PWL(0 0 1u {vdd} 61100n {vdd} 61100.05n 0
++ 61220n 0 61220.05n {vdd} 61222n {vdd} 61222.05n 0
++ 61370n 0 61370.05n {vdd} 61372n {vdd} 61372.05n 0
++ 61440n 0 61440.05n {vdd} 61520n {vdd} 61520.05n 0
++ 61650n 0 61650.05n {vdd} 61652n {vdd} 61652.05n 0
++ 61790n 0 61790.05n {vdd} 61792n {vdd} 61792.05n 0
++ 61860n 0 61860.05n {vdd} 61960n {vdd} 61960.05n 0
++ 62040n 0 62040.05n {vdd} 62042n {vdd} 62042.05n 0)
+VEN en_src 0 PWL(0 0 1u {vdd} 62100n {vdd} 62100.05n 0)
+VRNG rng_src 0 PWL(0 0 61480n 0 61480.05n {vdd} 61900n {vdd} 61900.05n 0)
 XBRST rst_src rst vdd 0 ringwell_tb_buf
 XBEN en_src en vdd 0 ringwell_tb_buf
 XBRNG rng_src rngp vdd 0 ringwell_tb_buf
@@ -74,24 +74,24 @@ BCN5 nb5 vdd I = (v(nb5) - v(vdd)) * v(clamp) / 1meg
 * Steps under 10 ns carry the internal nodes of the tails' long-channel stacks past VDD during the
 * ramp until the solver stops, so the run allows 10 ns steps and this source's corners cut them
 * to 1 ns from the end of the ramp on. A strike's latch needs steps that short.
-VPACE pace 0 PWL(0 0 1n 1 2n 0) td=10.02u r=0
+VPACE pace 0 PWL(0 0 1n 1 2n 0) td=61.02u r=0
 
 * STRIKES
 * Range 0, 20 fC: p-well of chain 1, then n-well of chain 6
-ISA y5_0 pb0 EXP(0 {20f/(tf-tr)} 10150n {tr} 10150n {tf})
-ISB nb5 y6_5 EXP(0 {20f/(tf-tr)} 10300n {tr} 10300n {tf})
+ISA y5_0 pb0 EXP(0 {20f/(tf-tr)} 61150n {tr} 61150n {tf})
+ISB nb5 y6_5 EXP(0 {20f/(tf-tr)} 61300n {tr} 61300n {tf})
 * Range 1: 10 fC on the p-well of chain 6, 50 fC on the n-well of chain 1
-ISC y5_5 pb5 EXP(0 {10f/(tf-tr)} 10580n {tr} 10580n {tf})
-ISD nb0 y6_0 EXP(0 {50f/(tf-tr)} 10720n {tr} 10720n {tf})
+ISC y5_5 pb5 EXP(0 {10f/(tf-tr)} 61580n {tr} 61580n {tf})
+ISD nb0 y6_0 EXP(0 {50f/(tf-tr)} 61720n {tr} 61720n {tf})
 * Range 0, 20 fC on the p-well of chain 4, 10 ns after the release that follows the range change
-ISE y5_3 pb3 EXP(0 {20f/(tf-tr)} 10970n {tr} 10970n {tf})
+ISE y5_3 pb3 EXP(0 {20f/(tf-tr)} 61970n {tr} 61970n {tf})
 * EN low, 50 fC on the p-well of chain 3
-ISF y5_2 pb2 EXP(0 {50f/(tf-tr)} 11150n {tr} 11150n {tf})
+ISF y5_2 pb2 EXP(0 {50f/(tf-tr)} 62150n {tr} 62150n {tf})
 
 .control
 set num_threads=1
 save v(flag) v(vdd)
-tran 10p 11200.01n 0 10n
+tran 10p 62200.01n 0 10n
 let supply = vecmax(v(vdd))
 write system.raw v(flag)
 
@@ -103,53 +103,53 @@ echo "vdd = $&supply" > system.txt
 echo "checks = 25" >> system.txt
 echo "check1_t = 1020e-9" >> system.txt
 echo "check1_level = 0" >> system.txt
-echo "check2_t = 10120e-9" >> system.txt
+echo "check2_t = 61120e-9" >> system.txt
 echo "check2_level = 0" >> system.txt
-echo "check3_t = 10149e-9" >> system.txt
+echo "check3_t = 61149e-9" >> system.txt
 echo "check3_level = 0" >> system.txt
-echo "check4_t = 10170e-9" >> system.txt
+echo "check4_t = 61170e-9" >> system.txt
 echo "check4_level = 1" >> system.txt
-echo "check5_t = 10240e-9" >> system.txt
+echo "check5_t = 61240e-9" >> system.txt
 echo "check5_level = 0" >> system.txt
-echo "check6_t = 10299e-9" >> system.txt
+echo "check6_t = 61299e-9" >> system.txt
 echo "check6_level = 0" >> system.txt
-echo "check7_t = 10320e-9" >> system.txt
+echo "check7_t = 61320e-9" >> system.txt
 echo "check7_level = 1" >> system.txt
-echo "check8_t = 10390e-9" >> system.txt
+echo "check8_t = 61390e-9" >> system.txt
 echo "check8_level = 0" >> system.txt
-echo "check9_t = 10460e-9" >> system.txt
+echo "check9_t = 61460e-9" >> system.txt
 echo "check9_level = 0" >> system.txt
-echo "check10_t = 10500e-9" >> system.txt
+echo "check10_t = 61500e-9" >> system.txt
 echo "check10_level = 0" >> system.txt
-echo "check11_t = 10540e-9" >> system.txt
+echo "check11_t = 61540e-9" >> system.txt
 echo "check11_level = 0" >> system.txt
-echo "check12_t = 10579e-9" >> system.txt
+echo "check12_t = 61579e-9" >> system.txt
 echo "check12_level = 0" >> system.txt
-echo "check13_t = 10600e-9" >> system.txt
+echo "check13_t = 61600e-9" >> system.txt
 echo "check13_level = 0" >> system.txt
-echo "check14_t = 10670e-9" >> system.txt
+echo "check14_t = 61670e-9" >> system.txt
 echo "check14_level = 0" >> system.txt
-echo "check15_t = 10719e-9" >> system.txt
+echo "check15_t = 61719e-9" >> system.txt
 echo "check15_level = 0" >> system.txt
-echo "check16_t = 10740e-9" >> system.txt
+echo "check16_t = 61740e-9" >> system.txt
 echo "check16_level = 1" >> system.txt
-echo "check17_t = 10810e-9" >> system.txt
+echo "check17_t = 61810e-9" >> system.txt
 echo "check17_level = 0" >> system.txt
-echo "check18_t = 10880e-9" >> system.txt
+echo "check18_t = 61880e-9" >> system.txt
 echo "check18_level = 0" >> system.txt
-echo "check19_t = 10920e-9" >> system.txt
+echo "check19_t = 61920e-9" >> system.txt
 echo "check19_level = 0" >> system.txt
-echo "check20_t = 10965e-9" >> system.txt
+echo "check20_t = 61965e-9" >> system.txt
 echo "check20_level = 0" >> system.txt
-echo "check21_t = 10990e-9" >> system.txt
+echo "check21_t = 61990e-9" >> system.txt
 echo "check21_level = 1" >> system.txt
-echo "check22_t = 11060e-9" >> system.txt
+echo "check22_t = 62060e-9" >> system.txt
 echo "check22_level = 0" >> system.txt
-echo "check23_t = 11120e-9" >> system.txt
+echo "check23_t = 62120e-9" >> system.txt
 echo "check23_level = 0" >> system.txt
-echo "check24_t = 11149e-9" >> system.txt
+echo "check24_t = 62149e-9" >> system.txt
 echo "check24_level = 0" >> system.txt
-echo "check25_t = 11170e-9" >> system.txt
+echo "check25_t = 62170e-9" >> system.txt
 echo "check25_level = 0" >> system.txt
 .endc
 .end
