@@ -11,6 +11,7 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 HIT ?= 1
+PROBE ?=
 
 .PHONY: all test signoff strike
 
@@ -20,7 +21,8 @@ include mk/tables.mk
 
 strike:
 	$(PYTHON) -m ringwell.strike --range $(RANGE) --qf $(QF) --tf $(TF) --pol $(POL) \
-		--corner $(CORNER) --hit $(HIT) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
+		--corner $(CORNER) --hit $(HIT) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) \
+		$(if $(PROBE),--probe $(PROBE))
 
 test:
 	$(PYTHON) -m pytest -q

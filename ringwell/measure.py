@@ -75,6 +75,15 @@ def worst(values, sense="max"):
     return max(numbers) if sense == "max" else min(numbers)
 
 
+def level_at(t, v, when):
+    """Value of v at time when, by linear interpolation; a time outside the record fails."""
+    t, v = _trace(t, v)
+    _check_sorted(t)
+    if not t[0] <= when <= t[-1]:
+        raise ValueError(f"time {when:g} s is outside the time axis {t[0]:g} to {t[-1]:g} s")
+    return float(np.interp(when, t, v))
+
+
 # BENCH FIGURES
 
 def strike_figures(data, info):

@@ -21,12 +21,19 @@ def spice_number(text):
     return float(low)
 
 
-def build_deck(corner, vdd, temp, rng, qf, tf, pol, hit):
+def build_deck(corner, vdd, temp, rng, qf, tf, pol, hit, probes=()):
     body = DECK.read_text().split("\n", 1)[1]
     default = ".param tr=10p tf=100p "
     if default not in body:
         raise ValueError(f"{DECK} no longer sets its fall time as '{default.strip()}'")
     body = body.replace(default, f".param tr=10p tf={tf} ")
+    if probes:
+        save = "save v(flag) v(detv)"
+        write = "write strike.raw v(flag) det well"
+        if body.count(save) != 1 or body.count(write) != 1:
+            raise ValueError(f"{DECK} no longer saves and writes its record as '{save}', '{write}'")
+        nodes = " ".join(f"v({node})" for node in probes)
+        body = body.replace(save, f"{save} {nodes}").replace(write, f"{write} {nodes}")
     # Row parameters go ahead of the body, as sign-off writes them, and the deck sets none
     rows = f".param rng={rng} qf={qf} pol={pol} hit={hit}\n"
     return ("* ringwell strike point\n" + kit.corner_header(corner, vdd, temp) + rows
@@ -43,6 +50,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
     parser.add_argument("--hit", type=int, choices=range(1, 7), default=1)
+    parser.add_argument("--probe", nargs="+", default=[], metavar="NODE",
+                        help="inner nodes to print at the strike and at their extreme after it")
     parser.add_argument("--folder", default="build/strike")
     args = parser.parse_args(argv)
 
@@ -53,14 +62,29 @@ def main(argv=None):
     spice_number(args.qf), spice_number(args.tf)
 
     folder = Path(args.folder)
-    deck = build_deck(args.corner, vdd, temp, args.rng, args.qf, args.tf, pol, args.hit)
+    deck = build_deck(args.corner, vdd, temp, args.rng, args.qf, args.tf, pol, args.hit,
+                      args.probe)
     kit.run_ngspice(deck, folder, "strike")
-    figures = measure.strike_figures(read_raw(folder / "strike.raw"),
-                                     measure.read_info(folder / "strike.txt"))
+    data = read_raw(folder / "strike.raw")
+    info = measure.read_info(folder / "strike.txt")
+    figures = measure.strike_figures(data, info)
     print(f"strike at {args.corner}, {vdd} V, {temp} C, range {args.rng}, {args.qf} "
           f"(tf {args.tf}) on chain {args.hit}, {'NMOS drain' if pol == 0 else 'PMOS drain'}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # PROBES
+    # Each node at the strike and at its extreme over the window, the way it moved first
+    t0, window = info["t0"], info["window"]
+    for node in args.probe:
+        key = f"v({node.lower()})"
+        if key not in data:
+            raise KeyError(f"node {node} is not in the record")
+        t, v = data["time"], data[key]
+        start = measure.level_at(t, v, t0)
+        inside = v[(t >= t0) & (t <= t0 + window)]
+        extreme = inside.max() if inside.max() - start >= start - inside.min() else inside.min()
+        print(f"{node} at strike = {start:.4g} V, extreme = {extreme:.4g} V")
     return 0
 
 

@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 
 from ringwell import measure
-from ringwell.measure import (checkpoint_errors, crossings, delay, false_flags, rearm_figures,
-                              strike_figures, worst)
+from ringwell.measure import (checkpoint_errors, crossings, delay, false_flags, level_at,
+                              rearm_figures, strike_figures, worst)
 from ringwell.rawfile import RawFileError, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,6 +69,21 @@ def test_delay_rejects_bad_input(t, v, start):
 
 
 # WORST CASE
+
+def test_level_at_known_point():
+    t, v = pulse()
+    assert level_at(t, v, 1.3e-9) == pytest.approx(0.9, abs=1e-9)
+    assert level_at(t, v, 3.1e-9) == pytest.approx(0.9, abs=1e-9)
+    assert level_at(t, v, 1.35e-9) == pytest.approx(1.35, abs=1e-9)
+    assert level_at(t, v, 1.25e-9) < 0.9 < level_at(t, v, 1.31e-9)
+
+
+@pytest.mark.parametrize("when", [-1e-9, 5.1e-9])
+def test_level_at_outside_record(when):
+    t, v = pulse()
+    with pytest.raises(ValueError):
+        level_at(t, v, when)
+
 
 def test_worst_in_either_order():
     assert worst([1.2, 0.7, 1.9]) == 1.9
