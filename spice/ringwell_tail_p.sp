@@ -40,8 +40,8 @@ XD2 KD VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 p
 XD3 KD VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 * lvt keeps KD low, so the three share the heads' drain-induced gain
 XKD KD KD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Six times XKD: three times the six idle heads' current, and a small channel on HEAD in triode
-XK HEAD KD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.5 nf=6 ad=0.3654 as=0.4872 pd=3.26 ps=4.84
+* Eight times XKD: four times the six idle heads' current, enough that a mismatch of the mirror leaves HEAD at rest
+XK HEAD KD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.5 nf=8 ad=0.4872 as=0.609 pd=4.84 ps=6.42
 
 * INV1, HEAD TO DETB
 * HEAD reaches G1 through 18 fF, about 0.85 of its rise, so the trip no longer waits for a threshold
@@ -69,8 +69,10 @@ XNR HEAD ARMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 XPI ARML ARMB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 XNI ARML ARMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPRD DETB ARML VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.42/4 devices delay ARMD by about 1 ns
-XPD ARMD ARML VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A short pull-up and a 0.42/4 pull-down into 8 fF: ARMD rises with the reset and falls about
+* 1 ns after it, and the capacitor keeps the pull-down's gate edge from kicking ARMD past VDD
+XPD ARMD ARML VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XND ARMD ARML VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCD ARMD VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .ends ringwell_tail_p
