@@ -2,7 +2,7 @@
 
 ringwell is a modular bulk built-in current sensor for a secure microcontroller on SKY130 (sky130A, 1.8 V devices). Heads tie each monitored well of the logic to its rail through a long-channel device and sense the excursion that a laser or particle strike causes. Six heads share one latching tail per polarity, and FLAG rises when either tail flips. FLAG stays high until RST, and pin RNG selects a fine (0) or coarse (1) detection range. The bulk carries no offset in normal operation, and there is no trim.
 
-The design derives from the paper on the modular bulk built-in current sensor (mBBICS), sections III.B to III.D, and the paper on the single BBICS for pull-up and pull-down networks. It differs in the heads: each sense device idles at a current set by its tail's bias, and the well reaches its gate through a MIM capacitor, so the keeper, a copy of the bias source, follows the six idle heads over process, supply and temperature.
+The design derives from the paper on the modular bulk built-in current sensor (mBBICS), sections III.B to III.D, and the paper on the single BBICS for pull-up and pull-down networks. It differs in the heads and tails: each sense device idles at a current set by its tail's bias, and the well reaches its gate through a MIM capacitor. Each keeper is mirrored from idle sense devices in its tail, so it follows the six idle heads over process, supply and temperature. The n-well sense device also takes its body from the well, and the n-well tail reads its head node through a coupled and biased inverter gate, so it trips about 0.25 V above the node's rest level at every corner.
 
 ```
  PB[0..5] ── head_n x6 ──HEADN──► tail_n ──DET───┐
@@ -51,14 +51,14 @@ make strike      # one 20 fC strike at the typical corner; prints the flag delay
 make test        # the measurement tests, then the whole sign-off
 ```
 
-`make strike RANGE=0 QF=20f TF=100p POL=n CORNER=ss VDD=1.4 TEMP=-40` runs the strike bench at any other point; every argument has a default. The test command runs `python3 -m pytest -q` and then `signoff run signoff/ringwell.toml`.
+`make strike RANGE=0 QF=20f TF=100p POL=n CORNER=ss VDD=1.4 TEMP=-40` runs the strike bench at any other point; every argument has a default. `PROBE="xdut.xcore.headn xdut.detb"` adds inner nodes, each printed at the strike and at its extreme after it. The test command runs `python3 -m pytest -q` and then `signoff run signoff/ringwell.toml`.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.4 V to 1.98 V, one domain with the monitored logic |
-| RST | input | high clears FLAG and re-arms both tails. Hold it at least 9 us after VDD is in range, while the sense bias settles |
+| RST | input | high clears FLAG and re-arms both tails. Hold it at least 60 us after VDD is in range, while the sense bias settles |
 | EN | input | low holds both tails in reset and FLAG low |
 | RNG | input | 0 fine, 1 coarse. Change it only while ARM is low, and hold RST 60 ns after a change |
 | FLAG | output | high after a detected strike, until reset, and gated by ARM |
@@ -85,7 +85,7 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 |---|---|
 | make tables | gm/ID, current density, off current and delay tables of the kit devices at tt, ss and ff, into build/tables |
 | make size | proposed tie and sense sizes from the tables, into build/size; spice/ is never written |
-| make strike | one strike at a chosen point; every argument has a default |
+| make strike | one strike at a chosen point, with inner nodes if PROBE names them; every argument has a default |
 | make test | the measurement tests, then the whole sign-off |
 
 Python 3.11 with numpy, scipy, gdstk and pytest, ngspice 45, the sky130A kit under $PDK_ROOT and `signoff` are needed. `make mc`, `make layout`, `make map` and `make datasheet` are not built yet and are listed in signoff/pending.

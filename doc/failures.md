@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first circuit was built, with its cause and the fix. Figures come from `make strike` runs at the corner named (schematic, tt unless stated).
+Each entry is a failure met while the circuit was built, with its cause and the fix. Delays come from `make strike` runs at the corner named (schematic, tt unless stated). Node voltages come from the same deck run with more nodes saved, and idle currents from a 200 us idle transient of ringwell_core with its wells tied through 150 kohm. Those two kinds of run were made outside the repository's commands, and no script for them is kept.
 
 ## Gate-on-well sense moved HEAD by 30 mV
 The published topology, a body-tied nfet_01v8_lvt of 4 um with its gate on PB and six drains on HEADN, moved HEADN by 20 to 30 mV for a 20 fC strike at tt and never flagged. The well excursion was only 0.26 V, and at that gate voltage the device gives tens of nanoamperes, while six drains put about 25 fF on HEAD. The body tie also coupled HEAD upwards by 14 mV through the drain junction at the moment of the strike.
@@ -50,15 +50,15 @@ Fix: a switch in each head connects the gate to its bias while the tail is disar
 ## Idle n-well heads tripped their tail
 With the gate refresh, each n-well sense device idles near 43 nA at tt, 3.4 times its share of the bias, because of the drain-voltage difference from its replica. Six of them matched the keeper on DETB, and FLAG rose 50 to 400 ns after release with no strike, also with the keeper doubled, because INV2's pull-up then leaked into HEADP.
 
-Fix: a 0.42:1 mirror onto DETB and an hvt pull-up in INV2, which keep that tail quiet for 1 us at tt. The n-well side then misses 20 fC within 20 ns at tt and ss, which stays open.
+Fix: a 0.42:1 mirror onto DETB and an hvt pull-up in INV2 kept that tail quiet for 1 us at tt, but the n-well side then missed 20 fC within 20 ns at tt and ss. The repaired tail (below) removed the mirror and copies its keeper from idle sense devices.
 
 ## Longer sense channels starved detection
 Both sides idle at several times their share of the bias (about 1.5 times on the p-well side and 3 to 8 times on the n-well side at ff), because the sense drains sit near the rails while the replicas' drains sit at VBN and VBP, and at ff the six idle heads then trip both tails within 300 ns of release. Sense devices of 1/0.5 (n) and 1/1 (p) with replicas of the same length cut the excess to 1.3 to 2.3 times and kept both tails quiet for 600 ns at every corner, but 20 fC then missed at tt on both sides. With the keeper margins reduced to restore detection, the idle tails tripped again at tt and ff.
 
-Fix: none yet. We kept the 2/0.15 and 2/0.5 sense devices, which detect on the p-well side at every corner and false-flag at ff. A replica whose drain is held at the heads' level is the next step.
+Fix: each keeper is now mirrored from three idle sense devices whose drains sit near HEAD's rest level, so the keeper carries the heads' own drain-induced gain (see "Short-channel dummies read low" below for the p-well side).
 
 ## Floating wells stopped the power-up ramps
-Below the thick ties' threshold the monitored wells float, and the ramp pushed the load's p-wells past VDD (0.56 V at a 0.25 V supply at ss) until ngspice stopped with "timestep too small". The kit's well diodes carry no DC current under its scale option, so nothing clamps a floating well in simulation.
+Below the thick ties' threshold the monitored wells float, and the ramp pushed the load's p-wells past VDD (0.56 V at a 0.25 V supply at ss) until ngspice stopped with "timestep too small". An earlier version of this note blamed the kit's well diodes for carrying no DC current. That was wrong: they conduct forward like any junction, so a p-well 0.3 V above VDD at low supply is simply below their knee. The real cause of the stop is not found yet.
 
 Fix: in the powerup and system benches only, 1 Mohm from each well to its rail holds the wells through the ramp; in the system bench it fades out at 1.02 us, long before the first strike. The circuit itself is unchanged, and the ramp behaviour of a real well stays unverified.
 
@@ -67,6 +67,57 @@ The strike bench's well probe, a B-source summing each well weighted by (hit==k)
 
 Fix: the selectors are brace-evaluated parameters (h1 to h6, pw0, pw1), which the B-sources multiply.
 
+## Keeper in triode loaded HEADP
+The first repaired n-well tail sank HEADP with an nfet keeper of 3/4. At rest HEADP sits a few millivolts above VSS, where the keeper is in deep triode and half its channel, about 50 fF, hangs on HEADP. HEADP reached 0.19 V after a 20 fC strike at tt, and the keeper's diode node KD rose 50 mV with it through the same capacitance.
+
+Fix: a keeper of six 0.42/0.5 fingers, about 3 fF of channel in triode, which leaves HEADP at about 0.3 V/ns after a strike at tt.
+
+## N-well INV1 tripped near 0.7 V at ss
+An lvt nfet on HEADP, with a starved pull-up, needed HEADP at about 0.55 V at tt and 0.7 V at ss before DETB moved, and HEADP climbs about 0.3 V/ns. 20 fC flagged in 3.7 ns at ss.
+
+Fix: INV1's gate is coupled from HEADP through 18 fF and rests at a sixteenth of its pull-up current, so DETB falls once HEADP has risen about 0.25 V at every corner. 20 fC then flagged in 1.9 ns at ss.
+
+## INV1's gate was set at the reset level
+With the coupled gate refreshed while HEADP was held at 0 V, HEADP rose to its armed rest level after the release, 60 mV to 80 mV higher at ff where six lvt sense devices leak about 1 uA each, and the gate followed. At a rest ratio of 4 that was enough to trip the tail 9 ns after the release with no strike.
+
+Fix: ARMD holds the gate's refresh about 1 ns (ff) to 2 ns (ss) past the release, so the gate is set with HEADP near its rest level, and the rest ratio is 16.
+
+## Short-channel INV1 device broke its mirror ratio
+XN1 at 0.15 um, biased from a diode of sixteen such devices, drew about 30 times its share at ff because its drain sits at VDD and the diode's at 0.35 V. DETB drooped and the tail latched after the release with no strike.
+
+Fix: XN1 and its diode are 0.35 um long.
+
+## N-well replica ran in triode
+At tt the n-well replica's diode sat at a source-to-gate voltage near 50 mV, below the saturation of a subthreshold device, so it carried a fraction of the current its gate voltage gives the heads, whose drains sit 1.8 V below their sources. Each head idled at 93 nA, 7.6 times its share, and the sensor drew 1.28 uA at tt.
+
+Fix: the replica's drain is held 0.3 V to 0.7 V below VBP by an lvt follower, and the replica has six sense devices. Each head now idles near 26 nA at tt.
+
+## lvt INV2 pull-up leaked at ff
+An lvt pfet in the n-well tail's INV2, tried for an earlier turn-on, conducted into HEADP once DETB drooped 0.15 V at ff, which lifted HEADP and closed the loop 40 ns after the release with no strike.
+
+Fix: INV2's pull-up stays pfet_01v8 1/0.15.
+
+## Short-channel dummies read low
+On the p-well side the keeper's dummies at 0.15 um carried a third of a head's idle current, because their drains sit about 0.5 V below the heads' at VDD, so the keeper fell below the six idle heads.
+
+Fix: the p-well sense device, its replica and its dummies are 2/0.25, whose drain-induced gain is about half that of 0.15 um, and the keeper diode is an lvt pfet, which puts the dummies' drains nearer VDD.
+
+## Body-tied sense device's own well
+Tying the n-well sense device's body to NB halved the flag delay at tt, but its own n-well, wired to NB, adds about 5 fF through the kit's sidewall capacitance, and the first estimate of 5.6 um² and 11.3 um cost 0.5 ns at tt.
+
+Fix: the sense device is drawn in two fingers, whose well is about 4.6 um² and 8.6 um, and whose shared drain puts less on HEADP.
+
+## Bias unsettled 9 us after power-up
+With the bias currents cut for the idle current row, the sense bias charges the twelve sense gates and their coupling capacitors through the refresh switches in about 10 us at tt and 40 us at ss. After a 9 us hold, VBN sat at 0.33 V against 0.49 V at ss, and the system bench missed two 20 fC p-well strikes.
+
+Fix: the pin table holds RST 60 us after VDD is in range, and the powerup and system benches release it then.
+
+## N-well keeper mirror mismatch at ff
+With the n-well keeper at six times a single lvt 0.42/0.5 diode, 3 of 80 mismatch samples of the toggle_mc bench at ff latched within 40 ns of the release with no strike. In those samples the mirror gave the keeper little more than the idle heads' current, so HEADP rested near 0.15 V, close to the keeper's saturation, and INV1's coupled gate followed it up after its refresh had ended.
+
+Fix: the keeper is eight times its diode, and none of the 80 samples latched.
+
 ## Still open
-- N-well side detection: 20 fC does not flag within 20 ns at tt or ss. Attempts are in doc/sizing.md.
-- False flags at ff: both tails trip within 300 ns of release with no strike, which fails the toggle, mismatch and power-up release rows at ff.
+- N-well side at ss: 20 fC flags in 2.45 ns at ss, against 2 ns. Attempts are in doc/sizing.md.
+- Range 1 on the p-well side at ss: 50 fC does not flag.
+- FLAG at power-up at ff on the 1 ms ramp: 0.198 V, because ARM follows VDD below the input stage's threshold.

@@ -14,31 +14,31 @@ Each well is estimated with kit devices, and the charge is integrated over a 0.4
 - head: ringwell_head_n or ringwell_head_p from spice/ as drawn, in range 0 at rest (HEAD at VDD or 0, RNGI low, RNGB high), with VBN or VBP from a DC source at the tail's operating point. It is the current into the head's well pin, which is the difference with and without the head. The head holds MT0, MT1 off, and CC in series with the sense gate.
 - route: 20 um of 0.14 um met1 to the head.
 
-The bias comes from the tail's own operating point, armed with HEAD at rest: VBN is 0.414 V, 0.486 V and 0.326 V at tt, ss and ff, and VBP is VDD - 0.196 V, VDD - 0.385 V and VDD - 0.039 V. In the sweep the sense gate sits at its DC level, held by XRB. The head (ramp) column instead ramps the well through the swing in 50 ps and 100 ps, so that the gate follows the well through CC, and removes MT0's conduction by extrapolating to zero ramp time.
+The bias comes from the tail's own operating point, armed with HEAD at rest: VBN is 0.444 V, 0.492 V and 0.378 V at tt, ss and ff, and VBP is VDD - 0.021 V, VDD - 0.226 V and VDD - 0.001 V. In the sweep the sense gate sits at its DC level, held by XRB. The head (ramp) column instead ramps the well through the swing in 50 ps and 100 ps, so that the gate follows the well through CC, and removes MT0's conduction by extrapolating to zero ramp time.
 
 From `python3 -m ringwell.wells`, run on this machine (fF). Heads as drawn.
 
 | Well | Corner | Well | Chain junctions | Chain gates | Head | Route | Total | Head (ramp) |
 |---|---|---|---|---|---|---|---|---|
-| PB | tt | 14.0 | 9.0 | 11.1 | 4.8 | 1.7 | 40.6 | 5.1 |
-| PB | ss | 17.3 | 9.9 | 12.1 | 4.5 | 1.7 | 45.5 | 4.7 |
-| PB | ff | 11.0 | 7.8 | 10.1 | 4.8 | 1.7 | 35.4 | 5.0 |
-| NB | tt | 14.4 | 12.6 | 16.8 | 3.9 | 1.7 | 49.4 | 4.6 |
-| NB | ss | 16.8 | 12.9 | 18.5 | 3.5 | 1.7 | 53.4 | 3.6 |
-| NB | ff | 12.3 | 12.2 | 15.4 | 4.1 | 1.7 | 45.7 | 5.0 |
+| PB | tt | 14.0 | 9.0 | 11.1 | 6.7 | 1.7 | 42.5 | 7.1 |
+| PB | ss | 17.3 | 9.9 | 12.1 | 6.1 | 1.7 | 47.1 | 6.5 |
+| PB | ff | 11.0 | 7.8 | 10.1 | 6.6 | 1.7 | 37.2 | 6.9 |
+| NB | tt | 14.4 | 12.6 | 16.8 | 9.9 | 1.7 | 55.4 | 11.9 |
+| NB | ss | 16.8 | 12.9 | 18.5 | 10.0 | 1.7 | 59.8 | 11.6 |
+| NB | ff | 12.3 | 12.2 | 15.4 | 11.3 | 1.7 | 52.9 | 13.3 |
 
 Excursion Q/C for the same wells (V). Values above 0.7 V are not reached, because the monitored sources forward-bias and clamp the well near 0.7 V.
 
 | Well | Corner | 10 fC | 20 fC | 50 fC |
 |---|---|---|---|---|
-| PB | tt | 0.246 | 0.492 | clamps (1.231) |
-| PB | ss | 0.220 | 0.440 | clamps (1.099) |
-| PB | ff | 0.282 | 0.564 | clamps (1.411) |
-| NB | tt | 0.202 | 0.405 | clamps (1.012) |
-| NB | ss | 0.187 | 0.374 | clamps (0.936) |
-| NB | ff | 0.219 | 0.438 | clamps (1.095) |
+| PB | tt | 0.235 | 0.471 | clamps (1.177) |
+| PB | ss | 0.212 | 0.425 | clamps (1.062) |
+| PB | ff | 0.269 | 0.538 | clamps (1.344) |
+| NB | tt | 0.180 | 0.361 | clamps (0.902) |
+| NB | ss | 0.167 | 0.334 | clamps (0.836) |
+| NB | ff | 0.189 | 0.378 | clamps (0.945) |
 
-The drawn head adds 3.5 fF to 4.8 fF. The body-tied candidate head of the sense study, with its sense well and a thin 0.42/16 (PB) or 0.42/4 (NB) MT0, added 18 fF to 39 fF, so the totals fall from 64 fF to 80 fF to 35 fF to 53 fF, and a 20 fC strike now moves the wells by 0.37 V to 0.56 V instead of 0.25 V to 0.31 V. The well junction and the chain's gate-to-body charge are now the largest terms. Letting the gate follow adds at most 0.9 fF, under 2% of any total.
+The drawn p-well head adds 6.1 fF to 6.7 fF. The drawn n-well head adds 9.9 fF to 11.3 fF, about twice the p-well head's, because its sense device sits in its own n-well wired to NB and its source and drain junctions face NB. The body-tied candidate head of the sense study, with its sense well and a thin 0.42/16 (PB) or 0.42/4 (NB) MT0, added 18 fF to 39 fF, so the totals fall from 64 fF to 80 fF to 35 fF to 53 fF, and a 20 fC strike now moves the wells by 0.33 V to 0.54 V instead of 0.25 V to 0.31 V. The well junction and the chain's gate-to-body charge are now the largest terms. Letting the gate follow adds at most 2.0 fF, under 4 % of any total.
 
 ### HEAD capacitance
 
@@ -82,14 +82,14 @@ No candidate meets the budget at any width up to 6 um (N) or 12 um (P). Width do
 
 ### Range 0 ties
 
-R0 is the well's resistance to its rail at rest with MT1 off, taken from the head's conductance at 0 V in the well sweep. tau0 is R0 times the total from the well table. The target is 8 ns at tt and 3 ns to 20 ns at every corner. From `python3 -m ringwell.size`, run on this machine. MT0 as drawn.
+R0 is the well's resistance to its rail at rest with MT1 off, taken from the head's conductance at 0 V in the well sweep. tau0 is R0 times the total from the well table. The target is 8 ns at tt and 3 ns to 20 ns at every corner. From `python3 -m ringwell.wells` (the r0_kohm and tau0_ns columns), run on this machine. MT0 as drawn.
 
 | Well | MT0 | R0 tt (kohm) | R0 ss (kohm) | R0 ff (kohm) | tau0 tt (ns) | tau0 ss (ns) | tau0 ff (ns) |
 |---|---|---|---|---|---|---|---|
-| PB | nfet_g5v0d10v5 0.42/4 | 92.7 | 151.7 | 85.0 | 3.8 | 6.9 | 3.0 |
-| NB | pfet_g5v0d10v5 0.42/1.5 | 105.1 | 237.0 | 88.1 | 5.2 | 12.7 | 4.0 |
+| PB | nfet_g5v0d10v5 0.42/5 | 116.5 | 191.1 | 106.6 | 5.0 | 9.0 | 4.0 |
+| NB | pfet_g5v0d10v5 0.42/1.5 | 105.0 | 236.9 | 80.5 | 5.8 | 14.2 | 4.3 |
 
-Both ties stay inside the window, but PB sits on its floor at ff and both fall short of 8 ns at tt, since the drawn wells are about half the candidate wells the target was set on.
+Both ties stay inside the window and both fall short of 8 ns at tt, since the drawn wells are about half the candidate wells the target was set on.
 
 For the sense study, thin ties were solved for tau0 = 8 ns at tt with the candidate heads, from R0 at |Vgs| = VDD and |Vds| = 10 mV (build/tables/tie_resistance.csv). A 0.42 um nfet_01v8 longer than about 18 um fails its operating point at ss, so ties longer than 16 um are built as stacks. Same command.
 
@@ -104,20 +104,20 @@ A double-exponential strike (tr 10 ps, tf 100 ps) drives the well's kit devices,
 
 | Corner | Well | tau1 (ns) | R (kohm) | Peak 10 fC | Peak 20 fC | Peak 50 fC | Above 0.3 V, 20 fC | Above 0.3 V, 50 fC |
 |---|---|---|---|---|---|---|---|---|
-| ss | PB | 0.1 | 2.2 | 0.08 | 0.16 | 0.40 | 0 | 0.16 |
-| ss | PB | 0.3 | 6.6 | 0.13 | 0.25 | 0.62 | 0 | 0.47 |
-| ss | PB | 1 | 22.0 | 0.17 | 0.34 | 0.79 | 0.33 | 1.32 |
-| ss | NB | 0.1 | 1.9 | 0.07 | 0.14 | 0.34 | 0 | 0.11 |
-| ss | NB | 0.3 | 5.6 | 0.11 | 0.22 | 0.53 | 0 | 0.41 |
-| ss | NB | 1 | 18.7 | 0.15 | 0.29 | 0.69 | 0 | 1.22 |
-| ff | PB | 0.1 | 2.8 | 0.10 | 0.21 | 0.50 | 0 | 0.21 |
-| ff | PB | 0.3 | 8.5 | 0.16 | 0.32 | 0.65 | 0.12 | 0.46 |
-| ff | PB | 1 | 28.2 | 0.21 | 0.42 | 0.67 | 0.53 | 0.89 |
-| ff | NB | 0.1 | 2.2 | 0.08 | 0.16 | 0.39 | 0 | 0.15 |
-| ff | NB | 0.3 | 6.6 | 0.13 | 0.25 | 0.57 | 0 | 0.43 |
-| ff | NB | 1 | 21.9 | 0.17 | 0.33 | 0.62 | 0.26 | 0.88 |
+| ss | PB | 0.1 | 2.1 | 0.08 | 0.16 | 0.39 | 0 | 0.15 |
+| ss | PB | 0.3 | 6.4 | 0.12 | 0.25 | 0.60 | 0 | 0.46 |
+| ss | PB | 1 | 21.2 | 0.17 | 0.33 | 0.78 | 0.29 | 1.35 |
+| ss | NB | 0.1 | 1.7 | 0.06 | 0.12 | 0.31 | 0 | 0.05 |
+| ss | NB | 0.3 | 5.0 | 0.10 | 0.20 | 0.47 | 0 | 0.36 |
+| ss | NB | 1 | 16.7 | 0.13 | 0.26 | 0.61 | 0 | 1.10 |
+| ff | PB | 0.1 | 2.7 | 0.10 | 0.20 | 0.48 | 0 | 0.20 |
+| ff | PB | 0.3 | 8.1 | 0.15 | 0.30 | 0.64 | 0.05 | 0.46 |
+| ff | PB | 1 | 26.9 | 0.20 | 0.40 | 0.67 | 0.48 | 0.89 |
+| ff | NB | 0.1 | 1.9 | 0.07 | 0.14 | 0.34 | 0 | 0.10 |
+| ff | NB | 0.3 | 5.7 | 0.11 | 0.22 | 0.51 | 0 | 0.40 |
+| ff | NB | 1 | 18.9 | 0.15 | 0.28 | 0.60 | 0 | 0.90 |
 
-At tau1 = 0.1 ns the peak is about 0.36 Q/C. On the smaller drawn wells only tau1 = 0.1 ns keeps 10 fC under 0.15 V, the level we aimed range 1 at, at both corners, and there 50 fC stays above 0.3 V for 0.11 ns to 0.21 ns. At 0.3 ns 50 fC holds for 0.41 ns to 0.47 ns, but 10 fC reaches 0.16 V on PB at ff. At 1 ns 20 fC crosses 0.3 V in three of the four cases. At the study's widths even a minimum-length MT1 gives 0.15 ns (nfet 0.42/0.15) and 0.35 ns (pfet 1/0.15) at ss, not 0.1 ns. The drawn MT1, with R1 from the tie table in parallel with R0, gives tau1 of 0.23, 0.32 and 0.20 ns (PB, nfet 0.42/0.55) and 0.35, 0.75 and 0.28 ns (NB, pfet 1/0.37) at tt, ss and ff (`python3 -m ringwell.size`).
+At tau1 = 0.1 ns the peak is about 0.37 Q/C. On the drawn wells tau1 = 0.1 ns keeps 10 fC under 0.10 V at both corners, and there 50 fC stays above 0.3 V for only 0.05 ns to 0.20 ns. At 0.3 ns 10 fC stays at or under 0.15 V and 50 fC holds for 0.36 ns to 0.46 ns. At 1 ns 20 fC crosses 0.3 V on PB at both corners. At the study's widths even a minimum-length MT1 gives 0.15 ns (nfet 0.42/0.15) and 0.39 ns (pfet 1/0.15) at ss, not 0.1 ns. The drawn MT1, with R1 from the tie table in parallel with R0, gives tau1 of 0.24, 0.33 and 0.21 ns (PB, nfet 0.42/0.55) and 0.39, 0.84 and 0.32 ns (NB, pfet 1/0.37) at tt, ss and ff (`python3 -m ringwell.size`).
 
 ## Design attempts
 
@@ -132,8 +132,10 @@ The rows at ss are the hardest, as the review predicted, and the sense study abo
 | 3 | Sense 2/0.15 for a smaller gate, INV1 pull-down starved by a series device | 0.98 | 7.05 |
 | 4 | Leakage resistor widened to 1/0.15, tie lengthened to 0.42/5 | 1.02 | 20 (HEADN stalled at 0.91 V) |
 | 5 | Gate refreshed to VBN while the tail is disarmed, keeper raised to 3 IB | 1.22 | 1.68 |
+| 6 | Keeper mirrored from three idle sense devices at three times the idle heads, replica of four on a 62 nA bias | 1.11 | 1.76 |
+| 7 | Sense device, replica and dummies 2/0.25, replica of three on a 31 nA bias, so the idle current fits 0.5 uA | 1.19 | 1.82 |
 
-Attempt 5 meets 2 ns at all three corners for chain 1. In attempts 3 and 4 the leakage resistor at -40 C conducted less than the simulator's gmin of 1e-15 S, so the sense gate rested about 0.1 V below VBN. The refresh switch sets the gate at every reset and at power-up, and the resistor only has to hold it while armed. The sign-off run confirms it: r0_pwell_20f is met at 1.68 ns worst (ss), and none of the 40 p-well mismatch samples at ss misses.
+Attempt 7 is the committed tail. It flags in 1.01 ns at ff and meets 2 ns at all three corners, but not the 1.5 ns that the margin for extraction asks at ss. Attempt 5 met 2 ns at all three corners for chain 1 but flagged with no strike at ff. In attempts 3 and 4 the leakage resistor at -40 C conducted less than the simulator's gmin of 1e-15 S, so the sense gate rested about 0.1 V below VBN. The refresh switch sets the gate at every reset and at power-up, and the resistor only has to hold it while armed. In the first circuit's sign-off run r0_pwell_20f was met at 1.68 ns worst (ss).
 
 ### N-well side (r0_nwell_20f, and mc_missed_20f and reset_rearm for that polarity)
 
@@ -149,8 +151,44 @@ Attempt 5 meets 2 ns at all three corners for chain 1. In attempts 3 and 4 the l
 | 8 | As 7 without the reset device on HEADP, so the diode holds HEADP at its rest level through reset | latched at release | latched at release |
 | 9 | The p-well tail mirrored (keeper 2 IB from a thick nfet stack, body-tied INV1 with a starved pull-up), replica of 48 | 20 (quiet 600 ns) | 20 |
 
-Attempt 5 is the best figure (9.47 ns at ss), but it is not a usable circuit, because its idle heads alone pull DETB down within 100 ns of release. Each n-well sense device idles near 43 nA at tt, 3.4 times IB/16, because its drain sits 1.8 V below its source while the replica's sits 0.2 V below. The six idle currents then match the thick-pfet keeper on DETB. Attempt 6 restores a margin of 2.3 and stays quiet for 1 us at tt, but then a 20 fC strike does not flag within 20 ns at any corner but ff (15.6 ns). An n-well side replica whose drain sits at the heads' level, so that the idle current follows IB/16, is the next step. Attempts 7 to 9, which are not kept, show why the sense current itself is short: at tt the struck device peaks at 2.6 uA for a 0.33 V gate swing from 13 nA, a slope near 140 mV a decade, and that moves HEADP by 0.1 V against the keeper. The committed tail is attempt 6.
+Attempt 5 is the best figure (9.47 ns at ss), but it is not a usable circuit, because its idle heads alone pull DETB down within 100 ns of release. Each n-well sense device idles near 43 nA at tt, 3.4 times IB/16, because its drain sits 1.8 V below its source while the replica's sits 0.2 V below. The six idle currents then match the thick-pfet keeper on DETB. Attempt 6 restores a margin of 2.3 and stays quiet for 1 us at tt, but then a 20 fC strike does not flag within 20 ns at any corner but ff (15.6 ns). An n-well side replica whose drain sits at the heads' level, so that the idle current follows IB/16, is the next step. Attempts 7 to 9, which are not kept, show why the sense current itself is short: at tt the struck device peaks at 2.6 uA for a 0.33 V gate swing from 13 nA, a slope near 140 mV a decade, and that moves HEADP by 0.1 V against the keeper. The first circuit's tail was attempt 6.
+
+### N-well side, repaired tail
+
+The review of the first circuit (F1) showed that the diode sink and its mirror needed several times the charge the struck head delivers. From attempt 10 on, the heads drive HEADP directly against a keeper mirrored from idle sense devices, and the tail latches once HEADP has risen past INV1's trip. Each row is `make strike POL=p` at the corner named (20 fC, range 0, chain 1), in ns, 20 meaning no flag.
+
+| Attempt | Change | tt | ss | ff |
+|---|---|---|---|---|
+| 10 | HEADP sensed directly, nfet keeper 3/4 mirrored from three idle sense devices, INV1 an lvt nfet 1/0.15 on HEADP, sense 2/0.5 | 20 | 10.7 | 20 (latched before the strike) |
+| 11 | Keeper 0.84/1, small in triode, but one times the idle heads by a sizing slip | 4.45 | 5.91 | 1.91 |
+| 12 | Sense lvt 4/0.35, INV1 nfet 2/0.15 | 1.85 | 3.69 | 20 (latched before the strike) |
+| 13 | Keeper at three times the idle heads (2.52/1) | 2.77 | 4.26 | 1.57 |
+| 14 | INV1's gate coupled from HEADP through 18 fF, resting at a quarter of its pull-up | 1.24 | 1.89 | 0.37 (latched 9 ns after the release) |
+| 15 | Sense, dummies and replica at 0.5 um to cut the leakage at ff | 3.74 | 3.85 | 3.47 |
+| 16 | Back to 0.35 um, gate refresh held 1 ns past the release, rest at a sixteenth | 1.61 | 2.26 | 1.23 |
+| 17 | Keeper channel 0.5 um | 1.52 | 2.21 | 1.15 |
+| 18 | INV1 pull-up and bias from one sense device each, INV1 1/0.35 against drain-induced gain | 1.73 | 2.55 | 1.11 |
+| 19 | Replica drain held below VBP by a follower, idle heads from 93 nA to 16 nA at tt | 4.41 | 5.58 | 1.07 |
+| 20 | Sense body on NB | 2.01 | 2.60 | 0.92 |
+| 21 | Sense device's own n-well added to NB (5.6 um², 11.3 um) | 2.53 | 3.46 | not run |
+| 22 | Sense in two fingers, own n-well 4.6 um², 8.6 um | 2.05 | 2.75 | 0.90 |
+| 23 | INV1 2/0.35 | 2.27 | 2.97 | 0.95 |
+| 24 | Replica of four, heads near 37 nA at tt, sensor 0.56 uA | 1.79 | 2.45 | 0.85 |
+| 25 | Replica of six, lvt keeper diode, sensor 0.47 uA | 1.78 | 2.40 | 0.95 |
+| 26 | Keeper eight times its diode (committed) | 1.89 | 2.45 | 1.24 |
+
+An lvt pull-up in INV2 took 0.1 ns off at tt and ss but latched at ff with no strike (doc/failures.md). With the keeper at six times its diode, 3 of the 80 samples of `signoff sim signoff/ringwell.toml toggle_mc --corner ff` latched with no strike, because the mismatch of the single 0.42/0.5 diode let HEADP's rest level climb toward the keeper's saturation after the release. At eight times its diode none of the 80 did, for 0.1 ns at tt and ss and 0.3 ns at ff. The ss figure follows the idle current: with the replica of four and a 62 nA p-well bias, 20 fC flagged in 2.19 ns at ss, but the sensor drew 0.56 uA at tt. r0_nwell_20f at ss stays open in signoff/pending. At ss the committed tail brings DETB to mid-supply 1.80 ns after the strike (det_ns) and FLAG up at 2.45 ns, so the output stage takes 0.65 ns of it. The rest is the wait for HEADP to rise about 0.3 V above its rest level, at about 0.33 V/ns with one struck head, and DETB's fall.
+
+### HEAD at the strike
+
+The strike bench strikes 9 ns after the release. From `make strike PROBE="xdut.xcore.headn xdut.xcore.headp"` at each corner (V). At the strike HEADN sits within 20 mV of VDD and HEADP within 44 mV of VSS, where each keeper in triode carries the six idle heads. At ss HEADN is still 6 mV above VDD from the reset.
+
+| Corner | HEADN at the strike | VDD | HEADP at the strike |
+|---|---|---|---|
+| tt | 1.787 | 1.8 | 0.011 |
+| ss | 1.406 | 1.4 | -0.002 |
+| ff | 1.960 | 1.98 | 0.044 |
 
 ### Range 1
 
-tau1 of 0.2 ns (p-well) and 0.35 ns (n-well) at tt flag 50 fC at tt (0.45 ns and 13.2 ns at 1 ns tau1 on the n-well side) but still flag 10 fC at ff, where a 0.1 V excursion passes the keeper's margin, and miss 50 fC at ss. The range 1 rows stay open.
+tau1 of 0.2 ns (p-well) and 0.35 ns (n-well) at tt flag 50 fC at every corner on the n-well side with the repaired tail and stay silent at 10 fC at every corner on both. On the p-well side 50 fC still misses at ss, and that row stays open.
