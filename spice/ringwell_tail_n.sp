@@ -27,16 +27,18 @@ XK HEAD KD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.5 nf=6 ad=0.3654 as=0.
 * INV1, HEAD TO DET
 * The pull-down is starved by a long series device rather than drawn long itself, which puts
 * the trip high without hanging a long gate on HEAD
+* lvt 2/0.35 sets a trip high above VDD/2 that HEAD reaches early in its fall
 XP1 DET HEAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN1 DET HEAD N1S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN1S N1S VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INV2, DET TO HEAD
-* The pull-down sits on an ARM device, so the reset never fights the latch
+* 0.84 um pulls HEAD down once DET rises. It sits on an ARM device, so the reset never fights the latch
 XN2 HEAD DET NARM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 XNA NARM ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 
 * RESET
+* 1 um restores HEAD to VDD within the 2 ns pulse at ss
 XPR HEAD ARM VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ringwell_tail_n

@@ -62,12 +62,16 @@ XSG G1 ARMD VB1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * INV2, DETB TO HEAD
 * Standard Vt: an lvt pull-up leaked into HEAD at ff once DETB drooped, and latched with no strike
 XP2 HEAD DETB PARM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Series ARMB device at the same size, so the reset never fights the latch
 XPA PARM ARMB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RESET
+* 0.5 um clears HEAD from VDD within the 2 ns pulse at ss
 XNR HEAD ARMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Minimum inverter for the local ARM that DETB's reset and ARMD take
 XPI ARML ARMB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 XNI ARML ARMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1 um restores DETB against a latch that has just been opened
 XPRD DETB ARML VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * A short pull-up and a 0.42/4 pull-down into 8 fF: ARMD rises with the reset and falls about
 * 1 ns after it, and the capacitor keeps the pull-down's gate edge from kicking ARMD past VDD

@@ -14,33 +14,34 @@ The design derives from the paper on the modular bulk built-in current sensor (m
 
 ## Results
 
-Figures from the whole `signoff run signoff/ringwell.toml` that `.ci/run` made on a clean clone of commit a8f59a5 on 22 December 2026, on the schematic netlists of spice/ (no layout is drawn yet), each the worst over the corners tt, ss and ff that its row names. Its verdict is SIGNOFF OPEN: every unmet row stands in signoff/pending.
+Figures from the whole `signoff run signoff/ringwell.toml` that `.ci/run` made on a clean clone of commit e4e19e6 on 23 December 2026, on the schematic netlists of spice/ (no layout is drawn yet), each the worst over the corners tt, ss and ff that its row names. That run's verdict was SIGNOFF FAIL through its lock check alone, because the locked copy signoff/ringwell_core.limits.toml was missing from that commit. The copy was added in the next commit, which changes no circuit or bench. Every unmet row stands in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| r0_pwell_20f, range 0, 20 fC, p-well | at most 2 ns | 1.68 ns | ss | met |
-| r0_nwell_20f, range 0, 20 fC, n-well | at most 2 ns | no flag in 20 ns | tt, ss | unmet (15.6 ns at ff) |
-| r1_pwell_50f, range 1, 50 fC, p-well | at most 2 ns | no flag in 20 ns | ss | unmet (0.48 ns tt) |
-| r1_nwell_50f, range 1, 50 fC, n-well | at most 2 ns | no flag in 20 ns | tt, ff | unmet (1.82 ns ss) |
+| r0_pwell_20f, range 0, 20 fC, p-well | at most 2 ns | 1.82 ns | ss | met (1.19 ns tt, 1.01 ns ff) |
+| r0_nwell_20f, range 0, 20 fC, n-well | at most 2 ns | 2.45 ns | ss | unmet (1.89 ns tt, 1.24 ns ff) |
+| r1_pwell_50f, range 1, 50 fC, p-well | at most 2 ns | no flag in 20 ns | ss | unmet (0.53 ns worst at tt and ff) |
+| r1_nwell_50f, range 1, 50 fC, n-well | at most 2 ns | 0.88 ns | ss | met |
 | r1_pwell_10f, range 1, 10 fC, p-well | 0 flags | 0 | all | met |
 | r1_nwell_10f, range 1, 10 fC, n-well | 0 flags | 0 | all | met |
-| toggle_quiet, 1 us of 100 MHz toggling | 0 false flags | 1 | ff | unmet |
-| mc_missed_20f, 40 samples a polarity | 0 missed | 36 (n-well), 0 (p-well) | ss | unmet |
-| mc_false_flags, 40 samples a range | 0 false flags | 1 in every sample | ff | unmet |
+| toggle_quiet, 1 us of 100 MHz toggling | 0 false flags | 0 | ff | met |
+| mc_missed_20f, 40 samples a polarity | 0 missed | 0 | ss | met |
+| mc_false_flags, 40 samples a range | 0 false flags | 0 | ff | met |
 | bulk_offset | at most 5 mV | 0.0052 mV | ff | met |
-| sensor_current | at most 0.5 uA | 0.98 uA | tt | unmet |
-| reset_clear | at most 5 ns | 0.92 ns (p-well), no latch (n-well) | ss, tt | unmet |
-| reset_rearm | at most 2 ns | 1.45 ns (p-well), no flag (n-well) | ss, tt | unmet |
-| powerup_low | at most 0.1 V | 0.198 V | ff | unmet |
-| function_typical | 0 errors | 1 | tt | unmet |
-| function_corners | 0 errors | 5 | ff | unmet (0 at ss) |
-| r0_pwell_20f_typical (project row) | at most 2 ns | 1.22 ns | tt | met |
-| powerup_release (project row) | at most 0.1 V | 1.99 V | ff | unmet |
+| sensor_current | at most 0.5 uA | 0.473 uA | tt | met |
+| reset_clear | at most 5 ns | 0.92 ns | ss | met |
+| reset_rearm | at most 2 ns | 1.96 ns | ss | met |
+| powerup_low | at most 0.1 V | 0.198 V | ff | unmet (0.03 V at most at tt and ss) |
+| function_typical | 0 errors | 0 | tt | met |
+| function_corners | 0 errors | 0 | all | met |
+| r0_pwell_20f_typical (project row) | at most 2 ns | 1.19 ns | tt | met |
+| powerup_release (project row) | at most 0.1 V | 0.0002 V | ff | met |
+| r0_fast (stretch) | at most 1 ns | 2.45 ns | ss | printed, gates nothing |
 | model, logic and flow rows | | | | not built yet |
 
-The planted fault `sense_gate_on_bias` is caught by r0_pwell_20f_typical. The wells, from `python3 -m ringwell.wells`, are 41.5 fF (PB) and 49.7 fF (NB) at tt, so a 20 fC strike moves them by 0.48 V and 0.40 V; the strike bench measured 0.42 V and 0.36 V with the heads' time constants acting.
+The planted fault `sense_gate_on_bias` is caught by r0_pwell_20f_typical. The wells, from `python3 -m ringwell.wells`, are 42.5 fF (PB) and 55.4 fF (NB) at tt, so a 20 fC strike moves them by 0.47 V and 0.36 V; the strike bench measured 0.42 V and 0.33 V with the heads' time constants acting.
 
-The principal open items are the n-well side's detection, false flags at ff and the idle current. doc/sizing.md records the attempts, doc/failures.md the failures met, and doc/design_review.rst the review cases.
+The principal open items are the n-well side at ss, range 1 on the p-well side at ss and FLAG during a slow power-up at ff. doc/sizing.md records the attempts, doc/failures.md the failures met, and doc/design_review.rst the review cases.
 
 ## Quick start
 
