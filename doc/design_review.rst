@@ -110,7 +110,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - G2
      - The pending row wells_diode and the failure note on floating wells said that the kit's well diodes carry no DC current. They do conduct forward: the review's probe found a 21.75 um² pw2dn at 0.70 V carrying about 30 uA at tt.
      - Record
-     - The row and the note are corrected to keep only what is true: pd2nw stands in for the n-well to substrate junction. The real cause of the power-up stop without the 1 Mohm bleeds is not found yet, so the bleeds stay in the powerup and system benches.
+     - The row and the note are corrected to keep only what is true: pd2nw stands in for the n-well to substrate junction. An operating point of a 21.75 um² pw2dn fed from 1 V through 10 kohm gives 0.70 V and 30 uA at tt. The real cause of the first circuit's power-up stop is not found. With the repaired circuit the powerup bench's 1 us ramp ran to 100 us without the 1 Mohm bleeds at tt, ss and ff, but the 1 ms ramp and the system bench were not tried without them, so the bleeds stay.
      - signoff/pending ``wells_diode`` and ``powerup_bleeds``
    * - A2
      - The first circuit's n-well tail did not flag 20 fC at tt, and both tails flagged with no strike at ff (F1, F2).

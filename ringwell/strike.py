@@ -74,7 +74,7 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
 
     # PROBES
-    # Each node at the strike and at its extreme over the window, the way it moved first
+    # Each node at the strike, and its value farthest from that level within the window
     t0, window = info["t0"], info["window"]
     for node in args.probe:
         key = f"v({node.lower()})"

@@ -14,7 +14,7 @@ The design derives from the paper on the modular bulk built-in current sensor (m
 
 ## Results
 
-Figures from the whole `signoff run signoff/ringwell.toml` that `.ci/run` made on a clean clone of commit e4e19e6 on 23 December 2026, on the schematic netlists of spice/ (no layout is drawn yet), each the worst over the corners tt, ss and ff that its row names. That run's verdict was SIGNOFF FAIL through its lock check alone, because the locked copy signoff/ringwell_core.limits.toml was missing from that commit. The copy was added in the next commit, which changes no circuit or bench. Every unmet row stands in signoff/pending.
+Figures from the whole `signoff run signoff/ringwell.toml` that `.ci/run` made on a clean clone of commit e4e19e6 on 23 December 2026, on the schematic netlists of spice/ (no layout is drawn yet), each the worst over the corners tt, ss and ff that its row names. That run's verdict was SIGNOFF FAIL through its lock check alone, because the locked copy signoff/ringwell_core.limits.toml was missing from that commit. The copy was added in commit 28c9604, which changes no circuit or bench, and `.ci/run` on a clean clone of that commit ended in SIGNOFF OPEN with the same figures. Every unmet row stands in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the circuit was built, with its cause and the fix. Delays come from `make strike` runs at the corner named (schematic, tt unless stated). Node voltages come from the same deck run with more nodes saved, and idle currents from a 200 us idle transient of ringwell_core with its wells tied through 150 kohm. Those two kinds of run were made outside the repository's commands, and no script for them is kept.
+Each entry is a failure met while the circuit was built, with its cause and the fix. Delays come from `make strike` runs at the corner named (schematic, tt unless stated), and node voltages from the same deck with more nodes saved, which `make strike PROBE=...` now does. Idle currents come from a 200 us idle transient of ringwell_core with its wells tied through 150 kohm. That transient, the diode operating point and the power-up runs without bleeds below were made outside the repository's commands, and no script for them is kept.
 
 ## Gate-on-well sense moved HEAD by 30 mV
 The published topology, a body-tied nfet_01v8_lvt of 4 um with its gate on PB and six drains on HEADN, moved HEADN by 20 to 30 mV for a 20 fC strike at tt and never flagged. The well excursion was only 0.26 V, and at that gate voltage the device gives tens of nanoamperes, while six drains put about 25 fF on HEAD. The body tie also coupled HEAD upwards by 14 mV through the drain junction at the moment of the strike.
@@ -58,7 +58,7 @@ Both sides idle at several times their share of the bias (about 1.5 times on the
 Fix: each keeper is now mirrored from three idle sense devices whose drains sit near HEAD's rest level, so the keeper carries the heads' own drain-induced gain (see "Short-channel dummies read low" below for the p-well side).
 
 ## Floating wells stopped the power-up ramps
-Below the thick ties' threshold the monitored wells float, and the ramp pushed the load's p-wells past VDD (0.56 V at a 0.25 V supply at ss) until ngspice stopped with "timestep too small". An earlier version of this note blamed the kit's well diodes for carrying no DC current. That was wrong: they conduct forward like any junction, so a p-well 0.3 V above VDD at low supply is simply below their knee. The real cause of the stop is not found yet.
+Below the thick ties' threshold the monitored wells float, and the ramp pushed the load's p-wells past VDD (0.56 V at a 0.25 V supply at ss) until ngspice stopped with "timestep too small". An earlier version of this note blamed the kit's well diodes for carrying no DC current. That was wrong: they conduct forward like any junction (a 21.75 um² pw2dn fed from 1 V through 10 kohm sits at 0.70 V with 30 uA at tt in an operating point), so a p-well 0.3 V above VDD at low supply is simply below their knee. The real cause of the stop is not found yet. With the repaired circuit the powerup bench's 1 us ramp ran to 100 us without the bleeds at tt, ss and ff. The 1 ms ramp and the system bench were not tried without them.
 
 Fix: in the powerup and system benches only, 1 Mohm from each well to its rail holds the wells through the ramp; in the system bench it fades out at 1.02 us, long before the first strike. The circuit itself is unchanged, and the ramp behaviour of a real well stays unverified.
 
