@@ -14,7 +14,7 @@ XMT1 PB RNGI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 p
 * threshold. 2/0.25 keeps the gain of 2/0.15 within 10 % with half its drain-induced gain, so the
 * tail's replica and keeper devices follow the heads.
 XMS HEAD GATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 32 fF against about 3 fF on the gate passes 90 % of the excursion
+* 32 fF against about 4 fF on the 2/0.25 gate passes close to 90 % of the excursion
 XCC GATE PB sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * A short lvt device with its gate at VBN leaks enough to hold the gate at VBN against junction
 * leakage down to ss, and its current saturates at that leakage, so the gate still follows the

@@ -27,7 +27,7 @@ XK HEAD KD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.5 nf=6 ad=0.3654 as=0.
 * INV1, HEAD TO DET
 * The pull-down is starved by a long series device rather than drawn long itself, which puts
 * the trip high without hanging a long gate on HEAD
-* lvt 2/0.35 sets a trip high above VDD/2 that HEAD reaches early in its fall
+* lvt 2/0.35 against the starved pull-down: DET rises once HEAD has fallen to about 0.7 V at ss
 XP1 DET HEAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN1 DET HEAD N1S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN1S N1S VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

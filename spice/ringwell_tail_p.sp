@@ -19,9 +19,11 @@ XNB13 NB12 VDD NB13 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.
 XNB14 NB13 VDD NB14 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNB15 NB14 VDD NB15 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNB16 NB15 VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Replica of six sense devices. XMB holds its drain below VBP, so it runs saturated like the heads
+* Replica of six sense devices. XMB holds its drain below VBP, so at tt and ss it runs saturated
+* like the heads
 XMR X VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=12 ad=3.48 as=4.06 pd=28.74 ps=33.32
-* lvt follower: X sits 0.3 V to 0.7 V below VBP, which leaves the IB stack its headroom at ss
+* lvt follower: X sits about 0.4 V (tt) and 0.7 V (ss) below VBP, which leaves the IB stack its
+* headroom at ss. At ff the replica leaks past IB and X and VBP both rest near VDD.
 XMB VSS X VBP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Four thick 0.42/20 pfets pull VBP up against the follower, a few nanoamperes
 XPF1 PF1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
