@@ -1,5 +1,5 @@
 * ringwell_head_p: n-well tie and sense device
-.subckt ringwell_head_p NB HEAD RNGB VBP ARM VDD VSS
+.subckt ringwell_head_p NB HEAD RNGB VBP ARM ARMB VDD VSS
 
 * TIES
 * Thick oxide: 0.42/1.5 gives R0 of 90 to 240 kohm over corners with a third of the channel
@@ -16,12 +16,15 @@ XMS HEAD GATE VDD NB sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16
 XDW VSS NB sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=8.6
 * 32 fF against about 5 fF on the gate passes 85 % of the excursion
 XCC GATE NB sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* GATE LEAK
 * A short lvt device with its gate at VBP holds the gate at VBP, as in the p-well head
 XRB GATE VBP VBP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GATE REFRESH
-* Connects the gate to VBP whenever the tail is disarmed, as in the p-well head. Its charge at
-* turn-off lifts the gate, away from a false flag.
-XSW GATE ARM VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Connects the gate to VBP whenever the tail is disarmed, with a half-area dummy as in the
+* p-well head
+XSW GATE ARM VBP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+XSWD GATE ARMB GATE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends ringwell_head_p

@@ -16,27 +16,27 @@ XDUT pb0 pb1 pb2 pb3 pb4 pb5 nb0 nb1 nb2 nb3 nb4 nb5 rst en rngp flag vdd 0 ring
 CFLAG flag 0 50f
 
 * CLOCKS
-* The clock starts 8 ns before the release, so the sensor arms into running logic. Even chains
-* take it and odd chains its complement, so every edge moves wells both ways at once.
+* The clock starts 8 ns before the release, so the sensor arms into running logic. Every chain
+* takes the same phase, so each edge moves all six wells of a polarity the same way at once,
+* which sums six heads' current on HEAD where opposite phases cancel part of it.
 VCLK clk_src 0 PULSE(0 {vdd} 2n 50p 50p 4.95n 10n)
-VCLKB clkb_src 0 PULSE({vdd} 0 2n 50p 50p 4.95n 10n)
 
 * MONITORED LOAD
 XBIN0 clk_src in0 vdd 0 ringwell_tb_buf
 XCH0 in0 out0 pb0 nb0 y5_0 y6_0 vdd 0 ringwell_load_chain
 COUT0 out0 0 2f
-XBIN1 clkb_src in1 vdd 0 ringwell_tb_buf
+XBIN1 clk_src in1 vdd 0 ringwell_tb_buf
 XCH1 in1 out1 pb1 nb1 y5_1 y6_1 vdd 0 ringwell_load_chain
 COUT1 out1 0 2f
 XBIN2 clk_src in2 vdd 0 ringwell_tb_buf
 XCH2 in2 out2 pb2 nb2 y5_2 y6_2 vdd 0 ringwell_load_chain
 COUT2 out2 0 2f
-XBIN3 clkb_src in3 vdd 0 ringwell_tb_buf
+XBIN3 clk_src in3 vdd 0 ringwell_tb_buf
 XCH3 in3 out3 pb3 nb3 y5_3 y6_3 vdd 0 ringwell_load_chain
 COUT3 out3 0 2f
 XBIN4 clk_src in4 vdd 0 ringwell_tb_buf
 XCH4 in4 out4 pb4 nb4 y5_4 y6_4 vdd 0 ringwell_load_chain
 COUT4 out4 0 2f
-XBIN5 clkb_src in5 vdd 0 ringwell_tb_buf
+XBIN5 clk_src in5 vdd 0 ringwell_tb_buf
 XCH5 in5 out5 pb5 nb5 y5_5 y6_5 vdd 0 ringwell_load_chain
 COUT5 out5 0 2f
