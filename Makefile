@@ -13,20 +13,33 @@ TEMP ?=
 HIT ?= 1
 PROBE ?=
 
-.PHONY: all test signoff strike
+.PHONY: all deps test signoff strike
 
 all: size
 
 include mk/tables.mk
+include mk/layout.mk
+include mk/crossings.mk
 
-strike:
+# PYTHON PACKAGES
+# Installed once into the running interpreter, so the quick start works on a fresh machine
+DEPS_STAMP := build/.deps
+deps: $(DEPS_STAMP)
+$(DEPS_STAMP): pyproject.toml
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy gdstk pytest
+	mkdir -p build && touch $@
+
+strike: $(DEPS_STAMP)
 	$(PYTHON) -m ringwell.strike --range $(RANGE) --qf $(QF) --tf $(TF) --pol $(POL) \
 		--corner $(CORNER) --hit $(HIT) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) \
 		$(if $(PROBE),--probe $(PROBE))
 
-test:
+test: $(DEPS_STAMP)
 	$(PYTHON) -m pytest -q
+	$(MAKE) layout
 	$(SIGNOFF) run signoff/ringwell.toml
+	$(SIGNOFF) run signoff/ringwell_core.toml
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run signoff/ringwell.toml
+	$(SIGNOFF) run signoff/ringwell_core.toml

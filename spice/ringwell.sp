@@ -6,11 +6,4 @@ XCORE PB0 PB1 PB2 PB3 PB4 PB5 NB0 NB1 NB2 NB3 NB4 NB5 ARM ARMB RNGI RNGB DET DET
 + ringwell_core
 XOUT DET DETB ARM FLAG VDD VSS ringwell_outbuf
 
-* WIRE LOADS
-* Estimated: ARM and ARMB cross the core, about 40 um each
-CWA ARM VSS 6f
-CWAB ARMB VSS 6f
-CWRI RNGI VSS 6f
-CWRB RNGB VSS 6f
-
 .ends ringwell

@@ -20,11 +20,4 @@ XHP4 NB4 HEADP RNGB VBP ARM ARMB VDD VSS ringwell_head_p
 XHP5 NB5 HEADP RNGB VBP ARM ARMB VDD VSS ringwell_head_p
 XTP HEADP ARMB DETB VBP VDD VSS ringwell_tail_p
 
-* WIRE LOADS
-* Estimated: each HEAD runs about 30 um of metal 1 past six heads, and each tail output about 10 um
-CWHN HEADN VSS 5f
-CWHP HEADP VSS 5f
-CWD DET VSS 2f
-CWDB DETB VSS 2f
-
 .ends ringwell_core

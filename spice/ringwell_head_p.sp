@@ -12,8 +12,6 @@ XMT1 NB RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.37 ad=0.29 as=0.29 pd=2.58 
 * lvt 4/0.35 in two fingers, biased at VBP through XRB, with its body on NB. The strike then
 * drives gate and body together, which halved the flag delay at tt and ss against the gate alone.
 XMS HEAD GATE VDD NB sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
-* The sense device's own n-well, about 2.4 x 1.9 um, wired to NB
-XDW VSS NB sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=8.6
 * 32 fF against about 5 fF on the gate passes 85 % of the excursion
 XCC GATE NB sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 

@@ -30,24 +30,33 @@ XD2 KD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.5
 XD3 KD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * lvt keeps KD near VDD, so the three share the heads' drain-induced gain
 XKD KD KD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Six times XKD: three times the six idle heads' current, and a small channel on HEAD in triode
-XK HEAD KD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.5 nf=6 ad=0.3654 as=0.4872 pd=3.26 ps=4.84
+* Eight times XKD: about four times the six idle heads' current. At six times, 2 of 40 mismatch
+* samples flagged at ff with six chains toggling in phase.
+XK HEAD KD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.5 nf=8 ad=0.4872 as=0.609 pd=4.84 ps=6.42
 
-* INV1, HEAD TO DET
+* INV1, HEAD TO LAT
 * The pull-down is starved by a long series device rather than drawn long itself, which puts
 * the trip high without hanging a long gate on HEAD
-* lvt 2/0.35 against the starved pull-down: DET rises once HEAD has fallen to about 0.7 V at ss
-XP1 DET HEAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN1 DET HEAD N1S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* lvt 2/0.35 against the starved pull-down: LAT rises once HEAD has fallen to about 0.7 V at ss
+XP1 LAT HEAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN1 LAT HEAD N1S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN1S N1S VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* INV2, DET TO HEAD
-* 0.84 um pulls HEAD down once DET rises. It sits on an ARM device, so the reset never fights the latch
-XN2 HEAD DET NARM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+* INV2, LAT TO HEAD
+* 0.84 um pulls HEAD down once LAT rises. It sits on an ARM device, so the reset never fights the latch
+XN2 HEAD LAT NARM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 XNA NARM ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 
 * RESET
 * 1 um restores HEAD to VDD within the 2 ns pulse at ss
 XPR HEAD ARM VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* DET BUFFER
+* The latch node stays inside the tail, since the route of DET to the output stage is about
+* 25 fF. The first stage trips low and the second high, to pass a rising LAT early.
+XBN1 LATB LAT VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+XBP1 LATB LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBN2 DET LATB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBP2 DET LATB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends ringwell_tail_n

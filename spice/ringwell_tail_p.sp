@@ -45,13 +45,13 @@ XKD KD KD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 * Eight times XKD: four times the six idle heads' current, enough that a mismatch of the mirror leaves HEAD at rest
 XK HEAD KD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.5 nf=8 ad=0.4872 as=0.609 pd=4.84 ps=6.42
 
-* INV1, HEAD TO DETB
+* INV1, HEAD TO LAT
 * HEAD reaches G1 through 18 fF, about 0.85 of its rise, so the trip no longer waits for a threshold
 XCS HEAD G1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * 1/0.35 rests at a sixteenth of XP1's current. At 0.15 um its drain-induced gain ate that margin at ff
-XN1 DETB G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* One sense device as the pull-up, so DETB's margin follows the heads' bias
-XP1 DETB VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+XN1 LAT G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* One sense device as the pull-up, so LAT's margin follows the heads' bias
+XP1 LAT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 * One sense device into sixteen XN1 in parallel sets G1's rest level
 XD4 VB1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 XB1 VB1 VB1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
@@ -61,24 +61,32 @@ XCB1 VB1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XRL G1 VB1 VB1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSG G1 ARMD VB1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* INV2, DETB TO HEAD
-* Standard Vt: an lvt pull-up leaked into HEAD at ff once DETB drooped, and latched with no strike
-XP2 HEAD DETB PARM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* INV2, LAT TO HEAD
+* Standard Vt: an lvt pull-up leaked into HEAD at ff once LAT drooped, and latched with no strike
+XP2 HEAD LAT PARM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Series ARMB device at the same size, so the reset never fights the latch
 XPA PARM ARMB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RESET
 * 0.5 um clears HEAD from VDD within the 2 ns pulse at ss
 XNR HEAD ARMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Minimum inverter for the local ARM that DETB's reset and ARMD take
+* Minimum inverter for the local ARM that LAT's reset and ARMD take
 XPI ARML ARMB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 XNI ARML ARMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 1 um restores DETB against a latch that has just been opened
-XPRD DETB ARML VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um restores LAT against a latch that has just been opened
+XPRD LAT ARML VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * A short pull-up and a 0.42/4 pull-down into 8 fF: ARMD rises with the reset and falls about
 * 1 ns after it, and the capacitor keeps the pull-down's gate edge from kicking ARMD past VDD
 XPD ARMD ARML VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XND ARMD ARML VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCD ARMD VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* DETB BUFFER
+* The latch node stays inside the tail, as in the p-well tail. The first stage trips high and
+* the second low, to pass a falling LAT early.
+XBP1 LATB LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+XBN1 LATB LAT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBP2 DETB LATB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+XBN2 DETB LATB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ringwell_tail_p

@@ -346,10 +346,15 @@ def test_cli_exit_status_as_module():
 
 # GENERATED CASES
 
+# Cases of the crossing and mismatch summaries are written by hand
+HAND_WRITTEN = ("crossings", "mc")
+
+
 def test_cases_match_generator():
     expected = make_cases.cases()
     on_disk = {str(path.relative_to(CASES)) for path in CASES.rglob("*")
-               if path.is_file() and path.name != "make_cases.py" and "__pycache__" not in path.parts}
+               if path.is_file() and path.name != "make_cases.py" and "__pycache__" not in path.parts
+               and path.relative_to(CASES).parts[0] not in HAND_WRITTEN}
     assert on_disk == set(expected)
     for relative, content in expected.items():
         assert (CASES / relative).read_bytes() == content, relative

@@ -1,0 +1,1194 @@
+import argparse
+import dataclasses
+import fnmatch
+import os
+import re
+from collections import defaultdict
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = "ringwell_core"
+SCHEMATIC = ["ringwell_core", "ringwell_head_n", "ringwell_head_p", "ringwell_tail_n", "ringwell_tail_p"]
+
+# LAYERS
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvi": (75, 20), "npc": (95, 20),
+}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
+
+MOS = {
+    "sky130_fd_pr__nfet_01v8": ("n", False, False),
+    "sky130_fd_pr__nfet_01v8_lvt": ("n", True, False),
+    "sky130_fd_pr__pfet_01v8": ("p", False, False),
+    "sky130_fd_pr__pfet_01v8_lvt": ("p", True, False),
+    "sky130_fd_pr__nfet_g5v0d10v5": ("n", False, True),
+    "sky130_fd_pr__pfet_g5v0d10v5": ("p", False, True),
+}
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# DIMENSIONS, NM
+GRID = 5
+CONTACT = 170
+CONTACT_PITCH = 360
+COLUMN = 260
+TRACK = 260
+STRAP = 140
+RAIL = 600
+TRACK_SPACE = 200
+CHANNEL_MARGIN = 400
+ROW_MARGIN = 250
+ROW_SEPARATION = 3000
+GUARD = 1000
+PAD = 370
+
+WELL_PIN = re.compile(r"[PN]B\d+$")
+SUPPLIES = {"VDD", "VSS"}
+PROBED = ["HEADN", "HEADP", "VBN", "VBP"]
+CRITICAL = re.compile(r"^HEAD[NP]$")
+PART = re.compile(r"(.+)\[(\d+):(\d+)\]")
+SWITCHING = {"ARM", "ARMB", "RNGI", "RNGB", "DET", "DETB", "XTP.ARML", "XTP.ARMD", "XTP.PARM", "XTN.NARM"}
+# Nets kept off the channels, joined in li beside their row
+LOCAL = re.compile(r"^XTP\.G1$|\.LATB?$")
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+def nm(text):
+    value = float(re.sub(r"u$", "", text))
+    result = round(value * 1000)
+    if result % GRID:
+        raise ValueError(f"{text} is off the {GRID} nm grid")
+    return result
+
+
+# SCHEMATIC
+
+@dataclasses.dataclass
+class Device:
+    name: str
+    model: str
+    nets: list
+    params: dict
+
+    @property
+    def w(self):
+        return nm(self.params["w"])
+
+    @property
+    def l(self):
+        return nm(self.params["l"])
+
+    @property
+    def nf(self):
+        return int(float(self.params.get("nf", 1)))
+
+
+def read_subcircuits(paths):
+    subcircuits = {}
+    for path in paths:
+        lines = []
+        for raw in path.read_text().splitlines():
+            line = re.split(r"\s[;$]", raw)[0].rstrip()
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        current = None
+        for line in lines:
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt":
+                current = {"ports": [word for word in words[2:] if "=" not in word], "elements": []}
+                subcircuits[words[1].lower()] = current
+            elif head == ".ends":
+                current = None
+            elif current is not None:
+                nodes = [word for word in words[1:] if "=" not in word]
+                params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+                current["elements"].append((words[0], nodes, params))
+    return subcircuits
+
+
+def flatten(subcircuits, name, prefix="", mapping=None, devices=None, skipped=None):
+    devices = [] if devices is None else devices
+    skipped = [] if skipped is None else skipped
+    mapping = mapping or {}
+    circuit = subcircuits[name]
+
+    def net(local):
+        return mapping.get(local, prefix + local)
+
+    for element, nodes, params in circuit["elements"]:
+        path = prefix + element
+        if element[0].upper() != "X":
+            skipped.append(path)
+            continue
+        model, pins = nodes[-1], [net(node) for node in nodes[:-1]]
+        if model.lower() in subcircuits:
+            inner = dict(zip(subcircuits[model.lower()]["ports"], pins))
+            flatten(subcircuits, model.lower(), path + ".", inner, devices, skipped)
+        elif model in MOS or model == MIM:
+            devices.append(Device(path, model, pins, params))
+        else:
+            raise ValueError(f"{path}: no drawing for {model}")
+    return devices, skipped
+
+
+def local_nets(subcircuits, name):
+    """{instance path: {port: global net}} for every subcircuit instance under name."""
+    found = {}
+    for element, nodes, _ in subcircuits[name]["elements"]:
+        model = nodes[-1].lower()
+        if element[0].upper() == "X" and model in subcircuits:
+            found[element] = dict(zip(subcircuits[model]["ports"], nodes[:-1]))
+    return found
+
+
+# ITEMS
+
+@dataclasses.dataclass
+class Terminal:
+    net: str
+    x: int
+    y: int
+    side: str
+
+
+@dataclasses.dataclass
+class Item:
+    shapes: list
+    terminals: list
+    width: int
+    diff: tuple = None
+    implant: str = None
+    well: str = None
+    thick: bool = False
+    tabs: list = dataclasses.field(default_factory=list)
+    tap_of: str = None
+    stretch: tuple = None
+    abut: bool = False
+
+    @property
+    def key(self):
+        return (self.well, self.thick)
+
+
+def contact_positions(span, edge):
+    count = max(1, (span - 2 * edge - CONTACT) // CONTACT_PITCH + 1)
+    start = snap((span - (count - 1) * CONTACT_PITCH - CONTACT) / 2)
+    return [start + index * CONTACT_PITCH for index in range(count)]
+
+
+def stacked_contacts(shapes, x_center, positions):
+    """Licon, li, mcon and a metal 1 strip on a vertical line of contacts."""
+    x0, x1 = x_center - CONTACT // 2, x_center + CONTACT // 2
+    for y in positions:
+        shapes += [("licon", x0, y, x1, y + CONTACT), ("mcon", x0, y, x1, y + CONTACT)]
+    shapes.append(("li", x0, positions[0] - 85, x1, positions[-1] + CONTACT + 85))
+    shapes.append(("met1", x_center - COLUMN // 2, positions[0] - 60, x_center + COLUMN // 2, positions[-1] + CONTACT + 60))
+
+
+def poly_contact(shapes, x_center, y0):
+    """A poly pad of PAD nm square with its contact, from y0 up."""
+    x0 = x_center - PAD // 2
+    shapes += [("poly", x0, y0, x0 + PAD, y0 + PAD), ("npc", x0, y0, x0 + PAD, y0 + PAD)]
+    shapes += [("licon", x_center - 85, y0 + 100, x_center + 85, y0 + 270),
+               ("mcon", x_center - 85, y0 + 100, x_center + 85, y0 + 270),
+               ("li", x_center - 85, y0 + 10, x_center + 85, y0 + 360),
+               ("met1", x_center - COLUMN // 2, y0 + 40, x_center + COLUMN // 2, y0 + 330)]
+
+
+def mos(device, first=0, count=None):
+    """Vertical gates in a horizontal diffusion: source and drain columns leave downward, the gate upward."""
+    polarity, lvt, thick = MOS[device.model]
+    drain, gate, source, _ = device.nets
+    count = device.nf if count is None else count
+    width_finger = device.w // device.nf
+    if width_finger * device.nf != device.w:
+        raise ValueError(f"{device.name}: w is not a whole number of fingers")
+    length, sd = device.l, 360 if thick else 300
+    pitch = length + sd
+    width = (count + 1) * sd + count * length
+    shapes = [("diff", 0, 0, width, width_finger)]
+    terminals = []
+    for region in range(count + 1):
+        x_center = region * pitch + sd // 2
+        positions = contact_positions(width_finger, 60)
+        stacked_contacts(shapes, x_center, positions)
+        net = source if (first + region) % 2 == 0 else drain
+        terminals.append(Terminal(net, x_center, positions[0] + CONTACT // 2, "down"))
+    top = width_finger + 200
+    for finger in range(count):
+        x0 = sd + finger * pitch
+        shapes.append(("poly", x0, -130, x0 + length, top + PAD))
+    if count > 1:
+        shapes.append(("poly", sd, top, width - sd, top + PAD))
+    x_gate = snap(width / 2)
+    poly_contact(shapes, x_gate, top)
+    terminals.append(Terminal(gate, x_gate, top + 100, "up"))
+    if lvt:
+        shapes.append(("lvtn", sd - 180, -180, width - sd + 180, width_finger + 180))
+    return Item(shapes, terminals, width, (0, 0, width, width_finger), polarity,
+                device.nets[3] if polarity == "p" else None, thick)
+
+
+def stack(devices, turned=()):
+    """Long devices turned on end, side by side under one poly sheet: contacts at both ends, gate pad at the left.
+
+    The first device's drain is at the top, or at the bottom if it is named in turned.
+    """
+    kinds = {MOS[device.model] for device in devices}
+    gates = {device.nets[1] for device in devices}
+    bodies = {device.nets[3] for device in devices}
+    if len(kinds) != 1 or len(gates) != 1 or len(bodies) != 1:
+        raise ValueError(f"a stack needs one kind, gate and body: {[device.name for device in devices]}")
+    (polarity, lvt, thick), gate = kinds.pop(), gates.pop()
+    sd, space = (360 if thick else 300), 500
+    shapes, terminals = [], []
+    x, previous, top_net, bottom_net = PAD + 150, None, None, None
+    for device in devices:
+        if device.nf != 1:
+            raise ValueError(f"{device.name}: a stacked device has one finger")
+        drain, _, source, _ = device.nets
+        if top_net in (drain, source):
+            top_net, bottom_net = top_net, source if top_net == drain else drain
+        elif bottom_net in (drain, source):
+            top_net, bottom_net = source if bottom_net == drain else drain, bottom_net
+        else:
+            top_net, bottom_net = (source, drain) if device.name in turned else (drain, source)
+        w, length = device.w, device.l
+        shapes.append(("diff", x, 0, x + w, 2 * sd + length))
+        shapes.append(("poly", x - 130, sd, x + w + 130, sd + length))
+        if previous:
+            x_prev, length_prev = previous
+            shapes.append(("poly", x_prev, sd, x - 130, sd + min(length, length_prev)))
+        for y, net, side in ((sd + length + (sd - CONTACT) // 2, top_net, "up"), ((sd - CONTACT) // 2, bottom_net, "down")):
+            xs = contact_positions(w, 60)
+            for x_contact in xs:
+                shapes += [("licon", x + x_contact, y, x + x_contact + CONTACT, y + CONTACT),
+                           ("mcon", x + x_contact, y, x + x_contact + CONTACT, y + CONTACT)]
+            x_center = x + snap(w / 2)
+            # The li meets the contacts' ends only, so the two ends of a short device keep their space
+            shapes.append(("li", x + xs[0] - 85, y, x + xs[-1] + CONTACT + 85, y + CONTACT))
+            shapes.append(("met1", min(x + xs[0] - 60, x_center - COLUMN // 2), y - 60,
+                           max(x + xs[-1] + CONTACT + 60, x_center + COLUMN // 2), y + CONTACT + 60))
+            terminals.append(Terminal(net, x_center, y, side))
+        previous = (x + w + 130, length)
+        x += w + space
+    width = x - space
+    first_length = devices[0].l
+    pad_y = sd + max(0, first_length - PAD)
+    poly_contact(shapes, PAD // 2, pad_y)
+    shapes.append(("poly", PAD // 2, pad_y, PAD + 150 - 120, pad_y + PAD))
+    terminals.append(Terminal(gate, PAD // 2, pad_y + 100, "up"))
+    height = max(2 * sd + device.l for device in devices)
+    if lvt:
+        shapes.append(("lvtn", PAD + 150 - 180, sd - 180, width + 180, sd + max(d.l for d in devices) + 180))
+    return Item(shapes, terminals, width, (PAD + 150, 0, width, height), polarity,
+                devices[0].nets[3] if polarity == "p" else None, thick)
+
+
+def tap(kind, net, thick=False, height=420):
+    """A substrate tap (kind p) or a well tap (kind n); in a row it grows to the height of its neighbours."""
+    shapes = [("tap", 0, 0, 410, height)]
+    positions = contact_positions(height, 60)
+    stacked_contacts(shapes, 205, positions)
+    return Item(shapes, [Terminal(net, 205, positions[0] + CONTACT // 2, "down")], 410, (0, 0, 410, height),
+                "p" if kind == "p" else "n", net if kind == "n" else None, thick,
+                tap_of=net if kind == "n" else None, stretch=(kind, net, thick))
+
+
+def mim(device):
+    """Plates above two via stacks: the top plate's at the left, the bottom plate's at the right."""
+    top_net, bottom_net = device.nets
+    w, l = device.w, device.l
+    if w < 1400:
+        raise ValueError(f"{device.name}: too narrow for two via stacks")
+    y_cap = 2100
+    shapes = [("capm", 200, y_cap, 200 + w, y_cap + l),
+              ("met4", 200, y_cap, 200 + w, y_cap + l),
+              ("met3", 0, y_cap - 200, w + 400, y_cap + l + 200)]
+    for x in range(400, w - 200 + 1, 400):
+        for y in range(y_cap + 200, y_cap + l - 400 + 1, 400):
+            shapes.append(("via3", x, y, x + 200, y + 200))
+    x_top, x_bottom = 300, w + 100
+    shapes += [("met4", 0, 0, 600, y_cap + 300), ("via3", 200, 200, 400, 400), ("met3", 0, 0, 600, 600)]
+    shapes.append(("met3", x_bottom - 300, 0, x_bottom + 300, y_cap))
+    for x in (x_top, x_bottom):
+        shapes += [("via2", x - 100, 200, x + 100, 400), ("met2", x - 200, 100, x + 200, 500),
+                   ("via1", x - 75, 225, x + 75, 375), ("met1", x - COLUMN // 2, 100, x + COLUMN // 2, 500)]
+    terminals = [Terminal(top_net, x_top, 300, "down"), Terminal(bottom_net, x_bottom, 300, "down")]
+    tabs = [(bottom_net, w // 2 - 100, w // 2 + 500, y_cap + l + 200, "up")]
+    return Item(shapes, terminals, w + 400, tabs=tabs)
+
+
+# HEADS
+# A head is one cell: the thick tie at the bottom under its capacitor, a line of thin devices
+# turned gates down above it, and the gate's via stack over the switches. Its own nets stay in
+# li and metal 1 inside; the shared ones leave upward, the well pin downward in metal 3.
+
+LANE_SPACE = 520
+
+
+def moved(shapes, dx, dy):
+    return [(layer, a + dx, b + dy, c + dx, d + dy) for layer, a, b, c, d in shapes]
+
+
+def via_stack(x, y, low, high):
+    """Vias and their pads from metal low up to metal high at one point."""
+    pads = {1: ("met1", 130, 165), 2: ("met2", 200, 200), 3: ("met3", 300, 300), 4: ("met4", 300, 300)}
+    cuts = {1: ("via1", 75), 2: ("via2", 100), 3: ("via3", 100)}
+    shapes = []
+    for level in range(low, high + 1):
+        layer, half_x, half_y = pads[level]
+        shapes.append((layer, x - half_x, y - half_y, x + half_x, y + half_y))
+        if level < high:
+            layer, half = cuts[level]
+            shapes.append((layer, x - half, y - half, x + half, y + half))
+    return shapes
+
+
+def plate(device, x0, y0):
+    """A MIM capacitor whose metal 3 bottom plate starts at (x0, y0), its top plate filled with vias."""
+    w, l = device.w, device.l
+    x1, y1 = x0 + 140, y0 + 140
+    shapes = [("met3", x0, y0, x1 + w + 140, y1 + l + 140), ("capm", x1, y1, x1 + w, y1 + l),
+              ("met4", x1, y1, x1 + w, y1 + l)]
+    for x in range(x1 + 200, x1 + w - 400 + 1, 400):
+        for y in range(y1 + 200, y1 + l - 400 + 1, 400):
+            shapes.append(("via3", x, y, x + 200, y + 200))
+    return shapes
+
+
+class Cell:
+    """A head's drawing: devices placed by name, their columns and gate pads, and the shared nets' exits."""
+
+    def __init__(self, parts, top, bias=0):
+        self.parts, self.top, self.bias = parts, top, bias
+        self.shapes, self.terminals, self.placed = [], [], {}
+
+    def add(self, name, x, y, first=0, turned=True):
+        item = mos(self.parts[name], first)
+        item = turned_over(item) if turned else item
+        self.shapes += moved(item.shapes, x, y)
+        self.placed[name] = (x, y, item)
+        return x + item.width
+
+    def line(self, order, y, x=0):
+        """Devices turned over left to right from x with their tops at y; returns the right end."""
+        for name, first, space in order:
+            x = self.add(name, x, y, first) + space
+        return x - space
+
+    def column(self, name, index):
+        x0, y0, item = self.placed[name]
+        return x0 + item.terminals[index].x, y0 + item.terminals[index].y
+
+    def pad(self, name):
+        """The gate pad's x and the bottom and top of its metal 1."""
+        x0, y0, item = self.placed[name]
+        finger = self.parts[name].w // self.parts[name].nf
+        if item.terminals[-1].side == "up":
+            return x0 + item.terminals[-1].x, y0 + finger + 240, y0 + finger + 530
+        return x0 + item.terminals[-1].x, y0 - finger - 530, y0 - finger - 240
+
+    def right_gap(self, name):
+        x0, _, item = self.placed[name]
+        return x0 + item.width + LANE_SPACE // 2
+
+    def lane(self, net, x_pad, y0, y1, x_lane, y_exit=None):
+        """A gate pad's metal 1 run to a lane between devices and up it."""
+        y_exit = self.top + 200 if y_exit is None else y_exit
+        self.shapes.append(("met1", min(x_pad - 130, x_lane - 80), y0, max(x_pad + 130, x_lane + 80), y1))
+        self.shapes.append(("met1", x_lane - 80, y0, x_lane + 80, y_exit))
+        if net:
+            self.terminals.append(Terminal(net, x_lane, y_exit, "up"))
+
+    def exit(self, name, index, net_index):
+        self.terminals.append(Terminal(self.parts[name].nets[net_index], *self.column(name, index), "up"))
+
+    def li_up(self, name, index, y):
+        x_col, y_col = self.column(name, index)
+        self.shapes.append(("li", x_col - 85, y_col - 100, x_col + 85, y))
+        return x_col
+
+    def bare(self, x_at, y0, y1):
+        """Leaves the contacts on x_at between y0 and y1 to li alone, without mcon and metal 1."""
+        for shape in [shape for shape in self.shapes if shape[0] in ("mcon", "met1") and shape[1] + shape[3] == 2 * x_at
+                      and shape[2] < y1 and shape[4] > y0]:
+            self.shapes.remove(shape)
+
+    def item(self, pitch, tabs):
+        """The head with its shared exits on the row's baseline, so the devices beside it in the row reach the same channel."""
+        shift = max(t.y for t in self.terminals)
+        return Item(moved(self.shapes, 0, -shift), [dataclasses.replace(t, y=t.y - shift) for t in self.terminals], pitch,
+                    tabs=[(net, a, b, y - shift, side) for net, a, b, y, side in tabs], abut=True)
+
+    def tap(self, kind, net, x, y, thick=False):
+        self.shapes += moved(tap(kind, net, thick).shapes, x, y)
+        return x + 205
+
+    def jog(self, x0, x1, y):
+        """A metal 2 jog between two metal 1 lanes."""
+        self.shapes += via_stack(x0, y, 1, 2) + via_stack(x1, y, 1, 2)
+        self.shapes.append(("met2", min(x0, x1), y - 135, max(x0, x1), y + 135))
+
+    def bias_join(self, y):
+        """Joins the switch's bias column to the leak device's, which leaves for both, clear of the switches' gate lanes."""
+        x_bias, y_bias = self.column("XRB", self.bias)
+        x_switch, y_switch = self.column("XSW", 1)
+        self.shapes += [("met1", x_bias - 130, y_bias, x_bias + 130, y), ("met1", x_switch - 130, y_switch, x_switch + 130, y)]
+        self.jog(x_bias, x_switch, y)
+        self.terminals.append(Terminal(self.parts["XRB"].nets[2], x_bias, y, "up"))
+
+    def bare_columns(self, columns):
+        for name, index in columns:
+            x0, y0, item = self.placed[name]
+            low, high = sorted((y0, y0 - self.parts[name].w // self.parts[name].nf))
+            self.bare(self.column(name, index)[0], low, high)
+
+    def gate_island(self, name, y_plate):
+        """The gate's via stack on a column of name, with the top plate's metal 4 run to it."""
+        x, y = self.column(name, 0)[0], self.top + 350
+        self.shapes.append(("met1", x - 130, self.top - 355, x + 130, y))
+        self.shapes += via_stack(x, y, 1, 4)
+        self.shapes.append(("met4", x - 300, y_plate + 2000, x + 300, y + 300))
+
+    def bias_tie(self, name, index):
+        """Ties a device's gate pad to one of its columns in li."""
+        x_bias, y0, y1 = self.pad(name)
+        x_source = self.column(name, index)[0]
+        self.shapes += [("li", min(x_source, x_bias) - 85, y0 - 30, max(x_source, x_bias) + 85, y1 + 30),
+                        ("li", x_source - 85, y0 - 30, x_source + 85, self.top - 500)]
+
+
+def head_n(parts):
+    # The leak device turns its gate column to the sense drain, so the bias leaves clear of HEAD
+    top, pitch = 3500, 6700
+    cell = Cell(parts, top, bias=1)
+    shapes = cell.shapes
+    end = cell.line([("XMT1", 0, LANE_SPACE), ("XMS", 0, 400), ("XRB", 1, LANE_SPACE), ("XSWD", 0, LANE_SPACE), ("XSW", 1, 0)], top)
+
+    # TIE
+    tie = mos(parts["XMT0"])
+    x_tie = cell.column("XMT1", 0)[0] - tie.terminals[0].x
+    cell.add("XMT0", x_tie, 0, turned=False)
+    x_sense = cell.placed["XMS"][0]
+    shapes += [("hvi", -180, -380, pitch - 180, 1240), ("nsdm", -155, -125, pitch - 155, 545),
+               ("nsdm", -150, top - 1125, pitch - 150, top + 125), ("nsdm", x_sense - 125, top - 1625, x_sense + 975, top),
+               ("psdm", 375, 1575, 1035, 2245)]
+    # The tie's gap takes a substrate tap, so no n-diffusion of the head is out of latch-up reach
+    x_tap = cell.tap("p", "VSS", 500, 1700)
+    cell.bare(x_tap, 1700, 2120)
+    shapes.append(("li", cell.column("XMT1", 0)[0], 1825, x_tap, 1995))
+
+    # CAPACITOR AND WELL
+    x_plate, y_plate = cell.column("XMT1", 1)[0] + 100, -2000
+    shapes += plate(parts["XCC"], x_plate, y_plate)
+    shapes += via_stack(cell.column("XMT0", 1)[0], 210, 1, 3)
+    x_drain, y_drain = cell.column("XMT1", 1)
+    shapes += via_stack(x_drain, y_drain, 1, 3)
+    shapes.append(("met3", x_drain - 300, y_plate + 3980, x_drain + 300, y_drain + 300))
+    tabs = [(parts["XMT0"].nets[0], x_plate + 1940, x_plate + 2340, y_plate, "down")]
+
+    # SUPPLY AND GATE
+    x_left = cell.li_up("XMT1", 0, top + 365)
+    x_right = cell.li_up("XMS", 0, top + 365)
+    shapes += [("li", x_left - 85, top + 195, x_right + 85, top + 365), ("li", x_left - 85, 0, x_left + 85, top)]
+    x_gate, y0, _ = cell.pad("XMS")
+    x_lane = cell.column("XMS", 1)[0] + 350
+    shapes += [("li", x_gate - 85, y0 + 10, x_lane + 85, y0 + 180), ("li", x_lane - 85, y0 + 10, x_lane + 85, top + 365)]
+    ends = [cell.li_up(name, index, top + 365) for name, index in (("XRB", 0), ("XSWD", 0), ("XSWD", 1), ("XSW", 0))]
+    shapes.append(("li", x_lane - 85, top + 195, max(ends) + 85, top + 365))
+    cell.bias_tie("XRB", 1)
+    cell.gate_island("XSWD", y_plate)
+    cell.bare_columns([("XMT1", 0), ("XRB", 0), ("XSWD", 1), ("XSW", 0)])
+    cell.bare(cell.column("XMT0", 0)[0], 0, 420)
+    for name in ("XMS", "XRB"):
+        cell.bare(*cell.pad(name))
+
+    # SHARED
+    # VSS leaves over the tie, so no supply column runs beside the sense drain's
+    x_ground = (x_left + cell.right_gap("XMT1")) // 2
+    shapes += [("mcon", x_ground - 85, top + 195, x_ground + 85, top + 365), ("met1", x_ground - 130, top + 135, x_ground + 130, top + 425)]
+    cell.terminals.append(Terminal(parts["XMS"].nets[2], x_ground, top + 280, "up"))
+    cell.bare_columns([("XMS", 0)])
+    cell.exit("XMS", 1, 0)
+    cell.bias_join(top + 900)
+    cell.lane(parts["XMT1"].nets[1], *cell.pad("XMT1"), cell.right_gap("XMT1"))
+    cell.lane(parts["XMT0"].nets[1], *cell.pad("XMT0"), cell.right_gap("XRB"))
+    cell.lane(parts["XSWD"].nets[1], *cell.pad("XSWD"), cell.right_gap("XSWD"))
+    cell.lane(parts["XSW"].nets[1], *cell.pad("XSW"), end + LANE_SPACE // 2)
+    return cell.item(pitch, tabs)
+
+
+def head_p(parts):
+    """As the p-well head, with the sense device in its own well on the pin above the other devices."""
+    top, upper, pitch = 4100, 7750, 6400
+    cell = Cell(parts, top, bias=1)
+    shapes = cell.shapes
+    x_tap = cell.tap("n", "VDD", 0, top - 420)
+    end = cell.line([("XMT1", 0, LANE_SPACE), ("XRB", 1, LANE_SPACE), ("XSWD", 0, LANE_SPACE), ("XSW", 1, 0)], top, 810)
+    x_well_tap = cell.tap("n", parts["XMS"].nets[3], 0, upper - 2000)
+    cell.add("XMS", 810, upper)
+    x_tie_tap = cell.tap("n", "VDD", 2190, 0, thick=True)
+    cell.add("XMT0", 3010, 0, turned=False)
+
+    # WELLS
+    shapes += [("nwell", -100, -500, pitch - 100, 920), ("hvi", -200, -600, pitch, 1090),
+               ("nsdm", 2065, -125, 2725, 545), ("psdm", 2885, -125, 5355, 545),
+               ("nwell", -200, top - 1180, pitch - 200, top + 180),
+               ("nsdm", -125, top - 545, 535, top + 125), ("psdm", 685, top - 1125, end + 125, top + 125),
+               ("nwell", -180, upper - 2180, 2590, upper + 180),
+               ("nsdm", -125, upper - 2125, 535, upper - 1455), ("psdm", 685, upper - 2125, 2535, upper + 125)]
+
+    # CAPACITOR AND WELL PIN
+    x_plate, y_plate = 660, -1380
+    shapes += plate(parts["XCC"], x_plate, y_plate)
+    shapes += via_stack(cell.column("XMT0", 1)[0], 210, 1, 3)
+    x_drain, y_drain = cell.column("XMT1", 1)
+    shapes += via_stack(x_drain, y_drain, 1, 3)
+    y_well_tap = upper - 1790
+    shapes += via_stack(x_well_tap, y_well_tap, 1, 3)
+    shapes += [("met3", x_drain - 300, y_plate + 3980, x_drain + 300, y_drain + 300),
+               ("met3", x_well_tap - 300, y_plate + 3980, x_plate + 270, y_well_tap + 300)]
+    tabs = [(parts["XMT0"].nets[0], x_plate + 1940, x_plate + 2340, y_plate, "down")]
+
+    # SUPPLY
+    x_supply = cell.li_up("XMT1", 0, top + 365)
+    shapes += [("li", x_tap - 85, top - 380, x_tap + 85, top + 365), ("li", x_tap - 85, top + 195, x_supply + 85, top + 365),
+               ("li", x_supply - 85, top + 195, x_supply + 85, upper - 1800),
+               ("li", x_supply - 130, 40, cell.column("XMT0", 0)[0] + 85, 380), ("li", x_supply - 130, 40, x_supply + 40, top - 500)]
+
+    # GATE
+    x_gate, _, y_pad = cell.pad("XMS")
+    shapes.append(("li", x_gate - 85, top + 195, x_gate + 85, y_pad))
+    ends = [cell.li_up(name, index, top + 365) for name, index in (("XRB", 0), ("XSWD", 0), ("XSWD", 1), ("XSW", 0))]
+    shapes.append(("li", x_gate - 85, top + 195, max(ends) + 85, top + 365))
+    cell.bias_tie("XRB", 1)
+    cell.gate_island("XSWD", y_plate)
+    cell.bare_columns([("XMT1", 0), ("XRB", 0), ("XSWD", 1), ("XSW", 0)])
+    for x in (x_tap, x_tie_tap, cell.column("XMT0", 0)[0]):
+        cell.bare(x, min(0, top - 420), max(420, top))
+    for name in ("XMS", "XRB"):
+        cell.bare(*cell.pad(name))
+
+    # SHARED
+    x_first, x_last = cell.li_up("XMS", 0, upper + 365), cell.li_up("XMS", 2, upper + 365)
+    shapes.append(("li", x_first - 85, upper + 195, x_last + 85, upper + 365))
+    cell.bare_columns([("XMS", 2)])
+    cell.exit("XMS", 0, 2)
+    cell.exit("XMS", 1, 0)
+    cell.bias_join(top + 900)
+    # RNGB steps right in metal 2 to clear the sense device's well and the bias column, and leaves over the gate's via stack
+    x_range, x_exit = cell.right_gap("XMT1"), cell.column("XSWD", 0)[0]
+    cell.lane(None, *cell.pad("XMT1"), x_range, top + 1450)
+    cell.jog(x_range, x_exit, top + 1450)
+    cell.terminals.append(Terminal(parts["XMT1"].nets[1], x_exit, top + 1450, "up"))
+    cell.lane(parts["XMT0"].nets[1], *cell.pad("XMT0"), cell.right_gap("XRB"))
+    cell.lane(parts["XSWD"].nets[1], *cell.pad("XSWD"), cell.right_gap("XSWD"))
+    cell.lane(parts["XSW"].nets[1], *cell.pad("XSW"), end + LANE_SPACE // 2)
+    return cell.item(pitch, tabs)
+
+
+# ROWS
+
+def turned_over(item):
+    """The item mirrored about its baseline, so its gate leaves downward and its diffusion upward."""
+    return dataclasses.replace(
+        item, shapes=[(layer, x0, -y1, x1, -y0) for layer, x0, y0, x1, y1 in item.shapes],
+        terminals=[Terminal(t.net, t.x, -t.y, "up" if t.side == "down" else "down") for t in item.terminals],
+        diff=item.diff and (item.diff[0], -item.diff[3], item.diff[2], -item.diff[1]),
+        tabs=[(net, a, b, -y, "down" if side == "up" else "up") for net, a, b, y, side in item.tabs])
+
+
+def mirrored(item):
+    """The item mirrored left to right within its width."""
+    w = item.width
+    return dataclasses.replace(
+        item, shapes=[(layer, w - x1, y0, w - x0, y1) for layer, x0, y0, x1, y1 in item.shapes],
+        terminals=[dataclasses.replace(t, x=w - t.x) for t in item.terminals],
+        diff=item.diff and (w - item.diff[2], item.diff[1], w - item.diff[0], item.diff[3]),
+        tabs=[(net, w - b, w - a, y, side) for net, a, b, y, side in item.tabs])
+
+
+def gap(left, right):
+    if left.abut and right.abut:
+        return 0
+    if left.tabs or right.tabs or not left.diff or not right.diff:
+        return 1800 if left.well or right.well else 1500
+    if left.key == right.key:
+        return 400
+    if left.thick or right.thick:
+        return 3000 if left.well and right.well else 2600
+    if left.well and right.well:
+        return 1900
+    return 1000
+
+
+@dataclasses.dataclass
+class Row:
+    shapes: list
+    terminals: list
+    tabs: list
+    bottom: int
+    top: int
+    right: int
+    metal: list
+
+
+def build_row(items, flip=False):
+    """Items left to right, each its gap from the one before."""
+    items = list(items)
+    solid = [index for index, item in enumerate(items) if item.diff and not item.stretch]
+    for index, item in enumerate(items):
+        if item.stretch:
+            left = [items[i].diff[3] for i in solid if i < index][-1:]
+            right = [items[i].diff[3] for i in solid if i > index][:1]
+            height = max([420] + left + right)
+            items[index] = tap(*item.stretch, height=height)
+    places, x, previous = [], 0, None
+    for item in items:
+        if previous:
+            x += gap(previous, item)
+        places.append((item, x))
+        x += item.width
+        previous = item
+
+    shapes, terminals, tabs = [], [], []
+    for item, x0 in places:
+        shapes += [(layer, x0 + a, b, x0 + c, d) for layer, a, b, c, d in item.shapes]
+        terminals += [Terminal(t.net, x0 + t.x, t.y, t.side) for t in item.terminals]
+        tabs += [(net, x0 + a, x0 + b, y, side) for net, a, b, y, side in item.tabs]
+    shapes += implants(places)
+    shapes += wells(places)
+    terminals = local_straps(shapes, terminals)
+
+    if flip:
+        shapes = [(layer, a, -d, c, -b) for layer, a, b, c, d in shapes]
+        terminals = [Terminal(t.net, t.x, -t.y, "up" if t.side == "down" else "down") for t in terminals]
+        tabs = [(net, a, b, -y, "down" if side == "up" else "up") for net, a, b, y, side in tabs]
+    bottom = min(shape[2] for shape in shapes) - ROW_MARGIN
+    top = max(shape[4] for shape in shapes) + ROW_MARGIN
+    metal = [(shape[1], shape[3]) for shape in shapes if shape[0] == "met1"]
+    metal += [(t.x - COLUMN // 2, t.x + COLUMN // 2) for t in terminals]
+    return Row(shapes, terminals, tabs, bottom, top, x, metal)
+
+
+def local_straps(shapes, terminals):
+    """Joins each local net's columns with an li strap past the row's li on their side; returns the other terminals."""
+    groups = defaultdict(list)
+    for terminal in terminals:
+        if LOCAL.search(terminal.net):
+            groups[terminal.net].append(terminal)
+    for net, group in sorted(groups.items()):
+        sides = {terminal.side for terminal in group}
+        if len(sides) != 1:
+            raise ValueError(f"{net} leaves its row on both sides")
+        down = sides.pop() == "down"
+        x0, x1 = min(t.x for t in group) - 85, max(t.x for t in group) + 85
+        near = [shape for shape in shapes if shape[0] == "li" and shape[1] < x1 + 170 and shape[3] > x0 - 170]
+        if down:
+            y1 = min(shape[2] for shape in near) - 170
+            y0 = y1 - 170
+        else:
+            y0 = max(shape[4] for shape in near) + 170
+            y1 = y0 + 170
+        shapes.append(("li", x0, y0, x1, y1))
+        shapes += [("li", t.x - 85, min(t.y, y0), t.x + 85, max(t.y, y1)) for t in group]
+        # The contacts' metal 1 pads go too, which would be left under the minimum area; a pad
+        # on a via stack stays and takes a contact down to the strap
+        for t in group:
+            for pad in [shape for shape in shapes if shape[0] == "met1" and shape[1] <= t.x <= shape[3] and shape[2] <= t.y <= shape[4]]:
+                inside = [shape for shape in shapes if pad[1] <= shape[1] and shape[3] <= pad[3] and pad[2] <= shape[2] and shape[4] <= pad[4]]
+                if any(shape[0] == "via1" for shape in inside):
+                    shapes += [("mcon", t.x - 85, t.y - 85, t.x + 85, t.y + 85), ("li", t.x - 85, t.y - 85, t.x + 85, t.y + 85)]
+                    continue
+                shapes[:] = [shape for shape in shapes if shape is not pad and not (shape[0] == "mcon" and shape in inside)]
+    return [terminal for terminal in terminals if not LOCAL.search(terminal.net)]
+
+
+def implants(placed):
+    """One nsdm or psdm box over each run of diffusions of one kind that lie closer than the minimum space."""
+    boxes = []
+    for item, x0 in placed:
+        if item.implant:
+            a, b, c, d = item.diff
+            box = [item.implant, x0 + a - 125, b - 125, x0 + c + 125, d + 125]
+            if boxes and boxes[-1][0] == box[0] and box[1] - boxes[-1][3] < 380:
+                last = boxes[-1]
+                boxes[-1] = [box[0], last[1], min(last[2], box[2]), box[3], max(last[4], box[4])]
+            else:
+                boxes.append(box)
+    return [("nsdm" if kind == "n" else "psdm", a, b, c, d) for kind, a, b, c, d in boxes]
+
+
+def wells(placed):
+    """N-wells and thick-oxide markers over runs of items that share a well and an oxide."""
+    shapes, runs = [], []
+    for item, x0 in placed:
+        if runs and runs[-1][0] == item.key:
+            runs[-1][1].append((item, x0))
+        else:
+            runs.append((item.key, [(item, x0)]))
+    for (well, thick), members in runs:
+        members = [(item, x) for item, x in members if item.diff]
+        if not members:
+            continue
+        x0 = min(x + item.diff[0] for item, x in members)
+        x1 = max(x + item.diff[2] for item, x in members)
+        y0 = min(item.diff[1] for item, _ in members if item.diff)
+        y1 = max(item.diff[3] for item, _ in members if item.diff)
+        box = None
+        if well:
+            if not any(item.tap_of == well for item, _ in members):
+                raise ValueError(f"an n-well on {well} has no tap")
+            margin = 500 if thick else 300
+            box = (x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+            shapes.append(("nwell",) + box)
+        if thick:
+            left = min(x + min(s[1] for s in item.shapes if s[0] in ("poly", "diff", "tap")) for item, x in members)
+            right = max(x + max(s[3] for s in item.shapes if s[0] in ("poly", "diff", "tap")) for item, x in members)
+            low = min(min(s[2] for s in item.shapes if s[0] in ("poly", "diff", "tap")) for item, _ in members)
+            high = max(max(s[4] for s in item.shapes if s[0] in ("poly", "diff", "tap")) for item, _ in members)
+            marker = (left - 500, low - 500, right + 500, high + 500)
+            if box:
+                marker = tuple(min(m, b - 100) if i < 2 else max(m, b + 100) for i, (m, b) in enumerate(zip(marker, box)))
+            shapes.append(("hvi",) + marker)
+    return shapes
+
+
+# CHANNELS
+# Each row has a channel below it for the columns that leave downward and one above it for
+# those that leave upward. A net on several channels is joined by vertical metal 1 jumpers,
+# each at the free x nearest its columns; the supplies run on wide spines past the right end.
+
+@dataclasses.dataclass
+class Channel:
+    columns: dict
+    slots: dict = dataclasses.field(default_factory=dict)
+    height: int = 0
+    y0: int = 0
+    spans: dict = dataclasses.field(default_factory=dict)
+
+    def track(self, net, down):
+        return self.y0 + self.height - self.slots[net] if down else self.y0 + self.slots[net]
+
+
+def track_width(net):
+    return RAIL if net in SUPPLIES else STRAP if CRITICAL.search(net) else TRACK
+
+
+def assign_tracks(channel, critical):
+    """Left-edge packing: nets whose spans are apart share a track.
+
+    Critical nets take the tracks nearest the row, then quiet nets, the supply rails and the
+    switching nets, so a rail shields the bias nodes from the arming edges. Critical tracks, and
+    switching ones with no rail before them, keep a wider space.
+    """
+    def group(net):
+        return 0 if net in critical else 3 if net in SWITCHING else 2 if net in SUPPLIES else 1
+
+    order = sorted(channel.spans, key=lambda net: (group(net), channel.spans[net][0]))
+    tracks = []
+    for net in order:
+        x0, x1 = channel.spans[net]
+        for index, track in enumerate(tracks):
+            if track["group"] == group(net) != 2 and track["end"] + 600 < x0:
+                track["end"] = x1
+                channel.slots[net] = index
+                break
+        else:
+            tracks.append({"end": x1, "group": group(net)})
+            channel.slots[net] = len(tracks) - 1
+    offsets, y = [], CHANNEL_MARGIN
+    for index, track in enumerate(tracks):
+        if index and tracks[index - 1]["group"] == 0:
+            y += 8 * TRACK_SPACE
+        elif index and track["group"] == 3 and tracks[index - 1]["group"] < 2:
+            y += 2 * TRACK_SPACE
+        height = (RAIL if track["group"] == 2 else TRACK) + TRACK_SPACE
+        offsets.append(y + height // 2)
+        y += height
+    channel.height = y + CHANNEL_MARGIN - TRACK_SPACE if tracks else 0
+    channel.slots = {net: offsets[index] for net, index in channel.slots.items()}
+
+
+def free_x(blocked, target):
+    """The x nearest target at which a jumper keeps its spacing to every blocked interval."""
+    keep = COLUMN // 2 + 140
+    spans = sorted((a - keep, b + keep) for a, b in blocked)
+    merged = []
+    for a, b in spans:
+        if merged and a <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], b)
+        else:
+            merged.append([a, b])
+    best = None
+    for a, b in merged:
+        if a < target < b:
+            for candidate in (a - GRID, b + GRID):
+                if best is None or abs(candidate - target) < abs(best - target):
+                    best = candidate
+    if best is None:
+        best = target
+    step = -GRID if best < target else GRID
+    while any(a < best < b for a, b in merged):
+        best += step
+    return snap(best)
+
+
+def place_jumpers(rows, channels, critical):
+    """Jumpers between consecutive channels of each net, critical nets first: {net: [(x, channel a, channel b)]}.
+
+    A switching jumper and a quiet one keep a guard between them, so no bias jumper runs beside an arming edge.
+    """
+    blocked_channel = [[(t.x - COLUMN // 2, t.x + COLUMN // 2) for ts in channel.columns.values() for t in ts]
+                       for channel in channels]
+    blocked_row = [list(row.metal) for row in rows]
+    nets = sorted({net for channel in channels for net in channel.columns} - SUPPLIES,
+                  key=lambda net: (net not in critical, not WELL_PIN.match(net), net))
+    jumpers = defaultdict(list)
+    for net in nets:
+        found = [index for index, channel in enumerate(channels) if net in channel.columns]
+        for a, b in zip(found, found[1:]):
+            xs = sorted(t.x for index in (a, b) for t in channels[index].columns[net])
+            crossed_rows = [r for r in range(len(rows)) if a <= 2 * r and 2 * r + 1 <= b]
+            blocked = [span for index in range(a, b + 1) for span in blocked_channel[index]]
+            blocked += [span for r in crossed_rows for span in blocked_row[r]]
+            switching = net in SWITCHING
+            blocked = [(span[0] - GUARD, span[1] + GUARD) if span[2:] and span[2] != switching else span[:2] for span in blocked]
+            x = free_x(blocked, xs[len(xs) // 2])
+            jumpers[net].append((x, a, b))
+            for index in range(a, b + 1):
+                blocked_channel[index].append((x - COLUMN // 2, x + COLUMN // 2, switching))
+            for r in crossed_rows:
+                blocked_row[r].append((x - COLUMN // 2, x + COLUMN // 2, switching))
+    return jumpers
+
+
+# TOP
+
+def build(rows_spec, ports, critical):
+    rows = [build_row(items, flip) for items, flip in rows_spec]
+    channels = []
+    for row in rows:
+        for side in ("down", "up"):
+            columns = defaultdict(list)
+            for terminal in row.terminals:
+                if terminal.side == side:
+                    columns[terminal.net].append(terminal)
+            channels.append(Channel(dict(columns)))
+
+    jumpers = place_jumpers(rows, channels, critical)
+    right_edge = max(row.right for row in rows)
+    spine_x, x = {}, right_edge + 1500
+    for net in sorted(SUPPLIES):
+        spine_x[net] = x + 500
+        x += 1300
+
+    for index, channel in enumerate(channels):
+        for net, terminals in channel.columns.items():
+            xs = [t.x for t in terminals]
+            xs += [x for x, a, b in jumpers.get(net, []) if index in (a, b)]
+            xs += [spine_x[net]] if net in spine_x else []
+            channel.spans[net] = (min(xs), max(xs))
+        assign_tracks(channel, critical)
+
+    # STACKING
+    y, offsets, previous_top = 0, [], None
+    for index, row in enumerate(rows):
+        down, up = channels[2 * index], channels[2 * index + 1]
+        if previous_top is not None:
+            y = max(y, previous_top + ROW_SEPARATION - down.height)
+        down.y0 = y
+        y += down.height
+        offsets.append(y - row.bottom)
+        y += row.top - row.bottom
+        previous_top = y
+        up.y0 = y
+        y += up.height
+
+    shapes = []
+    for row, offset in zip(rows, offsets):
+        shapes += [(layer, a, b + offset, c, d + offset) for layer, a, b, c, d in row.shapes]
+
+    # COLUMNS AND TRACKS
+    track_y = defaultdict(list)
+    for index, channel in enumerate(channels):
+        down = index % 2 == 0
+        offset = offsets[index // 2]
+        for net, terminals in channel.columns.items():
+            y_track = channel.track(net, down)
+            track_y[net].append(y_track)
+            half = track_width(net) // 2
+            x0, x1 = channel.spans[net]
+            shapes.append(("met2", x0 - 165, y_track - half, x1 + 165, y_track + half))
+            landings = [t.x for t in terminals] + ([spine_x[net]] if net in spine_x else [])
+            for terminal in terminals:
+                low, high = sorted((terminal.y + offset, y_track + (-165 if down else 165)))
+                shapes.append(("met1", terminal.x - COLUMN // 2, low, terminal.x + COLUMN // 2, high))
+            for x in landings + [x for x, a, b in jumpers.get(net, []) if index in (a, b)]:
+                shapes.append(("via1", x - 75, y_track - 75, x + 75, y_track + 75))
+                if net in critical:
+                    shapes.append(("met2", x - 160, y_track - 130, x + 160, y_track + 130))
+
+    for net, runs in jumpers.items():
+        for x, a, b in runs:
+            low = channels[a].track(net, a % 2 == 0) - 165
+            high = channels[b].track(net, b % 2 == 0) + 165
+            shapes.append(("met1", x - COLUMN // 2, low, x + COLUMN // 2, high))
+    for net, x in spine_x.items():
+        shapes.append(("met1", x - 500, min(track_y[net]) - 165, x + 500, max(track_y[net]) + 165))
+
+    # PINS
+    # A well pin sits on its capacitor's bottom plate, so the net has no wire of its own
+    labels, pinned = [], set()
+    for row, offset in zip(rows, offsets):
+        for net, a, b, y, side in row.tabs:
+            if net not in ports or net in pinned or not WELL_PIN.match(net):
+                continue
+            y += offset
+            labels.append(("met3", net, a, y - 600, b, y) if side == "up" else ("met3", net, a, y, b, y + 600))
+            pinned.add(net)
+    for net in SUPPLIES:
+        x, high = spine_x[net], max(track_y[net]) + 165
+        labels.append(("met1", net, x - 500, high - 600, x + 500, high))
+        pinned.add(net)
+    for net in list(ports) + PROBED:
+        if net in pinned:
+            continue
+        index = min(index for index, channel in enumerate(channels) if net in channel.columns)
+        y_track, x0 = channels[index].track(net, index % 2 == 0), channels[index].spans[net][0] - 165
+        labels.append(("met2", net, x0, y_track - track_width(net) // 2, x0 + 300, y_track + track_width(net) // 2))
+
+    cell = gdstk.Cell(TOP)
+    for layer, a, b, c, d in shapes:
+        number, kind = LAYER[layer]
+        cell.add(gdstk.rectangle((a / 1000, b / 1000), (c / 1000, d / 1000), layer=number, datatype=kind))
+    for layer, net, a, b, c, d in labels:
+        if net in ports:
+            number, kind = PIN[layer]
+            cell.add(gdstk.rectangle((a / 1000, b / 1000), (c / 1000, d / 1000), layer=number, datatype=kind))
+        number, kind = TEXT[layer]
+        cell.add(gdstk.Label(net, ((a + c) / 2000, (b + d) / 2000), layer=number, texttype=kind))
+    return cell
+
+
+# FLOORPLAN
+# Rows from the bottom up: each bank of heads shares a row with the tail devices on HEAD, three
+# heads mirrored on their left and three on their right, so HEAD is one strap between the outer
+# heads' drains. The rest of each tail goes to the next row inward: nothing in a head row stands
+# taller than the heads, which keeps HEAD's columns short. The tails are written out device by
+# device. In a list, head:X is the drawn head X, ~ turns an item over, | mirrors it, [a:b] is a
+# run of fingers, and a list of names is a stack of devices on end, in which ~ puts a drain at
+# the bottom. LAT and LATB leave each latch on opposite sides, LAT away from HEAD, and stay in li.
+
+TAIL_N_HEAD = [
+    "~XTN.XNA", "~XTN.XN2", "XTN.XN1", "~XTN.XBN1", ["~XTN.XBN2"],
+    ["~XTN.XBP2"], "~|XTN.XBP1", ["~XTN.XP1"], "ntap:VDD", "~XTN.XPR", "~XTN.XK",
+]
+TAIL_N_THIN = [
+    "ntap:VDD", "XTN.XKD",
+    "ptap", "XTN.XMR[0:1]", "XTN.XD1", "XTN.XMR[1:2]", "XTN.XD2", "XTN.XD3", "XTN.XMR[2:3]", "XTN.XVD", "ptap",
+]
+TAIL_P_PMOS = [
+    "ntap:VDD", "XTP.XMR[0:2]", "XTP.XD1", "XTP.XMR[2:4]", "XTP.XMR[4:6]", "XTP.XD2", "ntap:VDD",
+    "XTP.XMR[6:8]", "XTP.XMR[8:10]", "XTP.XD3", "XTP.XMR[10:12]", "XTP.XD4", "ntap:VDD",
+    "XTP.XPI", "XTP.XPD", ["XTP.XMB"], "ntap:VDD",
+]
+TAIL_P_HEAD = ["ptap", "~XTP.XNR", "~XTP.XK"]
+# The latch and its buffer go past the last head with the coupling capacitor, whose far plate
+# G1 stays in li with the devices on it. LAT passes under the capacitor, so HEAD ends at its near
+# plate.
+TAIL_P_G1 = [
+    "ntap:VDD", "~XTP.XPA", "~XTP.XP2", "~XTP.XCS", "ptap", "~XTP.XSG", "~XTP.XRL", ["~XTP.XN1"], "~XTP.XBN1",
+    ["~XTP.XBN2"], "ntap:VDD", ["~XTP.XBP2"], "~|XTP.XBP1", ["~XTP.XPRD"], ["~XTP.XP1[0:1]", "~XTP.XP1[1:2]"],
+]
+TAIL_P_NMOS = ["ptap", "XTP.XKD", "XTP.XB1", "ptap", "XTP.XNI", "ptap"]
+TAIL_P_CAP = ["XTP.XCX", "XTP.XCBP", "XTP.XCB1", "XTP.XCD"]
+
+
+def natural(name):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+def matching(devices, pattern):
+    return sorted((name for name in devices if fnmatch.fnmatchcase(name, pattern)), key=natural)
+
+
+def long_row(devices):
+    """The long bias stacks, with a tap at each end of every stack so no diffusion is far from one."""
+    bias_p = matching(devices, "XTP.XNB*")
+    half = (len(bias_p) + 1) // 2
+    return [
+        "ptap", ["XTN.XN1S"], ["XTP.XND"],
+        "mvtap:VDD", matching(devices, "XTN.XPB*"),
+        "mvtap:VDD", matching(devices, "XTP.XPF*"), "mvtap:VDD",
+        "mvptap", bias_p[:half], "mvptap", bias_p[half:], "mvptap",
+    ]
+
+
+def heads(bank, tail):
+    """Three heads mirrored, the tail's devices on HEAD, three heads."""
+    return [f"|head:{bank}{index}" for index in range(3)] + tail + [f"head:{bank}{index}" for index in range(3, 6)]
+
+
+def floorplan(devices):
+    rows = [
+        (heads("XHN", TAIL_N_HEAD), False),
+        (long_row(devices) + TAIL_N_THIN, False),
+        (TAIL_P_PMOS + TAIL_P_CAP + TAIL_P_NMOS, False),
+        (heads("XHP", TAIL_P_HEAD) + TAIL_P_G1, True),
+    ]
+    named = set()
+    for tokens, _ in rows:
+        for token in tokens:
+            if isinstance(token, str) and token.lstrip("~|").startswith("head:"):
+                named.update(name for name in devices if name.startswith(token.lstrip("~|")[5:] + "."))
+                continue
+            for name in token if isinstance(token, list) else [token]:
+                named.add(re.sub(r"\[.*", "", name.lstrip("~|")))
+    for name, device in devices.items():
+        if name in named:
+            continue
+        print(f"note: {name} has no place in the floorplan and goes at the end of a row of its kind")
+        if device.model == MIM:
+            rows[2][0].append(name)
+        elif MOS[device.model][2]:
+            rows[1][0].extend(([f"mvtap:{device.nets[3]}"] if MOS[device.model][0] == "p" else []) + [[name]])
+        elif MOS[device.model][0] == "n":
+            rows[0][0].extend(["ptap", name])
+        else:
+            rows[2][0].extend([f"ntap:{device.nets[3]}", name])
+    return rows
+
+
+def fingers(device, count):
+    """Count of a device's fingers as a device of its own."""
+    width = device.w // device.nf * count
+    return dataclasses.replace(device, params={**device.params, "w": f"{width / 1000:g}", "nf": str(count)})
+
+
+def picture(gds, png):
+    """A picture of the whole cell in the kit's KLayout colours."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), 1000, 800)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--spice", default=str(ROOT / "spice"))
+    parser.add_argument("--out", default=str(ROOT / "build/gds/ringwell_core.gds"))
+    parser.add_argument("--picture", help="also render the layout to this PNG file")
+    args = parser.parse_args()
+
+    subcircuits = read_subcircuits([Path(args.spice) / f"{name}.sp" for name in SCHEMATIC])
+    devices, skipped = flatten(subcircuits, TOP)
+    by_name = {device.name: device for device in devices}
+    instances = local_nets(subcircuits, TOP)
+    ports = subcircuits[TOP]["ports"]
+    plan = floorplan(by_name)
+
+    # FINGERS
+    # A device whose listed parts no longer cover its fingers is drawn whole where its first part was.
+    parts = defaultdict(list)
+    for tokens, _ in plan:
+        for token in tokens:
+            for name in token if isinstance(token, list) else [token]:
+                if isinstance(name, str) and (match := PART.fullmatch(name.lstrip("~|"))):
+                    parts[match[1]].append(range(int(match[2]), int(match[3])))
+    whole = {name for name, listed in parts.items() if name in by_name
+             and sorted(finger for part in listed for finger in part) != list(range(by_name[name].nf))}
+    for name in sorted(whole):
+        print(f"note: the parts listed for {name} do not cover its {by_name[name].nf} fingers; it is drawn whole")
+    drawn = set()
+
+    def resolve(net):
+        if "." in net:
+            instance, local = net.split(".", 1)
+            return instances[instance].get(local, net)
+        return net
+
+    def present(names):
+        for name in names:
+            if name not in by_name:
+                print(f"note: {name} is in the floorplan but not in the schematic")
+        return [by_name[name] for name in names if name in by_name]
+
+    def placement(token):
+        if isinstance(token, str) and token[:1] in "~|":
+            item = placement(token[1:])
+            return item and (turned_over if token[0] == "~" else mirrored)(item)
+        if isinstance(token, str) and token.startswith("head:"):
+            prefix = token[5:] + "."
+            parts = {name[len(prefix):]: device for name, device in by_name.items() if name.startswith(prefix)}
+            drawn.update(prefix + name for name in parts)
+            return (head_n if MOS[parts["XMS"].model][0] == "n" else head_p)(parts)
+        if token in ("ptap", "mvptap"):
+            return tap("p", "VSS", token == "mvptap")
+        if isinstance(token, str) and token.startswith(("ntap:", "mvtap:")):
+            kind, net = token.split(":", 1)
+            return tap("n", resolve(net), kind == "mvtap")
+        if isinstance(token, list):
+            found = []
+            for name in token:
+                match = PART.fullmatch(name.lstrip("~"))
+                for one in present([match[1] if match else name.lstrip("~")]):
+                    if match and one.name in whole:
+                        if one.name not in drawn:
+                            found.append(one)
+                    else:
+                        found.append(fingers(one, int(match[3]) - int(match[2])) if match else one)
+                    drawn.add(one.name)
+            turned = {re.sub(r"\[.*", "", name[1:]) for name in token if name.startswith("~")}
+            return stack(found, turned) if found else None
+        match = PART.fullmatch(token)
+        found = present([match[1] if match else token])
+        if not found or match and found[0].name in whole and found[0].name in drawn:
+            return None
+        one = found[0]
+        drawn.add(one.name)
+        if one.model == MIM:
+            return mim(one)
+        if match and one.name not in whole:
+            return mos(one, int(match[2]), int(match[3]) - int(match[2]))
+        return mos(one)
+
+    rows = [([item for item in map(placement, tokens) if item], flip) for tokens, flip in plan]
+    for one in devices:
+        if MOS.get(one.model, ("",))[0] == "n" and one.nets[3] != "VSS":
+            raise ValueError(f"{one.name}: an nfet's body must be the substrate, VSS")
+    critical = {net for device in devices for net in device.nets if CRITICAL.search(net)}
+    cell = build(rows, ports, critical)
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    x0, y0 = cell.bounding_box()[0]
+    x1, y1 = cell.bounding_box()[1]
+    print(f"wrote {out}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(devices)} devices; not drawn: {', '.join(skipped) or 'none'}")
+    if args.picture:
+        picture(out, args.picture)
+
+
+if __name__ == "__main__":
+    main()
