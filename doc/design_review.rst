@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan added cases C1 to C4, and a review of the first circuit added F1 to F5, G1 and G2. The table keeps each failing case, how serious it is, what was done, and the test or run that covers it. A1 and A2 record the changes of architecture made since, each checked against the same cases by the runs named in its row.
+The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan added cases C1 to C4, and a review of the first circuit added F1 to F5, G1 and G2. The table keeps each failing case, how serious it is, what was done, and the test or run that covers it. A1 to A3 record the changes of architecture made since, each checked against the same cases by the runs named in its row.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R7
      - Rows held on extracted transistors would be judged on the schematic.
      - Partly not a fault
-     - The core is not drawn yet. Its drawing adds a ``layout`` key, which makes every row run on the extracted core, and a configuration of kind analog for DRC and LVS.
-     - Not built yet (signoff/pending ``layout``)
+     - The core is drawn by layout/core.py and judged in signoff/ringwell_core.toml (kind analog): KLayout and Magic DRC with no errors, LVS matched. signoff/ringwell.toml gives ringwell_core its ``layout`` key, so every row runs on the extracted core with the schematic inputs, output stage and monitored load around it.
+     - ``make layout``, signoff/ringwell_core.toml ``drc``, ``lvs``, ``core_r0_20f``, and every row of signoff/ringwell.toml
    * - R8
      - CI time rested on unmeasured run times.
      - Erodes margin
@@ -65,8 +65,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - C2
      - Rows held on extracted transistors are judged only in a schematic configuration.
      - Blocks release
-     - Not built yet. When the core is drawn, its ``layout`` key makes the strike and toggle rows run on the extracted ringwell_core with inputs, outbuf and wells around it, and CI's time budget must grow by those runs.
-     - signoff/pending ``layout``
+     - The strike and toggle rows, and every other row of signoff/ringwell.toml, run on the extracted ringwell_core since it was drawn. The estimated wire loads left the schematic at the same time.
+     - signoff/ringwell.toml rows, CI log
    * - C3
      - clear_ns passes when the latch fires again after the reset and stays set, and rearm_delay_ns has no rule for a FLAG already high.
      - Hides a failure
@@ -80,40 +80,45 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - F1
      - At tt the struck n-well head delivered about 4 fC within 1.5 ns, while the diode sink and its 0.42 mirror onto a 20 fF DETB needed about 29 fC before INV2 closed the loop. DETB fell 0.29 V in 20 ns.
      - Blocks rows
-     - The n-well heads drive HEADP directly against a saturated keeper. INV1's gate is coupled from HEADP through 18 fF and rests at a sixteenth of its pull-up current, so the latch regenerates once HEADP has risen about 0.25 V from its rest level at every corner. The sense device is lvt 4/0.35 with its body on NB (A2). The strike bench prints ``det_ns`` for both polarities. r0_nwell_20f is met at tt (1.89 ns) and ff (1.24 ns) and misses at ss (2.45 ns), which stays in signoff/pending.
+     - The n-well heads drive HEADP directly against a saturated keeper. INV1's gate is coupled from HEADP through 18 fF and rests at a sixteenth of its pull-up current, so the latch regenerates once HEADP has risen about 0.25 V from its rest level at every corner. The sense device is lvt 4/0.35 with its body on NB (A2). The strike bench prints ``det_ns`` for both polarities. On the schematic with no wire loads r0_nwell_20f is 1.23, 1.66 and 0.86 ns at tt, ss and ff. On the drawn core it misses (A3), and it stays in signoff/pending.
      - ``r0_nwell_20f``, strike bench ``det_ns``, ``function_typical``
    * - F2
      - The sense devices idled at 1.7 times their share of the bias at ff, because the replica's drain sat at VBN while the heads' drains sat near the rails. The n-well keeper was a thick pfet against thick nfet bias sources, and its weak-inversion mirror moved a factor of two per sigma.
      - Blocks rows
-     - Each keeper is now mirrored from three idle sense devices of its own side, biased like the heads and with their drains near HEAD's rest level (an lvt diode holds that level), so the keeper follows the heads' idle current with its drain-induced gain over every corner. The n-well keeper is eight times its diode (four times the idle heads), because at six times the mismatch of the diode let 3 of 80 samples latch at ff, and the p-well keeper six times. Each stays saturated from about 0.1 V past the rest level. The n-well replica's drain is held below VBP by a follower, and the p-well sense device is 2/0.25, which halves its drain-induced gain against 0.15 um. Both tails stay quiet at ff. The quiescent bench figures keeper_ratio_n and keeper_ratio_p and the 40-sample idle run at tt are not built yet.
-     - ``toggle_quiet``, ``mc_false_flags``, ``powerup_release``; signoff/pending ``keeper_ratio``
+     - Each keeper is mirrored from three idle sense devices of its own side, biased like the heads and with their drains near HEAD's rest level, so the keeper follows the heads' idle current with its drain-induced gain over every corner. Both keepers are eight times their diode. The keeper bench reads each keeper's current at its tail's trip over the six idle heads' current, from the cells the core places: 3.71, 5.47 and 2.65 at tt, ss and ff on the p-well side, 2.83, 3.52 and 2.37 on the n-well side. Over 40 mismatch samples the lowest is 1.04 (p-well, ff), and a floor of three sigma is not met on the p-well side. With the chains idle, none of 40 samples of the extracted core flags at tt (``idle_mc``), but 3 of 40 schematic samples flag on the n-well side just after the release, when VBP jumps past VDD.
+     - ``keeper`` bench (keeper_ratio_n, keeper_ratio_p at tt, ss and ff), ``idle_mc`` (own row), ``toggle_quiet``, ``mc_false_flags``, ``powerup_release``; signoff/pending ``keeper_ratio`` and ``idle_release_kick``
    * - F3
      - The bias branches and idle heads drew 842 nA of the 0.98 uA at tt, and the thick bias sources gave 4.8 times more current at tt than at ss.
      - Blocks a row
-     - The p-well bias is 31 nA into a replica of three sense devices and the n-well bias 47 nA into a replica of six, and the idle heads carry about 13 nA (p-well) and 26 nA (n-well) at tt. The sensor draws 0.47 uA at tt. The thick stacks still move about 3.3 times between tt and ss, and no self-biased reference was added. The n-well replica with its follower is a feedback loop whose stability is not shown yet.
-     - ``sensor_current``; signoff/pending ``bias_loop``
+     - The p-well bias is 23 nA into a replica of three sense devices (ten thick devices in series) and the n-well bias 47 nA into a replica of six. The schematic draws 0.48 uA at tt, and the drawn core 0.51 uA, which misses the row. The thick stacks still move about 5 times between tt and ss. A MOS-only self-biased reference was tried and settled near 60 pA, so no self-biased block was added. The n-well replica with its follower is a feedback loop: opened at the replica's transconductance, its phase margin is 95 degrees armed and 72 under reset at tt, and 77 and 51 at ss, with a 12 x 12 um capacitor on X; at ff its gain stays below one. The p-well bias has no loop. VBN and VBP settle within 2 % in 10.3 us (tt), 41.5 us (ss) and 10.7 us (ff) after a 1 us ramp, and have settled by the end of a 1 ms ramp.
+     - ``sensor_current``, ``bias_loop_margin`` and ``bias_settle`` (own rows), bias_loop and powerup benches
    * - F4
      - After a reset HEADP sat at 0 V and climbed 15 mV/ns, DETB settled in 35 ns, and each refresh switch left 0.2 fC to 0.4 fC on its gate against detection.
      - Blocks a row
-     - HEADP is reset to 0 V and DETB to VDD, within 10 mV (tt) to 80 mV (ff) of their armed rest levels, and INV1's coupled gate is refreshed until about 1 ns after the release, so it is set with HEADP at rest. HEADN is reset to VDD, next to its rest level. The refresh switches' charge is not cancelled yet, and the strike bench still strikes 9 ns after the release rather than in the armed steady state. reset_rearm is met at every corner.
-     - ``reset_rearm``, ``reset_clear``; signoff/pending ``switch_charge``
+     - Each refresh switch is 0.84/0.15 with a 0.42/0.15 dummy whose ends are both on the sense gate, driven by the opposite arming signal (the heads gained both ARM and ARMB), and nine dummy fingers on VBN take back the switches' charge on that side. At the strike, 9 ns after the release, the sense gates sit within 6 mV of their bias and VBN within 10 mV of its settled level at tt and ss, and a strike at 1 us gives the same delay within 0.12 ns (doc/sizing.md). A pfet dummy on VBP was removed again because it leaked at ff, so VBP still sits 39 mV (tt) and 17 mV (ss) above its settled level at the strike. HEADN and HEADP are reset to their rails, within 25 mV and 45 mV of their rest levels.
+     - strike rows, doc/sizing.md (gates at the strike), ``reset_rearm``; signoff/pending ``switch_charge`` (VBP side)
    * - F5
      - Antiphase chains give HEAD 3 I0 (e^x + e^-x - 2), while six chains in phase give 6 I0 (e^x - 1). The leakage element also rectifies long well lobes.
      - Erodes margin
-     - Not done yet. The toggle and toggle_mc benches still drive the chains in antiphase, and the leakage element is the one-sided lvt device.
-     - signoff/pending ``toggle_in_phase``
+     - The toggle and toggle_mc benches drive all six chains in phase. They stay quiet at ff on the schematic (``signoff sim`` toggle, and toggle_mc with sign-off's 40 samples), and one sample of another draw (`make mc`, seed 1) flagged on the p-well side. A symmetric leak of two lvt devices gated from their middle node was tried and lost the gate at ss (doc/failures.md), so the one-sided device stays.
+     - ``toggle_quiet``, ``mc_false_flags``, doc/mc.md; signoff/pending ``toggle_in_phase`` (symmetric leak)
    * - G1
      - r0_pwell_20f was 1.68 ns at ss on the schematic, and extraction usually adds 10 % to 20 %.
      - Erodes margin
-     - Not met yet. With the keeper mirrored from idle sense devices and a 2/0.25 sense device, r0_pwell_20f is 1.82 ns at ss. A coupled INV1 gate, as on the n-well side, is the next step.
-     - ``r0_pwell_20f``; signoff/pending ``pwell_margin``
+     - Not met. On the schematic the output stage was rebuilt (0.2 ns at ss), the p-well sense device is 1.5/0.25 and the p-well keeper eight times its diode, and with no wire loads r0_pwell_20f is 1.42 ns at ss. With the drawn core's wiring it is far slower (doc/sizing.md).
+     - ``r0_pwell_20f``, ``core_r0_20f``; signoff/pending ``pwell_margin``
    * - G2
      - The pending row wells_diode and the failure note on floating wells said that the kit's well diodes carry no DC current. They do conduct forward: the review's probe found a 21.75 um² pw2dn at 0.70 V carrying about 30 uA at tt.
      - Record
-     - The row and the note are corrected to keep only what is true: pd2nw stands in for the n-well to substrate junction. An operating point of a 21.75 um² pw2dn fed from 1 V through 10 kohm gives 0.70 V and 30 uA at tt. The real cause of the first circuit's power-up stop is not found. With the repaired circuit the powerup bench's 1 us ramp ran to 100 us without the 1 Mohm bleeds at tt, ss and ff, but the 1 ms ramp and the system bench were not tried without them, so the bleeds stay.
-     - signoff/pending ``wells_diode`` and ``powerup_bleeds``
+     - The row and the note were corrected to keep only what is true. The stop is numerical: without the bleeds the solver lifts the load's floating p-wells 0.25 V to 0.3 V above VDD until ngspice stops at the pw2dn diode's knee. It needs the chain's nfets on the floating p-well, the 20 ohm route and the pw2dn diode of tb/load.sp, and disappears with 10 ns steps. The bleeds stay. The n-well diode of the head (pd2nw) left the schematic when the core was drawn, since the extracted core carries that well's capacitance.
+     - powerup and system benches with and without the bleeds, doc/failures.md (floating load p-wells); signoff/pending ``wells_diode`` and ``powerup_bleeds``
    * - A2
      - The first circuit's n-well tail did not flag 20 fC at tt, and both tails flagged with no strike at ff (F1, F2).
      - Blocks rows
      - The n-well tail is rebuilt as F1 describes, both keepers copy idle sense devices (F2), the n-well sense device takes its body from NB, and the bias needs 60 us to settle at ss, so the pin table now holds RST 60 us after VDD is in range. Checked against R1 to R8, C1 to C4 and F1 to F5 by the strike, toggle, rearm, powerup and system benches at tt, ss and ff.
      - ``function_typical``, ``function_corners``, ``powerup_release``, ``toggle_quiet``
+   * - A3
+     - The drawn core, extracted, flagged no 20 fC strike within 20 ns at tt or ss. HEAD carried 20 fF of wiring against the 5 fF estimate, each sense gate and well pin several femtofarads, and DETB 25 fF.
+     - Blocks rows
+     - The heads were redrawn as compact cells, HEAD shortened, and each tail buffers its latch node (LAT) locally before the route to the output stage. The heads gained both arming pins for the switch-charge dummies. The extracted core now flags 20 fC in 2.68 ns (p-well) and 6.35 ns (n-well) at tt, but misses 2 ns at every corner but ff on the p-well side, and the n-well side does not flag at ff. The rows stay open with their figures and the layout attempts in doc/sizing.md.
+     - ``core_r0_20f``, every detection row of signoff/ringwell.toml; signoff/pending

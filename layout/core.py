@@ -177,6 +177,7 @@ class Item:
     tap_of: str = None
     stretch: tuple = None
     abut: bool = False
+    before: bool = False
 
     @property
     def key(self):
@@ -308,8 +309,12 @@ def tap(kind, net, thick=False, height=420):
                 tap_of=net if kind == "n" else None, stretch=(kind, net, thick))
 
 
-def mim(device):
-    """Plates above two via stacks: the top plate's at the left, the bottom plate's at the right."""
+def mim(device, apart=False):
+    """Plates above two via stacks: the top plate's at the left, the bottom plate's at the right.
+
+    Apart, the top plate's stack turns about the plates' centre to stand above them at the right
+    and leaves upward, and the bottom plate's takes the left, so the two plates leave on opposite sides.
+    """
     top_net, bottom_net = device.nets
     w, l = device.w, device.l
     if w < 1400:
@@ -321,13 +326,22 @@ def mim(device):
     for x in range(400, w - 200 + 1, 400):
         for y in range(y_cap + 200, y_cap + l - 400 + 1, 400):
             shapes.append(("via3", x, y, x + 200, y + 200))
-    x_top, x_bottom = 300, w + 100
-    shapes += [("met4", 0, 0, 600, y_cap + 300), ("via3", 200, 200, 400, 400), ("met3", 0, 0, 600, 600)]
-    shapes.append(("met3", x_bottom - 300, 0, x_bottom + 300, y_cap))
-    for x in (x_top, x_bottom):
-        shapes += [("via2", x - 100, 200, x + 100, 400), ("met2", x - 200, 100, x + 200, 500),
-                   ("via1", x - 75, 225, x + 75, 375), ("met1", x - COLUMN // 2, 100, x + COLUMN // 2, 500)]
-    terminals = [Terminal(top_net, x_top, 300, "down"), Terminal(bottom_net, x_bottom, 300, "down")]
+
+    def down_to_met1(x):
+        return [("via2", x - 100, 200, x + 100, 400), ("met2", x - 200, 100, x + 200, 500),
+                ("via1", x - 75, 225, x + 75, 375), ("met1", x - COLUMN // 2, 100, x + COLUMN // 2, 500)]
+
+    x_top, x_bottom = 300, 300 if apart else w + 100
+    top = [("met4", 0, 0, 600, y_cap + 300), ("via3", 200, 200, 400, 400), ("met3", 0, 0, 600, 600)] + down_to_met1(x_top)
+    shapes += [("met3", x_bottom - 300, 0, x_bottom + 300, y_cap)] + down_to_met1(x_bottom)
+    if apart:
+        turn_x, turn_y = w + 400, 2 * y_cap + l
+        shapes += [(layer, turn_x - c, turn_y - d, turn_x - a, turn_y - b) for layer, a, b, c, d in top]
+        terminals = [Terminal(top_net, turn_x - x_top, turn_y - 300, "up")]
+    else:
+        shapes += top
+        terminals = [Terminal(top_net, x_top, 300, "down")]
+    terminals.append(Terminal(bottom_net, x_bottom, 300, "down"))
     tabs = [(bottom_net, w // 2 - 100, w // 2 + 500, y_cap + l + 200, "up")]
     return Item(shapes, terminals, w + 400, tabs=tabs)
 
@@ -648,8 +662,9 @@ class Row:
 
 
 def build_row(items, flip=False):
-    """Items left to right, each its gap from the one before."""
-    items = list(items)
+    """Items left to right, each its gap from the one before; items set before the row go right to left from its origin."""
+    ahead = [item for item in items if item.before]
+    items = [item for item in items if not item.before]
     solid = [index for index, item in enumerate(items) if item.diff and not item.stretch]
     for index, item in enumerate(items):
         if item.stretch:
@@ -664,6 +679,10 @@ def build_row(items, flip=False):
         places.append((item, x))
         x += item.width
         previous = item
+    x_ahead = 0
+    for item in reversed(ahead):
+        x_ahead -= item.width + (gap(item, places[0][0]) if places else 0)
+        places.insert(0, (item, x_ahead))
 
     shapes, terminals, tabs = [], [], []
     for item, x0 in places:
@@ -992,7 +1011,9 @@ def build(rows_spec, ports, critical):
 # taller than the heads, which keeps HEAD's columns short. The tails are written out device by
 # device. In a list, head:X is the drawn head X, ~ turns an item over, | mirrors it, [a:b] is a
 # run of fingers, and a list of names is a stack of devices on end, in which ~ puts a drain at
-# the bottom. LAT and LATB leave each latch on opposite sides, LAT away from HEAD, and stay in li.
+# the bottom. space:W is W um left empty besides the gaps at its ends. < sets an item before the
+# row's start, so the row keeps its place, and a capacitor there leaves its top plate upward.
+# LAT and LATB leave each latch on opposite sides, LAT away from HEAD, and stay in li.
 
 TAIL_N_HEAD = [
     "~XTN.XNA", "~XTN.XN2", "XTN.XN1", "~XTN.XBN1", ["~XTN.XBN2"],
@@ -1016,7 +1037,12 @@ TAIL_P_G1 = [
     ["~XTP.XBN2"], "ntap:VDD", ["~XTP.XBP2"], "~|XTP.XBP1", ["~XTP.XPRD"], ["~XTP.XP1[0:1]", "~XTP.XP1[1:2]"],
 ]
 TAIL_P_NMOS = ["ptap", "XTP.XKD", "XTP.XB1", "ptap", "XTP.XNI", "ptap"]
-TAIL_P_CAP = ["XTP.XCX", "XTP.XCBP", "XTP.XCB1", "XTP.XCD"]
+# The space keeps the n-channel group far enough right that XKD's KD jumper to the head row
+# passes the ends of the ARM, ARMB and RNGB tracks below that row rather than crossing them
+TAIL_P_CAP = ["space:6.4", "XTP.XCBP", "XTP.XCB1", "XTP.XCD"]
+# The bias loop's capacitor stands in the long row's height at the core's left edge, where X's
+# jumpers run: its top plate joins X's track above the row, its bottom plate VSS's below
+BIAS_CAP = ["<XTP.XCX"]
 
 
 def natural(name):
@@ -1031,7 +1057,7 @@ def long_row(devices):
     """The long bias stacks, with a tap at each end of every stack so no diffusion is far from one."""
     bias_p = matching(devices, "XTP.XNB*")
     half = (len(bias_p) + 1) // 2
-    return [
+    return BIAS_CAP + [
         "ptap", ["XTN.XN1S"], ["XTP.XND"],
         "mvtap:VDD", matching(devices, "XTN.XPB*"),
         "mvtap:VDD", matching(devices, "XTP.XPF*"), "mvtap:VDD",
@@ -1054,11 +1080,11 @@ def floorplan(devices):
     named = set()
     for tokens, _ in rows:
         for token in tokens:
-            if isinstance(token, str) and token.lstrip("~|").startswith("head:"):
-                named.update(name for name in devices if name.startswith(token.lstrip("~|")[5:] + "."))
+            if isinstance(token, str) and token.lstrip("~|<").startswith("head:"):
+                named.update(name for name in devices if name.startswith(token.lstrip("~|<")[5:] + "."))
                 continue
             for name in token if isinstance(token, list) else [token]:
-                named.add(re.sub(r"\[.*", "", name.lstrip("~|")))
+                named.add(re.sub(r"\[.*", "", name.lstrip("~|<")))
     for name, device in devices.items():
         if name in named:
             continue
@@ -1112,7 +1138,7 @@ def main():
     for tokens, _ in plan:
         for token in tokens:
             for name in token if isinstance(token, list) else [token]:
-                if isinstance(name, str) and (match := PART.fullmatch(name.lstrip("~|"))):
+                if isinstance(name, str) and (match := PART.fullmatch(name.lstrip("~|<"))):
                     parts[match[1]].append(range(int(match[2]), int(match[3])))
     whole = {name for name, listed in parts.items() if name in by_name
              and sorted(finger for part in listed for finger in part) != list(range(by_name[name].nf))}
@@ -1132,15 +1158,20 @@ def main():
                 print(f"note: {name} is in the floorplan but not in the schematic")
         return [by_name[name] for name in names if name in by_name]
 
-    def placement(token):
+    def placement(token, ahead=False):
         if isinstance(token, str) and token[:1] in "~|":
-            item = placement(token[1:])
+            item = placement(token[1:], ahead)
             return item and (turned_over if token[0] == "~" else mirrored)(item)
+        if isinstance(token, str) and token[:1] == "<":
+            item = placement(token[1:], True)
+            return item and dataclasses.replace(item, before=True)
         if isinstance(token, str) and token.startswith("head:"):
             prefix = token[5:] + "."
             parts = {name[len(prefix):]: device for name, device in by_name.items() if name.startswith(prefix)}
             drawn.update(prefix + name for name in parts)
             return (head_n if MOS[parts["XMS"].model][0] == "n" else head_p)(parts)
+        if isinstance(token, str) and token.startswith("space:"):
+            return Item([], [], nm(token[6:]))
         if token in ("ptap", "mvptap"):
             return tap("p", "VSS", token == "mvptap")
         if isinstance(token, str) and token.startswith(("ntap:", "mvtap:")):
@@ -1166,7 +1197,7 @@ def main():
         one = found[0]
         drawn.add(one.name)
         if one.model == MIM:
-            return mim(one)
+            return mim(one, apart=ahead)
         if match and one.name not in whole:
             return mos(one, int(match[2]), int(match[3]) - int(match[2]))
         return mos(one)

@@ -30,8 +30,9 @@ XPF1 PF1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.121
 XPF2 PF2 VSS PF1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPF3 PF3 VSS PF2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPF4 VBP VSS PF3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 72 fF sets the dominant pole of the bias loop on X
-XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* 290 fF sets the dominant pole of the bias loop on X: 51 deg of phase margin at ss under reset,
+* where the six sense gates hang on VBP, against 35 deg with 72 fF
+XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * 18 fF holds VBP against the refresh switches' edges
 XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 

@@ -41,9 +41,10 @@ XCH5 in5 out5 pb5 nb5 y5_5 y6_5 vdd 0 ringwell_load_chain
 COUT5 out5 0 2f
 
 * WELL BLEEDS
-* Below the ties' threshold the wells float, and the load's p-wells are pumped past VDD until the
-* solver stops. 1 Mohm to each well's own rail, a seventh of the tie's conductance, holds them
-* there. It only shortens the wells' decay, which no strike in this bench exercises.
+* Below the ties' threshold the load's p-wells float, and on the ramps the solver lifts them
+* past VDD until it stops (doc/failures.md). 1 Mohm to each well's own rail, a seventh of the
+* tie's conductance, holds them. It only shortens the wells' decay, which no strike in this bench
+* exercises.
 RBP0 pb0 0 1meg
 RBP1 pb1 0 1meg
 RBP2 pb2 0 1meg
@@ -59,7 +60,7 @@ RBN5 nb5 vdd 1meg
 
 .control
 set num_threads=1
-save v(flag)
+save v(flag) v(vdd) v(xdut.xcore.vbn) v(xdut.xcore.vbp)
 
 * Gear, because trapezoidal integration rings over the long steps of the quiet stretches
 option method=gear
@@ -68,24 +69,82 @@ option method=gear
 * RST holds until 60 us after the ramp, the least hold the pin table allows, then FLAG must stay
 * low for 2 ms while the sense gates and keepers hold their bias
 tran 10n 2.01m 0 1u
+set complete = 1
+if time[length(time) - 1] < 2.009m
+  echo "powerup: the fast ramp stopped short"
+  set complete = 0
+end
 let held = time lt 61u
 let peak = vecmax(v(flag) * held)
 set fast_peak = $&peak
 let released = time ge 61u
 let early_flag_v = vecmax(v(flag) * released)
-echo "early_flag_v = $&early_flag_v"
+if $complete = 1
+  echo "early_flag_v = $&early_flag_v"
+end
 
-* SLOW RAMP
-* RST held throughout. Options go after the reset, which clears them.
-alterparam tramp=1m
+* BIAS SETTLING
+* The fast ramp again with RST held throughout. Options go after the reset, which clears them.
+* VBN is read from VSS and VBP from VDD, as the sense devices see them. Each has settled once it
+* stays within 2 % of its level at the end of the run, or within 2 mV where that is wider, the
+* solver's resolution on a node near VDD.
 alterparam trelease=1
 reset
 option method=gear
+tran 10n 301.01u 0 1u
+if time[length(time) - 1] < 301u
+  echo "powerup: the held fast ramp stopped short"
+  set complete = 0
+end
+let ramp_end = 1u
+let vbn = v(xdut.xcore.vbn)
+let vbp = v(vdd) - v(xdut.xcore.vbp)
+let after = time ge ramp_end
+let vbn_band = max(0.02 * vbn[length(vbn) - 1], 2m)
+let vbp_band = max(0.02 * vbp[length(vbp) - 1], 2m)
+let vbn_out = vecmax(time * after * (abs(vbn - vbn[length(vbn) - 1]) gt vbn_band))
+let vbp_out = vecmax(time * after * (abs(vbp - vbp[length(vbp) - 1]) gt vbp_band))
+let settle_vbn_fast_us = 1e6 * max(vecmin(time + 1 * (time le vbn_out)) - ramp_end, 0)
+let settle_vbp_fast_us = 1e6 * max(vecmin(time + 1 * (time le vbp_out)) - ramp_end, 0)
+echo "settle_vbn_fast_us = $&settle_vbn_fast_us"
+echo "settle_vbp_fast_us = $&settle_vbp_fast_us"
+set settle_fast = "$&settle_vbn_fast_us"
+if settle_vbp_fast_us > settle_vbn_fast_us
+  set settle_fast = "$&settle_vbp_fast_us"
+end
+
+* SLOW RAMP
+* RST held throughout, and the bias settled as above
+alterparam tramp=1m
+reset
+option method=gear
 tran 100n 1.2m 0 1u
+if time[length(time) - 1] < 1.199m
+  echo "powerup: the slow ramp stopped short"
+  set complete = 0
+end
 let flag_peak_v = vecmax(v(flag))
 if flag_peak_v < $fast_peak
   let flag_peak_v = $fast_peak
 end
-echo "flag_peak_v = $&flag_peak_v"
+if $complete = 1
+  echo "flag_peak_v = $&flag_peak_v"
+end
+let ramp_end = 1m
+let vbn = v(xdut.xcore.vbn)
+let vbp = v(vdd) - v(xdut.xcore.vbp)
+let after = time ge ramp_end
+let vbn_band = max(0.02 * vbn[length(vbn) - 1], 2m)
+let vbp_band = max(0.02 * vbp[length(vbp) - 1], 2m)
+let vbn_out = vecmax(time * after * (abs(vbn - vbn[length(vbn) - 1]) gt vbn_band))
+let vbp_out = vecmax(time * after * (abs(vbp - vbp[length(vbp) - 1]) gt vbp_band))
+let settle_vbn_slow_us = 1e6 * max(vecmin(time + 1 * (time le vbn_out)) - ramp_end, 0)
+let settle_vbp_slow_us = 1e6 * max(vecmin(time + 1 * (time le vbp_out)) - ramp_end, 0)
+echo "settle_vbn_slow_us = $&settle_vbn_slow_us"
+echo "settle_vbp_slow_us = $&settle_vbp_slow_us"
+let bias_settle_us = max(max($settle_fast, settle_vbn_slow_us), settle_vbp_slow_us)
+if $complete = 1
+  echo "bias_settle_us = $&bias_settle_us"
+end
 .endc
 .end

@@ -53,9 +53,9 @@ XCH5 in5 out5 pb5 nb5 y5_5 y6_5 vdd 0 ringwell_load_chain
 COUT5 out5 0 2f
 
 * WELL CLAMPS
-* Below the ties' threshold the wells float, and the load's p-wells are pumped past VDD until the
-* solver stops. 1 Mohm to each well's own rail holds them through the ramp and fades out by
-* 1.02 us, long before the first strike.
+* Below the ties' threshold the load's p-wells float, and at ss the solver lifts them past VDD
+* until it stops (doc/failures.md). 1 Mohm to each well's own rail holds them through the ramp
+* and fades out by 1.02 us, long before the first strike.
 VCLAMP clamp 0 PWL(0 1 1u 1 1.02u 0)
 BCP0 pb0 0 I = v(pb0) * v(clamp) / 1meg
 BCP1 pb1 0 I = v(pb1) * v(clamp) / 1meg

@@ -14,45 +14,50 @@ The design derives from the paper on the modular bulk built-in current sensor (m
 
 ## Results
 
-Figures from the whole `signoff run signoff/ringwell.toml` that `.ci/run` made on a clean clone of commit e4e19e6 on 23 December 2026, on the schematic netlists of spice/ (no layout is drawn yet), each the worst over the corners tt, ss and ff that its row names. That run's verdict was SIGNOFF FAIL through its lock check alone, because the locked copy signoff/ringwell_core.limits.toml was missing from that commit. The copy was added in commit 28c9604, which changes no circuit or bench, and `.ci/run` on a clean clone of that commit ended in SIGNOFF OPEN with the same figures. Every unmet row stands in signoff/pending.
+Figures from `signoff run signoff/ringwell.toml` and `signoff run signoff/ringwell_core.toml` on the working tree that became the commit after 5a2f7b1 (the run of signoff/ringwell.toml before the keeper rows and the second fault entry were added, which change no circuit), on 23 December 2026. Every row of signoff/ringwell.toml runs on the extracted core (ringwell_core drawn by layout/core.py and extracted by sign-off) with the schematic inputs, output stage and monitored load around it; signoff labels these figures "schematic" because the inputs and output stage have no layout. The schematic column is `signoff sim --schematic` or `make strike` on the same spice/ with no wire loads. Every unmet row stands in signoff/pending.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| r0_pwell_20f, range 0, 20 fC, p-well | at most 2 ns | 1.82 ns | ss | met (1.19 ns tt, 1.01 ns ff) |
-| r0_nwell_20f, range 0, 20 fC, n-well | at most 2 ns | 2.45 ns | ss | unmet (1.89 ns tt, 1.24 ns ff) |
-| r1_pwell_50f, range 1, 50 fC, p-well | at most 2 ns | no flag in 20 ns | ss | unmet (0.53 ns worst at tt and ff) |
-| r1_nwell_50f, range 1, 50 fC, n-well | at most 2 ns | 0.88 ns | ss | met |
-| r1_pwell_10f, range 1, 10 fC, p-well | 0 flags | 0 | all | met |
-| r1_nwell_10f, range 1, 10 fC, n-well | 0 flags | 0 | all | met |
-| toggle_quiet, 1 us of 100 MHz toggling | 0 false flags | 0 | ff | met |
-| mc_missed_20f, 40 samples a polarity | 0 missed | 0 | ss | met |
-| mc_false_flags, 40 samples a range | 0 false flags | 0 | ff | met |
-| bulk_offset | at most 5 mV | 0.0052 mV | ff | met |
-| sensor_current | at most 0.5 uA | 0.473 uA | tt | met |
-| reset_clear | at most 5 ns | 0.92 ns | ss | met |
-| reset_rearm | at most 2 ns | 1.96 ns | ss | met |
-| powerup_low | at most 0.1 V | 0.198 V | ff | unmet (0.03 V at most at tt and ss) |
-| function_typical | 0 errors | 0 | tt | met |
-| function_corners | 0 errors | 0 | all | met |
-| r0_pwell_20f_typical (project row) | at most 2 ns | 1.19 ns | tt | met |
-| powerup_release (project row) | at most 0.1 V | 0.0002 V | ff | met |
-| r0_fast (stretch) | at most 1 ns | 2.45 ns | ss | printed, gates nothing |
-| model, logic and flow rows | | | | not built yet |
+| Row | Limit | Extracted core, worst | Where | Schematic, no wire loads | Status |
+|---|---|---|---|---|---|
+| r0_pwell_20f, range 0, 20 fC, p-well | at most 2 ns | 3.88 ns | ss | 1.42 ns (ss) | unmet (2.73 ns tt, 1.93 ns ff) |
+| r0_nwell_20f, range 0, 20 fC, n-well | at most 2 ns | no flag in 20 ns | ff | 1.66 ns (ss) | unmet (6.40 ns tt, 4.82 ns ss) |
+| r1_pwell_50f, range 1, 50 fC, p-well | at most 2 ns | no flag in 20 ns | ss | | unmet (1.13 ns tt, 1.54 ns ff) |
+| r1_nwell_50f, range 1, 50 fC, n-well | at most 2 ns | no flag in 20 ns | ff | | unmet (4.22 ns tt, 1.19 ns ss) |
+| r1_pwell_10f, range 1, 10 fC, p-well | 0 flags | 0 | all | | met |
+| r1_nwell_10f, range 1, 10 fC, n-well | 0 flags | 0 | all | | met |
+| toggle_quiet, 1 us of 100 MHz toggling, chains in phase | 0 false flags | 0 | ff | | met |
+| mc_missed_20f, 40 samples a polarity | 0 missed | 0 | ss | | met (flags within the 20 ns window, not within 2 ns) |
+| mc_false_flags, 40 samples a range | 0 false flags | 0 | ff | | met |
+| bulk_offset | at most 5 mV | 0.0052 mV | ff | | met |
+| sensor_current | at most 0.5 uA | 0.530 uA | tt | 0.48 uA | unmet |
+| reset_clear | at most 5 ns | 20 ns (first strike not latched) | ss | | unmet (1.10 ns worst at tt) |
+| reset_rearm | at most 2 ns | no flag | ss | | unmet |
+| powerup_low | at most 0.1 V | 0.275 V | ff | | unmet (0.049 V worst elsewhere) |
+| function_typical | 0 errors | 0 | tt | | met |
+| function_corners | 0 errors | 2 | ss, ff | | unmet |
+| core_r0_20f (drawn core alone) | at most 2 ns | no flag (n-well) | ff | | unmet (p-well 2.69, 3.83, 1.93 ns; n-well 6.40, 4.82 ns at tt, ss) |
+| r0_pwell_20f_typical (project row) | at most 2 ns | 2.73 ns | tt | 0.89 ns | unmet |
+| powerup_release (project row) | at most 0.1 V | 0.0003 V | ff | | met |
+| idle_mc, 40 samples idle at tt (project row) | 0 false flags | 0 | tt | | met |
+| bias_settle (project row) | at most 60 us | 42.0 us | ss | | met |
+| bias_loop_margin (project row) | at least 45 deg | 50.8 deg | ss, under reset | | met (schematic tail) |
+| keeper_ratio_n, keeper_ratio_p (project rows) | at least 1.5 | 2.65, 2.37 | ff | | met (schematic cells) |
+| r0_fast (stretch) | at most 1 ns | no flag | ff | | printed, gates nothing |
+| model, logic and flow rows | | | | | not built yet |
 
-The planted fault `sense_gate_on_bias` is caught by r0_pwell_20f_typical. The wells, from `python3 -m ringwell.wells`, are 42.5 fF (PB) and 55.4 fF (NB) at tt, so a 20 fC strike moves them by 0.47 V and 0.36 V; the strike bench measured 0.42 V and 0.33 V with the heads' time constants acting.
+ringwell_core passes KLayout and Magic DRC with no errors and matches LVS (161 devices), and both its planted faults (a missing via on one head's sense drain, and the schematic slip of signoff/ringwell.toml) are caught by LVS. The schematic meets every detection row at tt, ss and ff except r1_pwell_50f at ss, but the drawn core's wiring (about 15 fF on each HEAD, 4 fF on each sense gate, 4 fF to 5 fF on each well pin) makes every 20 fC row miss. doc/sizing.md gives the four layout attempts and the analysis, doc/failures.md the failures met, doc/design_review.rst the review cases, doc/corners.md the crossing corners and doc/mc.md the mismatch runs.
 
-The principal open items are the n-well side at ss, range 1 on the p-well side at ss and FLAG during a slow power-up at ff. doc/sizing.md records the attempts, doc/failures.md the failures met, and doc/design_review.rst the review cases.
+![Core layout](doc/core_layout.png)
 
 ## Quick start
 
-On a fresh machine with the kit and the tools named below, after `bash .ci/run` has installed the Python packages:
+On a fresh machine with the kit and the tools named below; each command installs the Python packages it imports first:
 
 ```
 make strike      # one 20 fC strike at the typical corner; prints the flag delay
 make test        # the measurement tests, then the whole sign-off
 ```
 
-`make strike RANGE=0 QF=20f TF=100p POL=n CORNER=ss VDD=1.4 TEMP=-40` runs the strike bench at any other point; every argument has a default. `PROBE="xdut.xcore.headn xdut.detb"` adds inner nodes, each printed at the strike and at its extreme after it. The test command runs `python3 -m pytest -q` and then `signoff run signoff/ringwell.toml`.
+`make strike RANGE=0 QF=20f TF=100p POL=n CORNER=ss VDD=1.4 TEMP=-40` runs the strike bench at any other point; every argument has a default. `PROBE="xdut.xcore.headn xdut.detb"` adds inner nodes, each printed at the strike and at its extreme after it. The test command runs `python3 -m pytest -q`, draws the core with `make layout`, and then runs `signoff run signoff/ringwell.toml` and `signoff run signoff/ringwell_core.toml`.
 
 ## Pins
 
@@ -68,7 +73,7 @@ make test        # the measurement tests, then the whole sign-off
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (read `signoff help`). Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands in signoff/pending, which lists the rows not met yet with their best figure and reason, and every part of the specification not built yet. signoff/ringwell.limits.toml is an equal copy of the locked corners and rows, and signoff/ringwell.toml adds the blocks, benches, simulator options, the project's own rows and the planted fault.
+The project needs `signoff`, the sign-off command installed on the machine (read `signoff help`). Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands in signoff/pending, which lists the rows not met yet with their best figure and reason, and every part of the specification not built yet. signoff/ringwell.limits.toml and signoff/ringwell_core.limits.toml are equal copies of the locked corners and rows. signoff/ringwell.toml adds the blocks (the drawn core with its layout, the inputs and the output stage), benches, simulator options, the project's own rows and a planted circuit fault. signoff/ringwell_core.toml (kind analog) judges the drawn core alone: DRC in KLayout and Magic, LVS, extraction, the row core_r0_20f and two planted faults.
 
 ## Layout of the repository
 
@@ -76,8 +81,10 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 |---|---|
 | spice/ | one block a file: ringwell_head_n, ringwell_head_p, ringwell_tail_n, ringwell_tail_p, ringwell_inputs, ringwell_outbuf, and the levels ringwell_core and ringwell |
 | tb/ | testbenches (strike, toggle, toggle_mc, quiescent, rearm, powerup, system), the monitored load and the bench drivers |
-| ringwell/ | kit header and runner, well estimate, device tables, sizing proposals, raw-file reader, measurement code, `make strike` |
-| tests/ | tests of the measurement code, their generated cases, and the planted fault |
+| ringwell/ | kit header and runner, well estimate, device tables, sizing proposals, raw-file reader, measurement code, `make strike`, `make crossings`, `make mc` |
+| layout/ | core.py, the gdstk script that draws ringwell_core from the device lists in spice/ |
+| mk/ | make fragments for the tables, the layout and the long runs |
+| tests/ | tests of the measurement and run code, their cases, and the planted faults |
 | doc/ | sizing data and attempts, design review, design failures |
 
 ## Commands
@@ -87,6 +94,9 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 | make tables | gm/ID, current density, off current and delay tables of the kit devices at tt, ss and ff, into build/tables |
 | make size | proposed tie and sense sizes from the tables, into build/size; spice/ is never written |
 | make strike | one strike at a chosen point, with inner nodes if PROBE names them; every argument has a default |
-| make test | the measurement tests, then the whole sign-off |
+| make layout | draws the core into build/gds/ringwell_core.gds (never committed); `make layout-picture` also renders doc/core_layout.png |
+| make crossings | the strike and idle benches at the crossing corners, outside CI, into build/crossings and doc/corners.md |
+| make mc | both mismatch sets with a named seed (MC_SEED), outside CI, into build/mc and doc/mc.md |
+| make test | the measurement tests, the layout, then both sign-off runs |
 
-Python 3.11 with numpy, scipy, gdstk and pytest, ngspice 45, the sky130A kit under $PDK_ROOT and `signoff` are needed. `make mc`, `make layout`, `make map` and `make datasheet` are not built yet and are listed in signoff/pending.
+Python 3.11 with numpy, scipy, gdstk and pytest, ngspice 45, Magic, Netgen, KLayout, the sky130A kit under $PDK_ROOT and `signoff` are needed. `make strike` and `make test` install the Python packages into the running interpreter first. `make map` and `make datasheet` are not built yet and are listed in signoff/pending.

@@ -57,10 +57,22 @@ Both sides idle at several times their share of the bias (about 1.5 times on the
 
 Fix: each keeper is now mirrored from three idle sense devices whose drains sit near HEAD's rest level, so the keeper carries the heads' own drain-induced gain (see "Short-channel dummies read low" below for the p-well side).
 
-## Floating wells stopped the power-up ramps
-Below the thick ties' threshold the monitored wells float, and the ramp pushed the load's p-wells past VDD (0.56 V at a 0.25 V supply at ss) until ngspice stopped with "timestep too small". An earlier version of this note blamed the kit's well diodes for carrying no DC current. That was wrong: they conduct forward like any junction (a 21.75 um² pw2dn fed from 1 V through 10 kohm sits at 0.70 V with 30 uA at tt in an operating point), so a p-well 0.3 V above VDD at low supply is simply below their knee. The real cause of the stop is not found yet. With the repaired circuit the powerup bench's 1 us ramp ran to 100 us without the bleeds at tt, ss and ff. The 1 ms ramp and the system bench were not tried without them.
+## Floating load p-wells stopped the power-up ramps
+Without the well bleeds the powerup bench stops with "Timestep too small ... trouble with node vdd#branch". It stops on the 1 ms ramp at every corner (tt 7.8 us, ss 5.2 us, ff 4.4 us) and on the 1 us ramp at ss and ff (0.14 us). At the stop the load's p-wells (xchK.pbi, and pbK behind RWPB) sit well above VDD: 0.44 V to 0.46 V at a 0.20 V supply on the 1 us ramp at ss, and 0.26 V at a 7.6 mV supply on the 1 ms ramp at tt. A circuit fed from 7.6 mV cannot hold a node at 0.26 V, so the stop is numerical. The p-wells grow about threefold each time the solver doubles its step, until XDPW conducts against the low supply. An earlier version of this note blamed the kit's well diodes for carrying no DC current, which was wrong: a 21.75 um² pw2dn fed from 1 V through 10 kohm sits at 0.70 V with 30 uA at tt.
 
-Fix: in the powerup and system benches only, 1 Mohm from each well to its rail holds the wells through the ramp; in the system bench it fades out at 1.02 us, long before the first strike. The circuit itself is unchanged, and the ramp behaviour of a real well stays unverified.
+The growth needs three parts of tb/load.sp: the chain's nfets with their bodies on the floating p-well, the 20 ohm route RWPB, and XDPW. One load chain with its input grounded stops the same way with no sensor present. Without XDPW the run completes, but the p-well still climbs to 0.17 V. With RWPB at 0.2 ohm or 2 kohm, or with the pfets alone, the wells stay below 0.3 mV. Steps of at most 10 ns keep the whole bench's wells within 0.12 mV over the 1 ms ramp at tt, with FLAG peaking at 0.047 V as with the bleeds, but the run takes about 4 minutes. Steps of 30 ns and more fail, as do trapezoidal integration, first-order gear, gmin of 1e-12 S, a charge tolerance of 1e-16 C or 1e-18 C, and rshunt of 1e12 ohm. The system bench steps at 10 ns through its ramp. Without its clamps it runs at tt, ss and ff with the schematic core, but stops at 0.16 us at ss with the extracted core.
+
+Fix: the bleeds stay in both benches, and the circuit is unchanged. The minimal cases and the step and option trials were made outside the repository's commands. The runs without bleeds are the powerup and system decks with the bleed block removed.
+
+## Long solver steps latched idle tails
+In mismatch samples at tt, the quiescent bench's 1 ms idle run, with steps up to 1 us, raised FLAG about 0.4 us after the release. The same samples held with steps of 10 ns or 1 ns, with gear or trapezoidal integration. Steps of 100 ns and more carried HEADP past its trip.
+
+Fix: false flags and HEAD excursions are read over the first 10 us with steps of at most 10 ns. The 1 ms run is kept for the offset and the current.
+
+## Bias loop short of phase margin under reset
+With the tails in reset the six n-well sense gates hang on VBP through their refresh switches, and the n-well bias loop (replica, follower and X) had 34.9 degrees of phase margin at ss against 68.4 at tt (`signoff sim signoff/ringwell.toml bias_loop`). 8.5 x 8.5 um on X gave 41.2 degrees and a three-device follower stack 38.5.
+
+Fix: XCX is 12 x 12 um (about 290 fF), which gives 50.8 degrees at ss under reset and 72.0 at tt. VBN and VBP still settle within 2 % in 41.5 us at ss after a 1 us ramp.
 
 ## Well probe read 0 for chain 6
 The strike bench's well probe, a B-source summing each well weighted by (hit==k), printed well_peak_v = 0 for every hit=6 run: inside the B-source, hit==6 evaluated false with hit=6. The strike itself, whose amplitudes are brace expressions, landed on chain 6 as intended.
@@ -117,7 +129,34 @@ With the n-well keeper at six times a single lvt 0.42/0.5 diode, 3 of 80 mismatc
 
 Fix: the keeper is eight times its diode, and none of the 80 samples latched.
 
+## Idle gates below their bias hid the idle current
+The refresh switches' charge left each p-well sense gate 5 mV to 11 mV below VBN at the release, and the leak takes milliseconds to clear it, so the quiescent bench read the idle current of heads biased below VBN (0.47 uA at tt). With switch-charge dummies the gates sit within 6 mV of VBN and the sensor drew 0.53 uA at tt (`signoff sim signoff/ringwell.toml quiescent` on the working tree ahead of commit b5cbbf8).
+
+Fix: the p-well bias stack grew from eight to ten thick devices (23 nA at tt), and the schematic sensor draws 0.48 uA at tt. That figure came from a 300 us idle run with the device currents saved, made outside the repository's commands on commit b5cbbf8. With the drawn core the quiescent bench reads 0.51 uA at tt, so sensor_current is open again.
+
+## pfet dummy on VBP leaked at ff
+A pfet dummy on VBP (2.52/0.15, gate ARMB) cancelled the n-well refresh switches' charge at tt and ss, but at ff it pulled VBP 24 mV down through its channel with the gate at VSS, which strengthened the n-well keeper and slowed the 20 fC n-well strike from 1.18 ns to 1.81 ns at ff. A 1 x 1 um MIM from ARMB over-compensated by 15 mV (tt) to 45 mV (ss).
+
+Fix: none yet. The dummy is out, VBP sits 39 mV (tt) and 17 mV (ss) above its settled level 9 ns after the release, and signoff/pending keeps ``switch_charge`` open for it.
+
+## Symmetric gate leak lost the gate at ss
+Two lvt devices in series, each gated from their middle node, leak symmetrically, which removes the rectification of toggling wells. At ss and -40 C each conducts only its zero-Vgs leakage of a few femtoamperes, below the simulator's gmin on the gate's junctions, and in an operating point the p-well gate settled 0.46 V below VBN.
+
+Fix: the one-sided lvt device stays. The in-phase toggle benches stay quiet at ff with it (toggle_quiet), and signoff/pending keeps the symmetric element open under ``toggle_in_phase``.
+
+## In-phase toggling flagged two mismatch samples
+With all six chains toggling in phase, 2 of 40 samples of `make mc` (draw seed 1, samples 10003 and 10013) flagged at ff on the p-well side in both ranges, with the p-well keeper at six times its diode.
+
+Fix: the p-well keeper is eight times its diode, as on the n-well side.
+
+## Drawn core's wiring slowed every strike
+The first drawn core took every net, head-local ones included, through global metal-2 channels. Extracted, HEADN and HEADP carried 20 fF and 24 fF of wiring against the 5 fF estimate, each sense gate 6.6 fF to 9.1 fF and each well pin 7 fF to 11 fF, and no 20 fC strike flagged within 20 ns at tt or ss (4.9 ns at ff on the p-well side). Removing any one group's wiring from the extracted netlist did not restore it, and removing all three did (0.95 ns at tt). The circuit is this sensitive because the struck head's current grows exponentially with its gate swing, which every femtofarad on the gate or the well divides, and because the latch nodes sat on a long route.
+
+Fix, in part: the heads were redrawn as compact cells with their gate, well and tie nets routed inside, the heads stand in two groups of three on either side of their tail's HEAD devices, and each tail buffers its latch node (LAT) locally before the long route to the output stage, which took DETB from 24.7 fF to 3.5 fF. The n-well strike at tt went from no flag to 6.35 ns, but core_r0_20f is still missed (doc/sizing.md, drawn core).
+
 ## Still open
-- N-well side at ss: 20 fC flags in 2.45 ns at ss, against 2 ns. Attempts are in doc/sizing.md.
+- The drawn core misses both 20 fC range-0 rows, and its n-well side does not flag at ff (doc/sizing.md, drawn core).
+- N-well side at ss on the schematic: 20 fC flags in 1.66 ns with no wire loads, 2.48 ns with the 5 fF estimates of commit b5cbbf8.
 - Range 1 on the p-well side at ss: 50 fC does not flag.
-- FLAG at power-up at ff on the 1 ms ramp: 0.198 V, because ARM follows VDD below the input stage's threshold.
+- FLAG at power-up at ff on the 1 ms ramp: 0.275 V on the drawn core, because ARM follows VDD below the input stage's threshold.
+- VBP jumps above VDD at each release (1.779 V to 1.825 V at tt) and returns over about 0.4 us. Three of 40 schematic mismatch samples at tt flag within 0.1 us of the release with the chains idle, while the 40 extracted samples of idle_mc hold.

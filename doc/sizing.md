@@ -179,16 +179,63 @@ The review of the first circuit (F1) showed that the diode sink and its mirror n
 
 An lvt pull-up in INV2 took 0.1 ns off at tt and ss but latched at ff with no strike (doc/failures.md). With the keeper at six times its diode, 3 of the 80 samples of `signoff sim signoff/ringwell.toml toggle_mc --corner ff` latched with no strike, because the mismatch of the single 0.42/0.5 diode let HEADP's rest level climb toward the keeper's saturation after the release. At eight times its diode none of the 80 did, for 0.1 ns at tt and ss and 0.3 ns at ff. The ss figure follows the idle current: with the replica of four and a 62 nA p-well bias, 20 fC flagged in 2.19 ns at ss, but the sensor drew 0.56 uA at tt. r0_nwell_20f at ss stays open in signoff/pending. At ss the committed tail brings DETB to mid-supply 1.80 ns after the strike (det_ns) and FLAG up at 2.45 ns, so the output stage takes 0.65 ns of it. The rest is the wait for HEADP to rise about 0.3 V above its rest level, at about 0.33 V/ns with one struck head, and DETB's fall.
 
-### HEAD at the strike
+### HEAD and the sense gates at the strike
 
-The strike bench strikes 9 ns after the release. From `make strike PROBE="xdut.xcore.headn xdut.xcore.headp"` at each corner (V). At the strike HEADN sits within 20 mV of VDD and HEADP within 44 mV of VSS, where each keeper in triode carries the six idle heads. At ss HEADN is still 6 mV above VDD from the reset.
+The strike bench strikes 9 ns after the release. Refresh-switch dummies (half the switch's width, both ends on the gate) and nine dummy fingers on VBN were added so that this instant is the armed steady state. To check it, the same bench was run with the strike at 1 us, when VBN has settled, on commit b5cbbf8 with the n-well side's VBP dummy still in (`make strike` with `tstrike` moved, schematic, 20 fC range 0 chain 1). Levels in V, delays in ns.
 
-| Corner | HEADN at the strike | VDD | HEADP at the strike |
-|---|---|---|---|
-| tt | 1.787 | 1.8 | 0.011 |
-| ss | 1.406 | 1.4 | -0.002 |
-| ff | 1.960 | 1.98 | 0.044 |
+| Corner | Gate (p-well head) at 9 ns | VBN at 1 us | Delay p-well, 9 ns / 1 us | Gate (n-well head) at 9 ns | VBP at 1 us | Delay n-well, 9 ns / 1 us |
+|---|---|---|---|---|---|---|
+| tt | 0.462 | 0.456 | 0.99 / 1.00 | 1.781 | 1.780 | 2.03 / 1.91 |
+| ss | 0.507 | 0.502 | 1.63 / 1.65 | 1.174 | 1.174 | 2.48 / 2.42 |
+
+The sense gates sit within 6 mV of their bias at the strike, against 5 mV to 11 mV of switch charge before. VBN at the strike is within 10 mV of its settled level. The pfet dummy on VBP was taken out again, because at ff its channel leaked VBP down by 24 mV and slowed the n-well strike from 1.18 ns to 1.81 ns. Without it VBP sits 39 mV (tt) and 17 mV (ss) above its settled level at the strike, which weakens the n-well keeper at that instant, and that part of the switch charge stays open in signoff/pending (``switch_charge``). HEADN and HEADP sit within 25 mV and 45 mV of their rails, where each keeper in triode carries the six idle heads.
+
+In a true operating point at ss (no refresh switches) the p-well sense gate settles 0.12 V below VBN, because the lvt leak device at -40 C conducts a few femtoamperes, no more than the simulator's gmin of 1e-15 S across the gate's junctions. The bench therefore keeps the refresh at every reset, and the gate's level at the strike is set by the dummies.
 
 ### Range 1
 
 tau1 of 0.2 ns (p-well) and 0.35 ns (n-well) at tt flag 50 fC at every corner on the n-well side with the repaired tail and stay silent at 10 fC at every corner on both. On the p-well side 50 fC still misses at ss, and that row stays open.
+
+## After the review of the repaired tails
+
+Each figure is `make strike` (schematic, 20 fC, range 0, chain 1) or the sign-off strike bench, on variants of commit e091fb6 with the change named, in ns. 20 means no flag.
+
+| Attempt | Change | p-well ss | n-well tt | n-well ss | n-well ff | Idle current at tt |
+|---|---|---|---|---|---|---|
+| 27 | Output buffer: DETB inverter pfet 1.68 um, OAI pull-downs 2 um, pull-ups 0.42 um, driver 6/1 | 1.65 | | 2.29 | | 0.47 uA |
+| 28 | As 27 with lvt pull-downs in the OAI and an lvt DETB inverter | 1.61 | | 2.21 | 1.24 | 0.50 uA (the lvt inverter leaked 30 nA) |
+| 29 | As 28 with n-well INV1 2/0.35 | | 1.86 | 2.32 | 1.12 | |
+| 30 | As 28 with p-well sense 1.5/0.25 (1 um 1.69, 3 um 1.95, 4 um 2.83) | 1.57 | | | | |
+| 31 | As 30 with p-well INV1 pull-up 3/0.35 | 1.54 | | | | 0.48 uA |
+| 32 | As 28, p-well bias doubled (four-stack) | 1.35 | | | | over 0.6 uA (estimate) |
+| 33 | As 28 with a pfet cascode (gate VSS) on every n-well sense drain, the replica and the dummies | | | 4.00 | | 0.42 uA |
+| 34 | As 28 with standard-Vt n-well sense, replica and dummies | | | no flag | | 0.35 uA |
+| 35 | As 34 with the replica diode-connected (no follower) | | | 4.27 | | 0.32 uA |
+| 36 | As 28 with lvt sense at 0.5 um, replica diode-connected | | | 2.25 | | 0.51 uA |
+| 37 | As 28 with lvt sense at 0.5 um, follower kept | | | 2.77 | | 0.39 uA |
+| 38 | Symmetric gate leak (two lvt devices gated from their middle node) | 1.60 | | | | |
+| 39 | Switch-charge dummies, VBN and VBP dummies (attempt 31 otherwise) | 1.63 | 2.04 | 2.48 | 1.81 | 0.53 uA (without the VBP dummy) |
+| 40 | As 39 without the VBP dummy, ten-stack p-well bias, p-well INV1 back to 2/0.35 (committed b5cbbf8) | 1.76 | 1.90 | 2.48 | 1.18 | 0.48 uA |
+
+A self-biased reference built of MOS devices alone (a beta multiplier whose resistor is a long nfet in triode, and a variant with an lvt device against a standard-Vt diode) was also tried on its own, to give a bias that moves less over corners; with every device in weak inversion it had no defined current and settled near 60 pA at every corner, so it was not used. The output buffer (attempts 27 and 28) took 0.2 ns off both polarities at ss. The lvt DETB inverter was not kept, since it leaked 30 nA at tt and 1.1 uA at ff. Attempt 38 was not kept: the symmetric pair conducts only its zero-Vgs leakage toward VBN, which at ss is below the femtoamperes on the gate's junctions, and the gate settled 0.46 V below VBN in an operating point. Attempts 33 to 37 looked for the n-well idle current. At tt the lvt replica idles at Vsg near 20 mV, so VBP sits 20 mV below VDD and the n-well side is set by the sense devices' leakage with their drains 1.8 V below their sources. The six heads then carry 163 nA against the replica's 49 nA, and at ff 8 uA. A cascode or a standard-Vt device fixes that current but halves the speed at ss, and a longer lvt device does not fix it. The switch-charge dummies of attempt 39 put the sense gates at their bias at the strike, which costs 0.1 ns at ss on the p-well side and moves the idle current to its steady figure, 0.53 uA at tt. The ten-stack bias brings the sensor back under 0.5 uA at the cost of 0.1 ns at ss.
+
+### Why r0_nwell_20f stays out of reach at ss
+
+At ss one struck n-well head must lift HEADP about 0.45 V before 0.85 of that rise on INV1's gate pulls DETB to mid-supply. The probe of the tail of attempt 26 at ss showed HEADP rising at about 0.33 V/ns, so the wait alone takes about 1.4 ns, and DETB's fall and the output stage add 0.4 ns and 0.45 ns. The slope is the struck head's current over HEADP's capacitance. The current starts from the idle current, 2.8 nA a head at ss, and grows with the gate swing, 0.29 V for the 0.31 V well excursion at ss. Both are capped: the idle current at tt by the 0.5 uA limit, where the lvt sense devices already run on their leakage (attempts 33 to 37), and the swing by the well's own capacitance. A wider or longer sense device lowers the idle gate voltage for the same current and gave a smaller slope (attempts 15, 36, 37), and on the p-well side doubling the bias took 0.26 ns off at ss but would add about 0.15 uA at tt (attempt 32). Attempts 10 to 40 keep det_ns at ss between 1.8 ns and 2.0 ns, so 2 ns at ss is out of reach with this head within the current limit. The drawn core adds about 20 fF of wiring to HEADP, which lowers the slope further.
+
+## Drawn core
+
+Each attempt below is `make layout` followed by `signoff sim signoff/ringwell_core.toml strike --corner X` on the extracted core (row core_r0_20f, 20 fC, range 0, chain 1), in ns, 20 meaning no flag. The wiring figures are the sums of the extracted capacitors on each net.
+
+| Attempt | Layout | HEADN / HEADP wiring (fF) | Sense gate wiring (fF) | p-well tt / ss / ff | n-well tt / ss / ff |
+|---|---|---|---|---|---|
+| L1 | Devices in rows, every net on global metal-2 channel tracks | 19.6 / 24.2 | 6.6 (p-well), 8.7 to 9.2 (n-well) | 20 / 20 / 4.90 | 20 / 20 / 20 |
+| L2 | Compact head cells with gate, well and tie nets inside, HEAD on one track, four rows | 17.5 / 17.2 | 4.1 / 4.4 | 3.22 / 4.97 / 2.09 | 20 / 7.88 / 20 |
+| L3 | Heads in two groups of three around the tail's HEAD devices, HEAD on a 0.14 um metal-2 strap, bias exits away from the arming lanes | 14.4 / 15.1 | 4.0 / 4.4 | 2.83 / 5.17 / 1.80 | 10.8 / 7.93 / 20 |
+| L4 | As L3 with the latch node buffered inside each tail (LAT, LATB), DETB from 24.7 fF to 3.5 fF | 15.0 / 15.3 | 4.0 / 4.4 | 2.68 / 4.66 / 1.93 | 6.35 / 5.63 / 20 |
+
+The same rows on the schematic with no wire loads give 0.89 / 1.42 / 0.73 ns (p-well) and 1.23 / 1.66 / 0.86 ns (n-well). In a schematic with lumped loads like L3 (HEAD 15 fF, 2.5 fF on each gate, 2 fF on each well, 25 fF on DET and DETB, 5 fF on G1) the p-well strike took 3.83 ns at tt and 8.12 ns at ss, and the n-well strike 11.3 ns and 7.38 ns; buffering the latch node took these to 2.70, 5.48, 4.97 and 5.22 ns. With 5 fF on HEAD and 2.5 fF on either the gate or the well alone, the p-well strike at tt went from 0.87 ns to 1.44 ns (gate) and 1.22 ns (well): the gate swing fell from 0.36 V to 0.33 V, and the struck head's current follows the swing exponentially. With a 6 x 6 um coupling capacitor and 17 fF on HEAD, a 1.5 um p-well sense device flagged in 2.17 ns (tt) and 3.70 ns (ss), and 3 um and 4 um devices were slower at ss (4.38 ns and 5.74 ns).
+
+On the n-well side at tt and ff the bias sits in the sense devices' leakage (VBP within 20 mV of VDD), the keeper is four times that leakage, and in the extracted core HEADP stalls near 0.38 V, where the struck head's current meets the keeper. A removal study on the L3 netlist at tt (the extracted capacitors of one group of nets deleted at a time) gave 4.03 ns without HEADP's wiring, 5.82 ns without DETB's, 5.92 ns without G1's and 1.74 ns without HEADP, G1, the gates, NB and DETB together, against 11.19 ns with all of them.
+
+core_r0_20f and every detection row of signoff/ringwell.toml stay open in signoff/pending with these figures. Meeting them needs a sense path that is far less sensitive to the gate's and HEAD's capacitance, or more idle current than the 0.5 uA limit allows at tt. Both are changes of architecture.
