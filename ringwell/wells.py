@@ -164,11 +164,8 @@ def chain_lines(well, node, bare=False):
 
 def head_line(well, node, bias_node, name="XH"):
     """The head subcircuit as drawn, armed and at rest in range 0, with its bias pin on bias_node."""
-    if well == "PB":
-        head, rng, arm = "vdd", "0", "0"
-    else:
-        head, rng, arm = "0", "vdd", "vdd"
-    return f"{name} {node} {head} {rng} {bias_node} {arm} vdd 0 {HEAD_CELL[well]}"
+    head, rng = ("vdd", "0") if well == "PB" else ("0", "vdd")
+    return f"{name} {node} {head} {rng} {bias_node} vdd 0 vdd 0 {HEAD_CELL[well]}"
 
 
 def sense_lines(well, node, width, body_tied, model=None):
