@@ -14,7 +14,7 @@ The design derives from the paper on the modular bulk built-in current sensor (m
 
 ## Results
 
-Figures from `signoff run signoff/ringwell.toml` and `signoff run signoff/ringwell_core.toml` on the working tree that became the commit after 5a2f7b1 (the run of signoff/ringwell.toml before the keeper rows and the second fault entry were added, which change no circuit), on 23 December 2026. Every row of signoff/ringwell.toml runs on the extracted core (ringwell_core drawn by layout/core.py and extracted by sign-off) with the schematic inputs, output stage and monitored load around it; signoff labels these figures "schematic" because the inputs and output stage have no layout. The schematic column is `signoff sim --schematic` or `make strike` on the same spice/ with no wire loads. Every unmet row stands in signoff/pending.
+Figures from the whole `.ci/run` on a clean clone of commit bb5426f on 23 December 2026, which ran `make test` (101 tests, the layout, and both sign-off runs) in 13 minutes on eight cores. signoff/ringwell.toml ended in SIGNOFF OPEN. signoff/ringwell_core.toml passed lock, DRC, LVS, extraction and both faults but ended in SIGNOFF FAIL, because its item core_r0_20f/schematic was not yet in signoff/pending; the commit after it adds that row, re-measures the bench minutes and changes no circuit. Every row of signoff/ringwell.toml runs on the extracted core (ringwell_core drawn by layout/core.py and extracted by sign-off) with the schematic inputs, output stage and monitored load around it; signoff labels these figures "schematic" because the inputs and output stage have no layout. The schematic column is `signoff sim --schematic` or `make strike` on the same spice/ with no wire loads. Every unmet row stands in signoff/pending.
 
 | Row | Limit | Extracted core, worst | Where | Schematic, no wire loads | Status |
 |---|---|---|---|---|---|
@@ -50,11 +50,11 @@ ringwell_core passes KLayout and Magic DRC with no errors and matches LVS (161 d
 
 ## Quick start
 
-On a fresh machine with the kit and the tools named below; each command installs the Python packages it imports first:
+On a fresh machine with the kit and the tools named below, each command first installs the Python packages that it imports:
 
 ```
-make strike      # one 20 fC strike at the typical corner; prints the flag delay
-make test        # the measurement tests, then the whole sign-off
+make strike      # one 20 fC strike at the typical corner on the schematic netlists; prints the flag delay
+make test        # the tests, the layout, then both sign-off runs
 ```
 
 `make strike RANGE=0 QF=20f TF=100p POL=n CORNER=ss VDD=1.4 TEMP=-40` runs the strike bench at any other point; every argument has a default. `PROBE="xdut.xcore.headn xdut.detb"` adds inner nodes, each printed at the strike and at its extreme after it. The test command runs `python3 -m pytest -q`, draws the core with `make layout`, and then runs `signoff run signoff/ringwell.toml` and `signoff run signoff/ringwell_core.toml`.
