@@ -14,7 +14,7 @@ The design derives from the paper on the modular bulk built-in current sensor (m
 
 ## Results
 
-Figures from the whole `.ci/run` on a clean clone of commit bb5426f on 23 December 2026, which ran `make test` (101 tests, the layout, and both sign-off runs) in 13 minutes on eight cores. signoff/ringwell.toml ended in SIGNOFF OPEN. signoff/ringwell_core.toml passed lock, DRC, LVS, extraction and both faults but ended in SIGNOFF FAIL, because its item core_r0_20f/schematic was not yet in signoff/pending; the commit after it adds that row, re-measures the bench minutes and changes no circuit. Every row of signoff/ringwell.toml runs on the extracted core (ringwell_core drawn by layout/core.py and extracted by sign-off) with the schematic inputs, output stage and monitored load around it; signoff labels these figures "schematic" because the inputs and output stage have no layout. The schematic column is `signoff sim --schematic` or `make strike` on the same spice/ with no wire loads. Every unmet row stands in signoff/pending.
+Figures from the whole `.ci/run` on a clean clone of commit 82fce86 on 23 December 2026, which ran `make test` (101 tests, the layout, and both sign-off runs) in 12 minutes on eight cores and ended with both runs in SIGNOFF OPEN. The run of commit bb5426f before it gave the same figures. Every row of signoff/ringwell.toml runs on the extracted core (ringwell_core drawn by layout/core.py and extracted by sign-off) with the schematic inputs, output stage and monitored load around it; signoff labels these figures "schematic" because the inputs and output stage have no layout. The schematic column is `signoff sim --schematic` or `make strike` on the same spice/ with no wire loads. Every unmet row stands in signoff/pending.
 
 | Row | Limit | Extracted core, worst | Where | Schematic, no wire loads | Status |
 |---|---|---|---|---|---|
@@ -95,8 +95,8 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 | make size | proposed tie and sense sizes from the tables, into build/size; spice/ is never written |
 | make strike | one strike at a chosen point, with inner nodes if PROBE names them; every argument has a default |
 | make layout | draws the core into build/gds/ringwell_core.gds (never committed); `make layout-picture` also renders doc/core_layout.png |
-| make crossings | the strike and idle benches at the crossing corners, outside CI, into build/crossings and doc/corners.md |
-| make mc | both mismatch sets with a named seed (MC_SEED), outside CI, into build/mc and doc/mc.md |
+| make crossings | the strike and idle benches at the crossing corners on the schematic, outside CI, into build/crossings and doc/corners.md; exits non-zero when a point misses |
+| make mc | both mismatch sets with a named seed (MC_SEED), outside CI, into build/mc and doc/mc.md; exits non-zero when a sample fails |
 | make test | the measurement tests, the layout, then both sign-off runs |
 
 Python 3.11 with numpy, scipy, gdstk and pytest, ngspice 45, Magic, Netgen, KLayout, the sky130A kit under $PDK_ROOT and `signoff` are needed. `make strike` and `make test` install the Python packages into the running interpreter first. `make map` and `make datasheet` are not built yet and are listed in signoff/pending.

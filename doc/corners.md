@@ -22,7 +22,7 @@ The kit's combined library pairs no passive corner with sf or fs, so the skewed 
 - tb/strike.sp at 20 fC in range 0, and at 50 fC and 10 fC in range 1. Each charge is struck with POL n (NMOS drain into its p-well) and POL p (PMOS drain from its n-well), on chain 1 and on chain 6 as in the locked rows. The flag must rise within 2 ns of a 20 fC range-0 or 50 fC range-1 strike, and 10 fC in range 1 must raise no flag within the bench's 20 ns window.
 - tb/toggle.sp, 1 us with the six chains toggling at 100 MHz, in range 0 and range 1. It must raise no false flag.
 
-The decks are sign-off's own, unchanged. The cells come from spice/ through `kit.leaf_includes()`, so these runs are on the schematic netlists even where sign-off simulates an extracted layout. The decks start from ngspice's operating point, where the sense bias has already settled, so they release RST after a few nanoseconds rather than after the 60 us that a power-up needs. The row parameters stand ahead of the deck body, and every run has `set num_threads=1` and `gmin=1e-15`.
+The decks are sign-off's own, unchanged. The cells come from spice/ through `kit.leaf_includes()`, so these runs are on the schematic netlists even where sign-off simulates an extracted layout. Since the core was drawn the schematic carries no wire loads, so these figures are faster than the extracted core's, which misses the 20 fC rows at the locked corners already (README). The decks start from ngspice's operating point, where the sense bias has already settled, so they release RST after a few nanoseconds rather than after the 60 us that a power-up needs. The row parameters stand ahead of the deck body, and every run has `set num_threads=1` and `gmin=1e-15`.
 
 Figures come from `python3 -m ringwell.measure strike DIR` and `python3 -m ringwell.measure toggle DIR`, the same post-processing as sign-off. A strike cell shows the worst of chains 1 and 6. A run that stops, prints an ngspice error or leaves a record that the measurement rejects is listed as failed to run, and its cell counts neither as met nor as a figure. The target exits non-zero if any cell is missed or failed.
 

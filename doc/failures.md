@@ -154,6 +154,11 @@ The first drawn core took every net, head-local ones included, through global me
 
 Fix, in part: the heads were redrawn as compact cells with their gate, well and tie nets routed inside, the heads stand in two groups of three on either side of their tail's HEAD devices, and each tail buffers its latch node (LAT) locally before the long route to the output stage, which took DETB from 24.7 fF to 3.5 fF. The n-well strike at tt went from no flag to 6.35 ns, but core_r0_20f is still missed (doc/sizing.md, drawn core).
 
+## Larger coupling capacitors outgrew the bias
+Coupling capacitors of 6 x 6 um in every head (and XCS at 5 x 5 um) passed more of each well's excursion and flagged every 20 fC strike of the drawn core, but the bias then had to charge six 72 fF gates per tail through the refresh switches: VBN took 77.9 us to settle at ss against the 60 us reset hold, the n-well bias loop fell to 41.3 degrees under reset at ss, and 1 of 40 idle mismatch samples flagged at tt (doc/sizing.md, L5).
+
+Fix: none kept. The heads keep 4 x 4 um, and the attempt is recorded with its figures.
+
 ## Still open
 - The drawn core misses both 20 fC range-0 rows, and its n-well side does not flag at ff (doc/sizing.md, drawn core).
 - N-well side at ss on the schematic: 20 fC flags in 1.66 ns with no wire loads, 2.48 ns with the 5 fF estimates of commit b5cbbf8.

@@ -233,8 +233,14 @@ Each attempt below is `make layout` followed by `signoff sim signoff/ringwell_co
 | L2 | Compact head cells with gate, well and tie nets inside, HEAD on one track, four rows | 17.5 / 17.2 | 4.1 / 4.4 | 3.22 / 4.97 / 2.09 | 20 / 7.88 / 20 |
 | L3 | Heads in two groups of three around the tail's HEAD devices, HEAD on a 0.14 um metal-2 strap, bias exits away from the arming lanes | 14.4 / 15.1 | 4.0 / 4.4 | 2.83 / 5.17 / 1.80 | 10.8 / 7.93 / 20 |
 | L4 | As L3 with the latch node buffered inside each tail (LAT, LATB), DETB from 24.7 fF to 3.5 fF | 15.0 / 15.3 | 4.0 / 4.4 | 2.68 / 4.66 / 1.93 | 6.35 / 5.63 / 20 |
+| L4b | As L4 with XCX 12 x 12 um at the core's edge (bias loop, committed) | 15.0 / 15.3 | 4.0 / 4.4 | 2.69 / 3.83 / 1.93 | 6.40 / 4.82 / 20 |
+| L5 | Coupling capacitors 6 x 6 um in every head and XCS 5 x 5 um, head pitch 7.48 um (not kept) | 15.3 / 17.4 | 4.5 to 4.7 (2.7 to 3.0 to other nets) | 2.48 / 3.34 / 1.87 | 4.11 / 4.36 / 2.10 |
 
-The same rows on the schematic with no wire loads give 0.89 / 1.42 / 0.73 ns (p-well) and 1.23 / 1.66 / 0.86 ns (n-well). In a schematic with lumped loads like L3 (HEAD 15 fF, 2.5 fF on each gate, 2 fF on each well, 25 fF on DET and DETB, 5 fF on G1) the p-well strike took 3.83 ns at tt and 8.12 ns at ss, and the n-well strike 11.3 ns and 7.38 ns; buffering the latch node took these to 2.70, 5.48, 4.97 and 5.22 ns. With 5 fF on HEAD and 2.5 fF on either the gate or the well alone, the p-well strike at tt went from 0.87 ns to 1.44 ns (gate) and 1.22 ns (well): the gate swing fell from 0.36 V to 0.33 V, and the struck head's current follows the swing exponentially. With a 6 x 6 um coupling capacitor and 17 fF on HEAD, a 1.5 um p-well sense device flagged in 2.17 ns (tt) and 3.70 ns (ss), and 3 um and 4 um devices were slower at ss (4.38 ns and 5.74 ns).
+The same rows on the schematic with no wire loads gave 0.89 / 1.42 / 0.73 ns (p-well) and 1.23 / 1.66 / 0.86 ns (n-well) for L4, and give 0.79 / 1.25 / 0.65 ns and 1.08 / 1.51 / 0.70 ns with the capacitors of L5. Against lumped loads like L4 (without G1's 5 fF), 6 x 6 um coupling capacitors took the p-well strike from 2.70 to 1.89 ns at tt and from 5.48 to 3.51 ns at ss, and 8 x 8 um to 1.68 and 3.07 ns; with 3.3 fF on G1, XCS at 5 x 5 um took the n-well strike from 3.44 to 2.85 ns (tt) and from 4.12 to 3.66 ns (ss). 6 x 6 um was drawn as L5 for the head pitch. In L5 the larger top plates raised each gate's wiring to other nets by about 0.4 fF, and a metal-4 shield around each top plate, which cut that to 1.9 fF to 2.1 fF, coupled neighbouring wells by 1.1 fF a side and was slower at ss (3.43 / 4.63 ns), so it was not kept.
+
+L5 was not kept either. The whole `signoff run signoff/ringwell.toml` on it (working tree of commit 82fce86 with the L5 capacitors and layout) met r1_nwell_50f (1.80 ns worst) and sensor_current (0.499 uA) and flagged 20 fC at every corner (worst 3.36 ns p-well and 4.36 ns n-well at ss), but three rows that the committed circuit meets failed. The bias had to charge six 72 fF gates per tail through the refresh switches from 4.3 nA at ss, so bias_settle took 77.9 us at ss against the 60 us reset hold. The gates on VBP under reset cut bias_loop_margin to 41.3 degrees at ss. And idle_mc flagged in 1 of 40 samples at tt. Each of these trades against detection: a longer reset hold in the pin table, a larger loop capacitor, and a stronger keeper.
+
+In a schematic with lumped loads like L3 (HEAD 15 fF, 2.5 fF on each gate, 2 fF on each well, 25 fF on DET and DETB, 5 fF on G1) the p-well strike took 3.83 ns at tt and 8.12 ns at ss, and the n-well strike 11.3 ns and 7.38 ns; buffering the latch node took these to 2.70, 5.48, 4.97 and 5.22 ns. With 5 fF on HEAD and 2.5 fF on either the gate or the well alone, the p-well strike at tt went from 0.87 ns to 1.44 ns (gate) and 1.22 ns (well): the gate swing fell from 0.36 V to 0.33 V, and the struck head's current follows the swing exponentially. With a 6 x 6 um coupling capacitor and 17 fF on HEAD, a 1.5 um p-well sense device flagged in 2.17 ns (tt) and 3.70 ns (ss), and 3 um and 4 um devices were slower at ss (4.38 ns and 5.74 ns).
 
 On the n-well side at tt and ff the bias sits in the sense devices' leakage (VBP within 20 mV of VDD), the keeper is four times that leakage, and in the extracted core HEADP stalls near 0.38 V, where the struck head's current meets the keeper. A removal study on the L3 netlist at tt (the extracted capacitors of one group of nets deleted at a time) gave 4.03 ns without HEADP's wiring, 5.82 ns without DETB's, 5.92 ns without G1's and 1.74 ns without HEADP, G1, the gates, NB and DETB together, against 11.19 ns with all of them.
 
