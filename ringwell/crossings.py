@@ -332,11 +332,11 @@ def write_results(out, outcomes):
             table_writer.writerow([
                 point.name, point.process, point.vdd, point.temp, point.res, point.cap, run.case.name,
                 run.pol, run.hit or "",
-                *(_format(figures.get(name)) for name in ("delay_ns", "flagged", "missed", "false_flags")),
+                *(cell_text(figures.get(name)) for name in ("delay_ns", "flagged", "missed", "false_flags")),
                 outcome["error"], f"{point.name}/{run.name}"])
 
 
-def _format(value):
+def cell_text(value):
     return "" if value is None else f"{value:.6g}"
 
 

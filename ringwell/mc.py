@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ringwell import kit
-from ringwell.crossings import MAX_JOBS, RESULTS_HEADING, commit_words, replace_results
+from ringwell.crossings import MAX_JOBS, RESULTS_HEADING, Point, cell_text, commit_words, replace_results
 
 CONFIG = "signoff/ringwell.toml"
 LIMITS = kit.ROOT / "signoff" / "ringwell.limits.toml"
@@ -30,23 +30,13 @@ EXTRAS = {"strike": ("post.log", ("delay_ns", "well_peak_v")),
 # SETS
 
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str
-    cap: str
-
-
-@dataclass(frozen=True)
 class MismatchSet:
     name: str
     bench: str
     figure: str
     limit: float
     samples: int
-    corner: Corner
+    corner: Point
     at: dict
 
     def conditions(self):
@@ -71,7 +61,7 @@ def load_set(name, limits=LIMITS):
     if len(corners) != 1:
         raise ValueError(f"{limits} holds no single corner {row['corners'][0]}")
     entry = corners[0]
-    corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+    corner = Point(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
                     entry.get("res", "typ"), entry.get("cap", "typ"))
     return MismatchSet(name, bench, figure, float(row["max"]), int(row["samples"]), corner,
                        dict(row.get("at", {})))
@@ -237,11 +227,7 @@ def write_csv(path, result):
                              *(sample["conditions"][name] for name in names), mismatch_set.figure,
                              f"{sample['value']:g}", f"{mismatch_set.limit:g}",
                              "fails" if sample["failing"] else "holds",
-                             *(_format(sample["extras"].get(name)) for name in extras), sample["folder"]])
-
-
-def _format(value):
-    return "" if value is None else f"{value:.6g}"
+                             *(cell_text(sample["extras"].get(name)) for name in extras), sample["folder"]])
 
 
 # REPORT
