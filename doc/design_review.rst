@@ -105,7 +105,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - G1
      - r0_pwell_20f was 1.68 ns at ss on the schematic, and extraction usually adds 10 % to 20 %.
      - Erodes margin
-     - Not met. On the schematic the output stage was rebuilt (0.2 ns at ss), the p-well sense device is 1.5/0.25 and the p-well keeper eight times its diode, and with no wire loads r0_pwell_20f is 1.42 ns at ss. With the drawn core's wiring it is far slower (doc/sizing.md).
+     - Not met. On the schematic the output stage was rebuilt (0.2 ns at ss), the p-well sense device is 1.5/0.25 and the p-well keeper eight times its diode, and with no wire loads r0_pwell_20f is 1.42 ns at ss (`make strike CORNER=ss` on commit 5a2f7b1). With the drawn core's wiring it is far slower (doc/sizing.md).
      - ``r0_pwell_20f``, ``core_r0_20f``; signoff/pending ``pwell_margin``
    * - G2
      - The pending row wells_diode and the failure note on floating wells said that the kit's well diodes carry no DC current. They do conduct forward: the review's probe found a 21.75 um² pw2dn at 0.70 V carrying about 30 uA at tt.
@@ -120,5 +120,5 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - A3
      - The drawn core, extracted, flagged no 20 fC strike within 20 ns at tt or ss. HEAD carried 20 fF of wiring against the 5 fF estimate, each sense gate and well pin several femtofarads, and DETB 25 fF.
      - Blocks rows
-     - The heads were redrawn as compact cells, HEAD shortened, and each tail buffers its latch node (LAT) locally before the route to the output stage. The heads gained both arming pins for the switch-charge dummies. The extracted core now flags 20 fC in 2.68 ns (p-well) and 6.35 ns (n-well) at tt, but misses 2 ns at every corner but ff on the p-well side, and the n-well side does not flag at ff. The rows stay open with their figures and the layout attempts in doc/sizing.md.
+     - The heads were redrawn as compact cells, HEAD shortened, and each tail buffers its latch node (LAT) locally before the route to the output stage. The heads gained both arming pins for the switch-charge dummies. The extracted core now flags 20 fC in 2.73 ns (p-well) and 6.40 ns (n-well) at tt (`.ci/run` on a clean clone of commit 82fce86), but misses 2 ns at every corner but ff on the p-well side, and the n-well side does not flag at ff. The rows stay open with their figures and the layout attempts in doc/sizing.md.
      - ``core_r0_20f``, every detection row of signoff/ringwell.toml; signoff/pending

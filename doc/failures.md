@@ -132,15 +132,15 @@ Fix: the keeper is eight times its diode, and none of the 80 samples latched.
 ## Idle gates below their bias hid the idle current
 The refresh switches' charge left each p-well sense gate 5 mV to 11 mV below VBN at the release, and the leak takes milliseconds to clear it, so the quiescent bench read the idle current of heads biased below VBN (0.47 uA at tt). With switch-charge dummies the gates sit within 6 mV of VBN and the sensor drew 0.53 uA at tt (`signoff sim signoff/ringwell.toml quiescent` on the working tree ahead of commit b5cbbf8).
 
-Fix: the p-well bias stack grew from eight to ten thick devices (23 nA at tt), and the schematic sensor draws 0.48 uA at tt. That figure came from a 300 us idle run with the device currents saved, made outside the repository's commands on commit b5cbbf8. With the drawn core the quiescent bench reads 0.51 uA at tt, so sensor_current is open again.
+Fix: the p-well bias stack grew from eight to ten thick devices (23 nA at tt), and the schematic sensor draws 0.48 uA at tt. That figure came from a 300 us idle run with the device currents saved, made outside the repository's commands on commit b5cbbf8. With the drawn core the quiescent bench reads 0.53 uA at tt (`.ci/run` on commit 82fce86), so sensor_current is open again.
 
 ## pfet dummy on VBP leaked at ff
-A pfet dummy on VBP (2.52/0.15, gate ARMB) cancelled the n-well refresh switches' charge at tt and ss, but at ff it pulled VBP 24 mV down through its channel with the gate at VSS, which strengthened the n-well keeper and slowed the 20 fC n-well strike from 1.18 ns to 1.81 ns at ff. A 1 x 1 um MIM from ARMB over-compensated by 15 mV (tt) to 45 mV (ss).
+A pfet dummy on VBP (2.52/0.15, gate ARMB) cancelled the n-well refresh switches' charge at tt and ss, but at ff it slowed the 20 fC n-well strike from 1.18 ns to 1.81 ns, with VBP at 1.977 V at the strike. A lower VBP strengthens the n-well keeper, which is mirrored from it. Whether the dummy's channel or its gate pulls VBP was not isolated. A 1 x 1 um MIM from ARMB over-compensated by 15 mV (tt) to 45 mV (ss).
 
 Fix: none yet. The dummy is out, VBP sits 39 mV (tt) and 17 mV (ss) above its settled level 9 ns after the release, and signoff/pending keeps ``switch_charge`` open for it.
 
 ## Symmetric gate leak lost the gate at ss
-Two lvt devices in series, each gated from their middle node, leak symmetrically, which removes the rectification of toggling wells. At ss and -40 C each conducts only its zero-Vgs leakage of a few femtoamperes, below the simulator's gmin on the gate's junctions, and in an operating point the p-well gate settled 0.46 V below VBN.
+Two lvt devices in series, each gated from their middle node, leak symmetrically, which removes the rectification of toggling wells. At ss and -40 C each conducts only its zero-Vgs leakage of a few femtoamperes toward VBN, and in an operating point the p-well gate settled 0.46 V below VBN. What sinks the gate was not identified; lowering gmin from 1e-15 S to 1e-18 S did not raise it.
 
 Fix: the one-sided lvt device stays. The in-phase toggle benches stay quiet at ff with it (toggle_quiet), and signoff/pending keeps the symmetric element open under ``toggle_in_phase``.
 
@@ -152,7 +152,7 @@ Fix: the p-well keeper is eight times its diode, as on the n-well side.
 ## Drawn core's wiring slowed every strike
 The first drawn core took every net, head-local ones included, through global metal-2 channels. Extracted, HEADN and HEADP carried 20 fF and 24 fF of wiring against the 5 fF estimate, each sense gate 6.6 fF to 9.1 fF and each well pin 7 fF to 11 fF, and no 20 fC strike flagged within 20 ns at tt or ss (4.9 ns at ff on the p-well side). Removing any one group's wiring from the extracted netlist did not restore it, and removing all three did (0.95 ns at tt). The circuit is this sensitive because the struck head's current grows exponentially with its gate swing, which every femtofarad on the gate or the well divides, and because the latch nodes sat on a long route.
 
-Fix, in part: the heads were redrawn as compact cells with their gate, well and tie nets routed inside, the heads stand in two groups of three on either side of their tail's HEAD devices, and each tail buffers its latch node (LAT) locally before the long route to the output stage, which took DETB from 24.7 fF to 3.5 fF. The n-well strike at tt went from no flag to 6.35 ns, but core_r0_20f is still missed (doc/sizing.md, drawn core).
+Fix, in part: the heads were redrawn as compact cells with their gate, well and tie nets routed inside, the heads stand in two groups of three on either side of their tail's HEAD devices, and each tail buffers its latch node (LAT) locally before the long route to the output stage, which took DETB from 24.7 fF to 3.5 fF. The n-well strike at tt went from no flag to 6.40 ns (`.ci/run` on a clean clone of commit 82fce86), but core_r0_20f is still missed (doc/sizing.md, drawn core).
 
 ## Larger coupling capacitors outgrew the bias
 Coupling capacitors of 6 x 6 um in every head (and XCS at 5 x 5 um) passed more of each well's excursion and flagged every 20 fC strike of the drawn core, but the bias then had to charge six 72 fF gates per tail through the refresh switches: VBN took 77.9 us to settle at ss against the 60 us reset hold, the n-well bias loop fell to 41.3 degrees under reset at ss, and 1 of 40 idle mismatch samples flagged at tt (doc/sizing.md, L5).

@@ -188,9 +188,9 @@ The strike bench strikes 9 ns after the release. Refresh-switch dummies (half th
 | tt | 0.462 | 0.456 | 0.99 / 1.00 | 1.781 | 1.780 | 2.03 / 1.91 |
 | ss | 0.507 | 0.502 | 1.63 / 1.65 | 1.174 | 1.174 | 2.48 / 2.42 |
 
-The sense gates sit within 6 mV of their bias at the strike, against 5 mV to 11 mV of switch charge before. VBN at the strike is within 10 mV of its settled level. The pfet dummy on VBP was taken out again, because at ff its channel leaked VBP down by 24 mV and slowed the n-well strike from 1.18 ns to 1.81 ns. Without it VBP sits 39 mV (tt) and 17 mV (ss) above its settled level at the strike, which weakens the n-well keeper at that instant, and that part of the switch charge stays open in signoff/pending (``switch_charge``). HEADN and HEADP sit within 25 mV and 45 mV of their rails, where each keeper in triode carries the six idle heads.
+The sense gates sit within 6 mV of their bias at the strike, against 5 mV to 11 mV of switch charge before. VBN at the strike is within 10 mV of its settled level. The pfet dummy on VBP was taken out again, because at ff it slowed the n-well strike from 1.18 ns to 1.81 ns, with VBP at 1.977 V at the strike. Whether its channel or its gate pulls VBP there was not isolated. Without it VBP sits 39 mV (tt) and 17 mV (ss) above its settled level at the strike, which weakens the n-well keeper at that instant, and that part of the switch charge stays open in signoff/pending (``switch_charge``). HEADN and HEADP sit within 25 mV and 45 mV of their rails, where each keeper in triode carries the six idle heads.
 
-In a true operating point at ss (no refresh switches) the p-well sense gate settles 0.12 V below VBN, because the lvt leak device at -40 C conducts a few femtoamperes, no more than the simulator's gmin of 1e-15 S across the gate's junctions. The bench therefore keeps the refresh at every reset, and the gate's level at the strike is set by the dummies.
+In a true operating point at ss (no refresh switches) the p-well sense gate settles 0.12 V below VBN. An operating point of one head at ss had the lvt leak device carrying 1.4 fA toward the gate, so something on the gate sinks that much, but it was not identified: with gmin at 1e-18 S instead of 1e-15 S the gate settled lower, not higher. The bench therefore keeps the refresh at every reset, and the gate's level at the strike is set by the dummies.
 
 ### Range 1
 
