@@ -13,20 +13,23 @@ TEMP ?=
 HIT ?= 1
 PROBE ?=
 
-.PHONY: all deps test signoff strike
+.PHONY: all deps test signoff strike map
 
 all: size
 
 include mk/tables.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/logic.mk
+include mk/flow.mk
+include mk/datasheet.mk
 
 # PYTHON PACKAGES
 # Installed once into the running interpreter, so the quick start works on a fresh machine
 DEPS_STAMP := build/.deps
 deps: $(DEPS_STAMP)
 $(DEPS_STAMP): pyproject.toml
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy gdstk pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy gdstk matplotlib pytest
 	mkdir -p build && touch $@
 
 strike: $(DEPS_STAMP)
@@ -43,3 +46,8 @@ test: $(DEPS_STAMP)
 signoff: layout
 	$(SIGNOFF) run signoff/ringwell.toml
 	$(SIGNOFF) run signoff/ringwell_core.toml
+
+# DETECTION MAP
+# The model bench at tt, ss and ff through signoff sim, then the map and its yield
+map: $(DEPS_STAMP) layout
+	$(PYTHON) -m ringwell.map --out build/map

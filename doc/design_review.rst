@@ -50,7 +50,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R8
      - CI time rested on unmeasured run times.
      - Erodes margin
-     - Each bench's time is measured at ss and ff and written as its ``minutes``. The planted fault aims at a typical-corner row of the strike bench.
+     - Each bench's time is measured at ss and ff and written as its ``minutes``. The planted circuit faults aim at short rows (the typical-corner system row and the keeper bench), and the logic fault at the controller's RTL bench. The model bench runs about four minutes a polarity and corner.
      - CI log
    * - A1
      - Built as planned, the gate-on-well head moved HEADN by 30 mV for 20 fC at tt and never flagged.
@@ -75,8 +75,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - C4
      - After RNG goes from 1 to 0, MT1's channel charge leaves the wells biased against detection when the sensor re-arms.
      - Blocks a row
-     - The system bench changes RNG under reset, holds RST 60 ns after the change and then strikes 20 fC 10 ns after the release. The controller that must keep that rule is not built yet, and the rule stands in signoff/pending under ``logic``.
-     - system bench, ``function_typical``
+     - The system bench changes RNG under reset, holds RST 60 ns after the change and then strikes 20 fC 10 ns after the release. The controller (rtl/ringwell_ctrl.sv) changes EN and RNG only while it holds RST, holds RST 70 ns after the last change, and re-arms no sooner than 60 ns after the synchronised FLAG. Its bench checks each rule against a pin model of the sensor whose delays come from the model at tt, and the planted fault that changes the settings on the edge that raises RST is caught there.
+     - system bench, ``function_typical``, ``logic_bench``, fault ``ctrl_settings_with_rst``
    * - F1
      - At tt the struck n-well head delivered about 4 fC within 1.5 ns, while the diode sink and its 0.42 mirror onto a 20 fF DETB needed about 29 fC before INV2 closed the loop. DETB fell 0.29 V in 20 ns.
      - Blocks rows

@@ -346,8 +346,9 @@ def test_cli_exit_status_as_module():
 
 # GENERATED CASES
 
-# Cases of the crossing and mismatch summaries are written by hand
-HAND_WRITTEN = ("crossings", "mc")
+# Cases of the crossing and mismatch summaries, the controller, the flow and the datasheet are
+# written by hand
+HAND_WRITTEN = ("crossings", "mc", "logic", "flow", "datasheet")
 
 
 def test_cases_match_generator():

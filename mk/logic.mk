@@ -1,0 +1,4 @@
+.PHONY: logic
+
+logic:
+	$(PYTHON) -m ringwell.logic --timing tests/cases/logic/timing_tt.json --out build/logic

@@ -1,0 +1,1 @@
+include = "signoff/ringwell_core.limits.toml"

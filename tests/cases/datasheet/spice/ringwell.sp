@@ -1,0 +1,2 @@
+* ringwell top level, a hashed input of the datasheet tests
+.end

@@ -1,0 +1,3 @@
+module ringwell_ctrl (
+    input logic clk;
+endmodule

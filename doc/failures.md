@@ -165,3 +165,23 @@ Fix: none kept. The heads keep 4 x 4 um, and the attempt is recorded with its fi
 - Range 1 on the p-well side at ss: 50 fC does not flag.
 - FLAG at power-up at ff on the 1 ms ramp: 0.275 V on the drawn core, because ARM follows VDD below the input stage's threshold.
 - VBP jumps above VDD at each release (1.779 V to 1.825 V at tt) and returns over about 0.4 us. Three of 40 schematic mismatch samples at tt flag within 0.1 us of the release with the chains idle, while the 40 extracted samples of idle_mc hold.
+
+## Model read the well 36 % fast at ss
+The first model forced the well with a source to take its capacitance and tie current, and drove that RC with the strike. At ss, 50 fC in range 0 on the p-well gave 0.65 ns against 1.09 ns on the strike bench, with a well peak of 0.83 V against 0.57 V. The strike source takes its charge from the struck drain as well, and at ss the inverter driving that drain cannot hold it, so the drain runs below ground until its junction to the well opens and returns charge.
+
+Fix: the model carries the struck drain as a second node with its driver's current and its junction to the well, both from a drain sweep in which the well is held by its own source. The well peak became 0.566 V and the delay 1.105 ns at ss. These runs of ringwell/characterise.py were made outside sign-off on the netlists that `signoff sim` writes.
+
+## Model read the n-well sense 20 % low at ff
+A 40 ns ramp of the well gave a sense current 20 % below what the same head carries during a 50 fC strike at ff, because over 40 ns the sense gate leaks back toward VBP at 85 C. The n-well delay at 50 fC came out 27 % slow.
+
+Fix: the sense ramp lasts 2 ns, and its displacement current is taken off as the step at its start. The error at ff fell to 8.4 %.
+
+## Keeper read 13 uA at DC
+The DC sweep of HEADP at ff read the latch's pull-up, since at DC the n-well tail's coupled gate sits at its bias and leaves LAT low. The keeper then looked like tens of microamperes from the rest level on.
+
+Fix: the keeper is read on a staircase of HEAD levels in a transient after the release. At ff the n-well keeper still reads about 13 uA short of the trip, where the idle n-well heads draw 1.4 uA (keeper bench, idle_p_na), and the model uses that curve.
+
+## A fixed output delay made 50 fC 78 % slow
+The tail was first fitted as t = Qf / (I - Ik) + t_out over current steps up to 10 uA, which gave t_out of 0.7 ns. A 50 fC strike drives about 100 uA, under which the latch turns in a fraction of that, and the model gave 1.01 ns against 0.57 ns (tt, pol n).
+
+Fix: the tail takes its capacitance, trip and keeper curve from their own runs, the steps reach the largest sense current, and the time past the trip follows the overdrive as sqrt(2 Ch R / I). The fit leaves 0.1 % to 3.6 % on the steps past the lowest two at tt and ss (0.1 % to 11 % with them). At ff the n-well side, whose keeper is strong, fits to 4 % to 19 % and 64 % on the step nearest the keeper (block runs of `make map`).
