@@ -4,7 +4,7 @@
 
 These are model figures (ringwell/model.py). The model takes its parameters from the
 block runs of the drawn core, extracted, at each corner, which `make map` runs through
-`signoff sim signoff/ringwell.toml model --corner C`. Commit 8884db5+changes, mismatch seed 1, 1000 samples.
+`signoff sim signoff/ringwell.toml model --corner C`. Commit b696684, mismatch seed 1, 1000 samples.
 
 A strike is a double exponential with a 10 ps rise. Pol n is a strike on an NMOS drain
 in its p-well, pol p on a PMOS drain in its n-well. Each table gives the flag delay in
@@ -16,7 +16,7 @@ ns, and a dash where the model does not flag within 20 ns.
 |---|---|---|---|---|---|---|---|---|---|
 | tt | n | 45.0 | 5.31 | 0.261 | 11.2 | 0.169 | 0.046 | 0.248 | 50 |
 | tt | p | 56.0 | 5.96 | 0.405 | 15.2 | 0.407 | 0.275 | 0.104 | 44 |
-| ss | n | 49.9 | 9.81 | 0.357 | 15.3 | 0.0296 | 0.262 | 0.013 | 72 |
+| ss | n | 49.9 | 9.81 | 0.357 | 15.3 | 0.0296 | 0.262 | 0.305 | 72 |
 | ss | p | 59.8 | 14.72 | 0.886 | 15.8 | 0.0714 | 0.534 | 0.002 | 22 |
 | ff | n | 39.7 | 4.28 | 0.228 | 7.2 | 0.355 | 0.000 | 0.200 | 63 |
 | ff | p | 53.3 | 4.75 | 0.327 | 12.0 | 13.2 | 0.000 | 0.015 | 22 |
@@ -33,10 +33,10 @@ ns, and a dash where the model does not flag within 20 ns.
 | tt | 1 | n | stays silent at 10 fC | 999 of 1000 | 99.9 % |
 | tt | 1 | p | flags 50 fC within 2 ns | 238 of 1000 | 23.8 % |
 | tt | 1 | p | stays silent at 10 fC | 1000 of 1000 | 100.0 % |
-| ss | 0 | n | flags 20 fC within 2 ns | 0 of 1000 | 0.0 % |
+| ss | 0 | n | flags 20 fC within 2 ns | 28 of 1000 | 2.8 % |
 | ss | 0 | p | flags 20 fC within 2 ns | 0 of 1000 | 0.0 % |
 | ss | 1 | n | flags 50 fC within 2 ns | 0 of 1000 | 0.0 % |
-| ss | 1 | n | stays silent at 10 fC | 1000 of 1000 | 100.0 % |
+| ss | 1 | n | stays silent at 10 fC | 999 of 1000 | 99.9 % |
 | ss | 1 | p | flags 50 fC within 2 ns | 1000 of 1000 | 100.0 % |
 | ss | 1 | p | stays silent at 10 fC | 1000 of 1000 | 100.0 % |
 | ff | 0 | n | flags 20 fC within 2 ns | 941 of 1000 | 94.1 % |
@@ -46,7 +46,7 @@ ns, and a dash where the model does not flag within 20 ns.
 | ff | 1 | p | flags 50 fC within 2 ns | 1 of 1000 | 0.1 % |
 | ff | 1 | p | stays silent at 10 fC | 1000 of 1000 | 100.0 % |
 
-13 of 18 yield tests have failing samples.
+14 of 18 yield tests have failing samples.
 
 ## Threshold charge
 
@@ -58,9 +58,9 @@ Least charge that flags within 2 ns at a decay of 100 ps: nominal, and the sigma
 | tt | 0 | p | 25.6 | 0.91 | 0 |
 | tt | 1 | n | 44.7 | 3.08 | 0 |
 | tt | 1 | p | 51.2 | 1.91 | 0 |
-| ss | 0 | n | 22.6 | 0.11 | 0 |
+| ss | 0 | n | 22.6 | 2.27 | 0 |
 | ss | 0 | p | 26.6 | 0.03 | 0 |
-| ss | 1 | n | none below 200 |  | 1000 |
+| ss | 1 | n | none below 200 | 24.79 | 659 |
 | ss | 1 | p | 34.9 | 0.06 | 0 |
 | ff | 0 | n | 18.3 | 0.98 | 0 |
 | ff | 0 | p | 22.6 | 0.97 | 0 |
