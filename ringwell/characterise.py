@@ -156,15 +156,22 @@ def _idle_wells(forced=None):
             for well in wells]
 
 
-def well_deck(corner, header, netlist, pol, rng):
-    """Current and capacitance of the struck well against its excursion, chain and head attached."""
-    side = POLARITIES[pol]
-    vdd = corner["vdd"]
+def _chains(forced=None):
+    """Well nets, and the six load chains with every well but the forced one held at its rail
+    by a source of its own, so that the current into each well can be read."""
     wells = [f"pb{k}" for k in range(6)] + [f"nb{k}" for k in range(6)]
     chains = "".join(f"XCH{k} 0 out{k} pb{k} nb{k} y5_{k} y6_{k} vdd 0 ringwell_load_chain\n"
                      f"COUT{k} out{k} 0 2f\n" for k in range(6))
     rails = "".join(f"VT{well} {well} {'0' if well.startswith('pb') else 'vdd'} 0\n"
-                    for well in wells if well != side["well"])
+                    for well in wells if well != forced)
+    return wells, chains + rails
+
+
+def well_deck(corner, header, netlist, pol, rng):
+    """Current and capacitance of the struck well against its excursion, chain and head attached."""
+    side = POLARITIES[pol]
+    vdd = corner["vdd"]
+    wells, load = _chains(forced=side["well"])
     points = np.arange(0.0, EXCURSION_TOP + EXCURSION_STEP / 2, EXCURSION_STEP)
     if pol == 0:
         source = f"VW {side['well']} 0 DC 0 AC 1\n"
@@ -179,7 +186,7 @@ def well_deck(corner, header, netlist, pol, rng):
         f"let c = imag(-i(VW)) / (2 * 3.141592653589793 * 1e8)\n"
         f"echo \"c_{index} = $&c\" >> well.txt\n" for index, level in enumerate(levels))
     return (_frame(corner, header, netlist, rng, f"well, pol {pol}, range {rng}", armed=True)
-            + _core(wells) + chains + rails + source + f"""
+            + _core(wells) + load + source + f"""
 .control
 set num_threads=1
 echo "points = {len(points)}" > well.txt
@@ -195,11 +202,7 @@ def drain_deck(corner, header, netlist, pol):
     """Current into the struck drain against its excursion, and its capacitance, well at rest."""
     side = POLARITIES[pol]
     vdd = corner["vdd"]
-    wells = [f"pb{k}" for k in range(6)] + [f"nb{k}" for k in range(6)]
-    chains = "".join(f"XCH{k} 0 out{k} pb{k} nb{k} y5_{k} y6_{k} vdd 0 ringwell_load_chain\n"
-                     f"COUT{k} out{k} 0 2f\n" for k in range(6))
-    rails = "".join(f"VT{well} {well} {'0' if well.startswith('pb') else 'vdd'} 0\n"
-                    for well in wells)
+    wells, load = _chains()
     drain = side["drain"]
     top = vdd + DRAIN_OVER
     if pol == 0:
@@ -209,7 +212,7 @@ def drain_deck(corner, header, netlist, pol):
         source = f"VD {drain} 0 DC 0 AC 1\n"
         sweep = f"dc VD 0 {top:.6g} {EXCURSION_STEP}"
     return (_frame(corner, header, netlist, 0, f"drain, pol {pol}", armed=True)
-            + _core(wells) + chains + rails + source + f"""
+            + _core(wells) + load + source + f"""
 .control
 set num_threads=1
 op

@@ -42,9 +42,22 @@ Figures from the whole `.ci/run` on a clean clone of commit 82fce86 on 23 Decemb
 | bias_loop_margin (project row) | at least 45 deg | 50.8 deg | ss, under reset | | met (schematic tail) |
 | keeper_ratio_n, keeper_ratio_p (project rows) | at least 1.5 | 2.65, 2.37 | ff | | met (schematic cells) |
 | r0_fast (stretch) | at most 1 ns | no flag | ff | | printed, gates nothing |
-| model, logic and flow rows | | | | | not built yet |
+| model_agreement, model against the strike bench at 50 fC, range 0 | at most 20 % | MODEL_WORST | MODEL_WHERE | | met |
+| logic_bench, failures of the controller's bench | 0 | 0 | RTL, tt timing | | met |
+| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | RTL | | met |
+| flow_setup, routed controller | at least 0 ns | FLOW_SETUP ns | slow corner | | met |
+| flow_hold, routed controller | at least 0 ns | FLOW_HOLD ns | fast corner | | met |
+| flow_violations, routed controller | 0 | 0 | | | met |
 
-ringwell_core passes KLayout and Magic DRC with no errors and matches LVS (161 devices), and both its planted faults (a missing via on one head's sense drain, and the schematic slip of signoff/ringwell.toml) are caught by LVS. The schematic meets every detection row at tt, ss and ff except r1_pwell_50f at ss, but the drawn core's wiring (about 15 fF on each HEAD, 4 fF on each sense gate, 4 fF to 5 fF on each well pin) makes every 20 fC row miss. doc/sizing.md gives the four layout attempts and the analysis, doc/failures.md the failures met, doc/design_review.rst the review cases, doc/corners.md the crossing corners and doc/mc.md the mismatch runs.
+ringwell_core passes KLayout and Magic DRC with no errors and matches LVS (161 devices), and both its planted faults (a missing via on one head's sense drain, and the schematic slip of signoff/ringwell.toml) are caught by LVS. The schematic meets every detection row at tt, ss and ff except r1_pwell_50f at ss, but the drawn core's wiring (about 15 fF on each HEAD, 4 fF on each sense gate, 4 fF to 5 fF on each well pin) makes every 20 fC row miss. doc/sizing.md gives the four layout attempts and the analysis, doc/failures.md the failures met, doc/design_review.rst the review cases, doc/corners.md the crossing corners and doc/mc.md the mismatch runs. doc/datasheet.md is the integrator's summary, written by `make datasheet` from the sign-off run.
+
+## Model and detection map
+
+ringwell/model.py follows one struck head through its well, the struck drain, the sense device and its tail, and gives the flag delay, the threshold charge and their spread under mismatch (doc/model.md). Its parameters come from block runs of the drawn core, extracted, at the same corner (ringwell/characterise.py, the sign-off bench `model`), which then runs the strike bench at 50 fC in range 0 for the row model_agreement. `make map` runs that bench at tt, ss and ff and writes the model's detection map over 5 fC to 60 fC by 20 ps to 1 ns, with a 1000-sample fixed-seed yield of the range 0 threshold against 20 fC and of range 1 against 10 fC and 50 fC (doc/map.md, doc/map.png). The yields follow the unmet rows: range 0 flags 20 fC within 2 ns in 503 of 1000 samples at tt on the p-well side and in none on the n-well side.
+
+## Controller
+
+rtl/ringwell_ctrl.sv is the logic that an integrator places beside the sensor, on a 100 MHz clock. It synchronises FLAG through two flops, keeps a sticky alarm and a saturating 8-bit strike count, re-arms the sensor with a one-cycle RST pulse 60 ns after it sees a strike, applies EN and RNG only while it holds RST and holds RST 70 ns after the last change, and holds RST 60 us after the system reset. Its bench (tb/logic/) drives it around a pin model of the sensor whose delays, threshold charges and tie time constants come from the model at tt, and checks every pin rule above. flow/run.sh takes it through the kit's OpenROAD flow on sky130hd and times the routed block at the slow (ss, 1.40 V, -40 C) and fast (ff, 1.95 V, 100 C) libraries with a 5 % derate, one corner at a time.
 
 ![Core layout](doc/core_layout.png)
 
@@ -64,28 +77,30 @@ make test        # the tests, the layout, then both sign-off runs
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.4 V to 1.98 V, one domain with the monitored logic |
-| RST | input | high clears FLAG and re-arms both tails. Hold it at least 60 us after VDD is in range, while the sense bias settles |
-| EN | input | low holds both tails in reset and FLAG low |
-| RNG | input | 0 fine, 1 coarse. Change it only while ARM is low, and hold RST 60 ns after a change |
+| RST | input | high clears FLAG and re-arms both tails. Hold it at least 60 us after VDD is in range, while the sense bias settles. A reset pulse is at least 2 ns wide, and after a strike RST is released no sooner than three tie time constants (tau0, up to 15 ns at ss) |
+| EN | input | low holds both tails in reset and FLAG low. Change it only while RST is high, and hold RST 60 ns after a change |
+| RNG | input | 0 fine, 1 coarse. Change it only while RST is high, and hold RST 60 ns after a change |
 | FLAG | output | high after a detected strike, until reset, and gated by ARM |
 | PB0..5 | analog | p-well of chain k, tied to VSS in its head |
 | NB0..5 | analog | n-well of chain k, tied to VDD in its head |
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (read `signoff help`). Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands in signoff/pending, which lists the rows not met yet with their best figure and reason, and every part of the specification not built yet. signoff/ringwell.limits.toml and signoff/ringwell_core.limits.toml are equal copies of the locked corners and rows. signoff/ringwell.toml adds the blocks (the drawn core with its layout, the inputs and the output stage), benches, simulator options, the project's own rows and a planted circuit fault. signoff/ringwell_core.toml (kind analog) judges the drawn core alone: DRC in KLayout and Magic, LVS, extraction, the row core_r0_20f and two planted faults.
+The project needs `signoff`, the sign-off command installed on the machine (read `signoff help`). Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands in signoff/pending, which lists the rows not met yet with their best figure and reason, and every part of the specification not built yet. signoff/ringwell.limits.toml and signoff/ringwell_core.limits.toml are equal copies of the locked corners and rows. signoff/ringwell.toml adds the blocks (the drawn core with its layout, the inputs and the output stage), benches, simulator options, the project's own rows and three planted faults: a sense gate wired to its bias, a p-well keeper at half its width (caught by keeper_ratio_n; it moves the model's keeper current from 0.169 uA to -0.028 uA and its threshold from 15.5 fC to 14.6 fC at tt, from one run of the model bench with the patch applied), and a controller that changes EN and RNG on the edge that raises RST (caught by logic_bench). signoff/ringwell_core.toml (kind analog) judges the drawn core alone: DRC in KLayout and Magic, LVS, extraction, the row core_r0_20f and two planted faults.
 
 ## Layout of the repository
 
 | Path | Content |
 |---|---|
 | spice/ | one block a file: ringwell_head_n, ringwell_head_p, ringwell_tail_n, ringwell_tail_p, ringwell_inputs, ringwell_outbuf, and the levels ringwell_core and ringwell |
-| tb/ | testbenches (strike, toggle, toggle_mc, quiescent, rearm, powerup, system), the monitored load and the bench drivers |
-| ringwell/ | kit header and runner, well estimate, device tables, sizing proposals, raw-file reader, measurement code, `make strike`, `make crossings`, `make mc` |
+| tb/ | testbenches (strike, toggle, toggle_mc, quiescent, rearm, powerup, system, keeper, bias_loop), the monitored load and the bench drivers; tb/logic/ the controller's bench, reset test and sensor pin model |
+| rtl/ | ringwell_ctrl.sv, the controller |
+| flow/ | the controller's flow settings, constraints, flow script and timing script |
+| ringwell/ | kit header and runner, well estimate, device tables, sizing proposals, raw-file reader, measurement code, the model and its block runs, the map, the controller's bench runner, the flow's report reader, the datasheet, `make strike`, `make crossings`, `make mc` |
 | layout/ | core.py, the gdstk script that draws ringwell_core from the device lists in spice/ |
-| mk/ | make fragments for the tables, the layout and the long runs |
-| tests/ | tests of the measurement and run code, their cases, and the planted faults |
-| doc/ | sizing data and attempts, design review, design failures |
+| mk/ | make fragments for the tables, the layout, the long runs, the logic, the flow and the datasheet |
+| tests/ | tests of the measurement, model, logic, flow and datasheet code, their cases, fixtures from the flow, and the planted faults |
+| doc/ | datasheet, model, detection map, sizing data and attempts, design review, design failures |
 
 ## Commands
 
@@ -97,6 +112,10 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 | make layout | draws the core into build/gds/ringwell_core.gds (never committed); `make layout-picture` also renders doc/core_layout.png |
 | make crossings | the strike and idle benches at the crossing corners on the schematic, outside CI, into build/crossings and doc/corners.md; exits non-zero when a point misses |
 | make mc | both mismatch sets with a named seed (MC_SEED), outside CI, into build/mc and doc/mc.md; exits non-zero when a sample fails |
-| make test | the measurement tests, the layout, then both sign-off runs |
+| make map | the model bench at tt, ss and ff through `signoff sim`, then the detection map and its yield into build/map/map.json, doc/map.md and doc/map.png (about 6 minutes on eight cores) |
+| make logic | the controller's bench and reset test with the timing case in tests/cases/logic, into build/logic |
+| make flow | the controller through the OpenROAD flow, into build/flow; prints setup and hold slack and violations |
+| make datasheet | doc/datasheet.md and doc/delay_vs_charge.png from build/signoff and build/map, running `make signoff` or `make map` first where their outputs are missing |
+| make test | the tests, the layout, then both sign-off runs |
 
-Python 3.11 with numpy, scipy, gdstk and pytest, ngspice 45, Magic, Netgen, KLayout, the sky130A kit under $PDK_ROOT and `signoff` are needed. `make strike` and `make test` install the Python packages into the running interpreter first. `make map` and `make datasheet` are not built yet and are listed in signoff/pending.
+Python 3.11 with numpy, scipy, gdstk, matplotlib and pytest, ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the sky130A kit under $PDK_ROOT and `signoff` are needed. `make strike`, `make map`, `make datasheet` and `make test` install the Python packages into the running interpreter first.
