@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import datetime
 import fnmatch
 import os
 import re
@@ -1213,7 +1214,9 @@ def main():
     library.add(cell)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
+    # A fixed timestamp keeps the file the same from one build to the next, so sign-off's record
+    # of its inputs still matches after a rebuild
+    library.write_gds(out, timestamp=datetime.datetime(2026, 1, 1))
     x0, y0 = cell.bounding_box()[0]
     x1, y1 = cell.bounding_box()[1]
     print(f"wrote {out}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(devices)} devices; not drawn: {', '.join(skipped) or 'none'}")

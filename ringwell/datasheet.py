@@ -479,8 +479,11 @@ def read_map(path, corners):
 
     for entry in data["threshold_fc"]:
         keyed(entry, "threshold_fc", ("decay_ps", "nominal", "sigma"))
-        if None in numbers_or_none(path, [entry["nominal"], entry["sigma"]], "a threshold"):
-            fail_map(path, "a threshold is null")
+        # A null nominal is a threshold above the model's search range, and a null sigma one that
+        # no sample or only one found within it
+        nominal, sigma = numbers_or_none(path, [entry["nominal"], entry["sigma"]], "a threshold")
+        if nominal is None and sigma is not None:
+            fail_map(path, "a threshold has a sigma but no nominal")
 
     for entry in data["yield"]:
         keyed(entry, "yield", ("test", "passing", "samples"))
@@ -489,6 +492,9 @@ def read_map(path, corners):
                 or not 0 <= passing <= samples or samples == 0:
             fail_map(path, f"yield {passing!r} of {samples!r} is not a count")
     return data
+
+
+CHARGE_TICKS = (5, 10, 20, 30, 40, 50, 60)
 
 
 def curve(data, corner, rng, pol):
@@ -525,7 +531,8 @@ def curves_picture(data, path):
         axis.axhline(2, color="0.5", linewidth=0.8, linestyle=":")
         if min(data["charge_fc"]) > 0:
             axis.set_xscale("log")
-        axis.set_xticks(data["charge_fc"], [number(charge) for charge in data["charge_fc"]])
+        ticks = [charge for charge in data["charge_fc"] if charge in CHARGE_TICKS]
+        axis.set_xticks(ticks, [number(charge) for charge in ticks])
         axis.xaxis.set_minor_locator(matplotlib.ticker.NullLocator())
         axis.set_title(f"Range {rng}", fontsize=9)
         axis.set_xlabel("Charge (fC)", fontsize=8)
@@ -750,7 +757,9 @@ def write_document(out, picture_name, runs, configurations, results, data, pendi
               "p-well, and one on a PMOS drain its n-well.\n",
               table(("Corner", "Range", "Struck drain", "Decay (ps)", "Threshold (fC)", "Sigma (fC)"),
                     [(entry["corner"], entry["range"], STRIKE[entry["pol"]], number(entry["decay_ps"]),
-                      number(entry["nominal"]), number(entry["sigma"])) for entry in data["threshold_fc"]]),
+                      "none below 200" if entry["nominal"] is None else number(entry["nominal"]),
+                      "none" if entry["sigma"] is None else number(entry["sigma"]))
+                     for entry in data["threshold_fc"]]),
               table(("Corner", "Range", "Struck drain", "Test", "Passing", "Yield"),
                     [(entry["corner"], entry["range"], STRIKE[entry["pol"]], entry["test"],
                       f"{entry['passing']} of {entry['samples']}",

@@ -84,12 +84,14 @@ def corner_map(corner, parameters):
             spread = model.threshold_charge(head, CURVE_DECAY_PS * 1e-12, within=PROMPT,
                                             sense_scale=sense, keeper_scale=keeper,
                                             tolerance=0.25e-15)
-            finite = spread[np.isfinite(spread)]
+            # A sigma over only the samples that flag would flatter the spread, so it is left out
+            # when any sample needs more charge than the search reaches
+            beyond = int(np.count_nonzero(~np.isfinite(spread)))
             thresholds.append({
                 "corner": corner, "range": rng, "pol": name, "decay_ps": CURVE_DECAY_PS,
                 "nominal": _femtocoulombs(nominal),
-                "sigma": float(np.std(finite) * 1e15) if finite.size > 1 else None,
-                "beyond_search": int(np.count_nonzero(~np.isfinite(spread)))})
+                "sigma": None if beyond else float(np.std(spread) * 1e15),
+                "beyond_search": beyond})
 
             for test_range, charge, kind, text in TESTS:
                 if test_range != rng:
@@ -175,12 +177,13 @@ def write_markdown(record, parameters, path):
 
     lines += ["", "## Threshold charge", "",
               "Least charge that flags within 2 ns at a decay of 100 ps: nominal, and the sigma "
-              "over the mismatch samples.", "",
+              "over the mismatch samples. The search stops at 200 fC, and no sigma is given where "
+              "some samples need more.", "",
               "| Corner | Range | Pol | Nominal (fC) | Sigma (fC) | Beyond 200 fC |",
               "|---|---|---|---|---|---|"]
     for entry in record["threshold_fc"]:
         nominal = "none below 200" if entry["nominal"] is None else f"{entry['nominal']:.1f}"
-        sigma = "" if entry["sigma"] is None else f"{entry['sigma']:.2f}"
+        sigma = "-" if entry["sigma"] is None else f"{entry['sigma']:.2f}"
         lines.append(f"| {entry['corner']} | {entry['range']} | {entry['pol']} | {nominal} "
                      f"| {sigma} | {entry['beyond_search']} |")
 

@@ -163,6 +163,12 @@ def test_map_tables(project):
     assert "![Detection map (model)](map.png)" in text
 
 
+def test_threshold_beyond_search(project):
+    edit_json(map_path(project), lambda data: data["threshold_fc"][0].update(nominal=None, sigma=None))
+    text = generated(project)
+    assert "| tt | 0 | NMOS drain in its p-well | 100 | none below 200 | none |" in text
+
+
 def test_pending_reasons_copied(project):
     text = generated(project)
     assert "| `ringwell:spec:r0_pwell_20f` | unmet, 2.5 ns at ss: the test reason of r0_pwell_20f |" in text
@@ -303,6 +309,9 @@ GARBLED = {
     "yield over its samples": (
         lambda root: edit_json(map_path(root), lambda data: data["yield"][0].update(passing=1001)),
         "not a count"),
+    "threshold sigma without nominal": (
+        lambda root: edit_json(map_path(root), lambda data: data["threshold_fc"][0].update(nominal=None)),
+        "map.json"),
     "threshold not a number": (
         lambda root: edit_json(map_path(root), lambda data: data["threshold_fc"][0].update(nominal="14")),
         "neither a number nor null"),

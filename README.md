@@ -14,7 +14,7 @@ The design derives from the paper on the modular bulk built-in current sensor (m
 
 ## Results
 
-Figures from the whole `.ci/run` on a clean clone of commit 82fce86 on 23 December 2026, which ran `make test` (101 tests, the layout, and both sign-off runs) in 12 minutes on eight cores and ended with both runs in SIGNOFF OPEN. The run of commit bb5426f before it gave the same figures. Every row of signoff/ringwell.toml runs on the extracted core (ringwell_core drawn by layout/core.py and extracted by sign-off) with the schematic inputs, output stage and monitored load around it; signoff labels these figures "schematic" because the inputs and output stage have no layout. The schematic column is `signoff sim --schematic` or `make strike` on the same spice/ with no wire loads. Every unmet row stands in signoff/pending.
+Figures from the whole `.ci/run` on a clean clone of commit c914f4a on 23 December 2026, which ran `make test` (222 tests, the layout, and both sign-off runs) in 15.5 minutes on eight cores and ended with both runs in SIGNOFF OPEN. Every row of signoff/ringwell.toml runs on the extracted core (ringwell_core drawn by layout/core.py and extracted by sign-off) with the schematic inputs, output stage and monitored load around it; signoff labels these figures "schematic" because the inputs and output stage have no layout. The schematic column is `signoff sim --schematic` or `make strike` on the same spice/ with no wire loads, from earlier runs. Every unmet row stands in signoff/pending.
 
 | Row | Limit | Extracted core, worst | Where | Schematic, no wire loads | Status |
 |---|---|---|---|---|---|
@@ -42,11 +42,11 @@ Figures from the whole `.ci/run` on a clean clone of commit 82fce86 on 23 Decemb
 | bias_loop_margin (project row) | at least 45 deg | 50.8 deg | ss, under reset | | met (schematic tail) |
 | keeper_ratio_n, keeper_ratio_p (project rows) | at least 1.5 | 2.65, 2.37 | ff | | met (schematic cells) |
 | r0_fast (stretch) | at most 1 ns | no flag | ff | | printed, gates nothing |
-| model_agreement, model against the strike bench at 50 fC, range 0 | at most 20 % | MODEL_WORST | MODEL_WHERE | | met |
+| model_agreement, model against the strike bench at 50 fC, range 0 | at most 20 % | 8.87 % | tt, n-well | | met |
 | logic_bench, failures of the controller's bench | 0 | 0 | RTL, tt timing | | met |
 | logic_reset, unknown outputs after reset in Icarus | 0 | 0 | RTL | | met |
-| flow_setup, routed controller | at least 0 ns | FLOW_SETUP ns | slow corner | | met |
-| flow_hold, routed controller | at least 0 ns | FLOW_HOLD ns | fast corner | | met |
+| flow_setup, routed controller | at least 0 ns | 0.540 ns | slow corner | | met |
+| flow_hold, routed controller | at least 0 ns | 0.133 ns | fast corner | | met |
 | flow_violations, routed controller | 0 | 0 | | | met |
 
 ringwell_core passes KLayout and Magic DRC with no errors and matches LVS (161 devices), and both its planted faults (a missing via on one head's sense drain, and the schematic slip of signoff/ringwell.toml) are caught by LVS. The schematic meets every detection row at tt, ss and ff except r1_pwell_50f at ss, but the drawn core's wiring (about 15 fF on each HEAD, 4 fF on each sense gate, 4 fF to 5 fF on each well pin) makes every 20 fC row miss. doc/sizing.md gives the four layout attempts and the analysis, doc/failures.md the failures met, doc/design_review.rst the review cases, doc/corners.md the crossing corners and doc/mc.md the mismatch runs. doc/datasheet.md is the integrator's summary, written by `make datasheet` from the sign-off run.
