@@ -14,7 +14,7 @@ The design derives from the paper on the modular bulk built-in current sensor (m
 
 ## Results
 
-Figures from the whole `.ci/run` on a clean clone of commit c914f4a on 23 December 2026, which ran `make test` (222 tests, the layout, and both sign-off runs) in 15.5 minutes on eight cores and ended with both runs in SIGNOFF OPEN. Every row of signoff/ringwell.toml runs on the extracted core (ringwell_core drawn by layout/core.py and extracted by sign-off) with the schematic inputs, output stage and monitored load around it; signoff labels these figures "schematic" because the inputs and output stage have no layout. The schematic column is `signoff sim --schematic` or `make strike` on the same spice/ with no wire loads, from earlier runs. Every unmet row stands in signoff/pending.
+Figures from the whole `.ci/run` on a clean clone of commit 21a6b01 on 23 December 2026, which ran `make test` (224 tests, the layout, and both sign-off runs) in 15.5 minutes on eight cores and ended with both runs in SIGNOFF OPEN. The run of commit c914f4a before it gave the same figures. doc/datasheet.md was then written by `make datasheet` in the same clone, which also ran `make map`. Every row of signoff/ringwell.toml runs on the extracted core (ringwell_core drawn by layout/core.py and extracted by sign-off) with the schematic inputs, output stage and monitored load around it; signoff labels these figures "schematic" because the inputs and output stage have no layout. The schematic column is `signoff sim --schematic` or `make strike` on the same spice/ with no wire loads, from earlier runs. Every unmet row stands in signoff/pending.
 
 | Row | Limit | Extracted core, worst | Where | Schematic, no wire loads | Status |
 |---|---|---|---|---|---|
@@ -60,6 +60,8 @@ ringwell/model.py follows one struck head through its well, the struck drain, th
 rtl/ringwell_ctrl.sv is the logic that an integrator places beside the sensor, on a 100 MHz clock. It synchronises FLAG through two flops, keeps a sticky alarm and a saturating 8-bit strike count, re-arms the sensor with a one-cycle RST pulse 60 ns after it sees a strike, applies EN and RNG only while it holds RST and holds RST 70 ns after the last change, and holds RST 60 us after the system reset. Its bench (tb/logic/) drives it around a pin model of the sensor whose delays, threshold charges and tie time constants come from the model at tt, and checks every pin rule above. flow/run.sh takes it through the kit's OpenROAD flow on sky130hd and times the routed block at the slow (ss, 1.40 V, -40 C) and fast (ff, 1.95 V, 100 C) libraries with a 5 % derate, one corner at a time.
 
 ![Core layout](doc/core_layout.png)
+
+![Flag delay against charge (model)](doc/delay_vs_charge.png)
 
 ## Quick start
 

@@ -4,7 +4,7 @@
 
 These are model figures (ringwell/model.py). The model takes its parameters from the
 block runs of the drawn core, extracted, at each corner, which `make map` runs through
-`signoff sim signoff/ringwell.toml model --corner C`. Commit b696684, mismatch seed 1, 1000 samples.
+`signoff sim signoff/ringwell.toml model --corner C`. Commit 21a6b01, mismatch seed 1, 1000 samples.
 
 A strike is a double exponential with a 10 ps rise. Pol n is a strike on an NMOS drain
 in its p-well, pol p on a PMOS drain in its n-well. Each table gives the flag delay in
@@ -50,7 +50,7 @@ ns, and a dash where the model does not flag within 20 ns.
 
 ## Threshold charge
 
-Least charge that flags within 2 ns at a decay of 100 ps: nominal, and the sigma over the mismatch samples.
+Least charge that flags within 2 ns at a decay of 100 ps: nominal, and the sigma over the mismatch samples. The search stops at 200 fC, and no sigma is given where some samples need more.
 
 | Corner | Range | Pol | Nominal (fC) | Sigma (fC) | Beyond 200 fC |
 |---|---|---|---|---|---|
@@ -60,7 +60,7 @@ Least charge that flags within 2 ns at a decay of 100 ps: nominal, and the sigma
 | tt | 1 | p | 51.2 | 1.91 | 0 |
 | ss | 0 | n | 22.6 | 2.27 | 0 |
 | ss | 0 | p | 26.6 | 0.03 | 0 |
-| ss | 1 | n | none below 200 | 24.79 | 659 |
+| ss | 1 | n | none below 200 | - | 659 |
 | ss | 1 | p | 34.9 | 0.06 | 0 |
 | ff | 0 | n | 18.3 | 0.98 | 0 |
 | ff | 0 | p | 22.6 | 0.97 | 0 |
