@@ -59,7 +59,7 @@ The sign-off bench `model` runs these blocks at each corner and each polarity, a
 | ff | n | 0.662 | 0.677 | 2.3 % |
 | ff | p | 1.063 | 0.980 | 8.4 % |
 
-Closer to the threshold the model reads fast. At 20 fC (tt, pol n) it gives 1.97 ns, where the strike bench on the same core gives 2.69 ns (`signoff sim` of the strike bench is not part of the model bench, so this comparison is from one run of each at tt). The map's delays and yields near the threshold are therefore optimistic, and the tables of doc/map.md say so.
+Closer to the threshold the model reads fast. At 20 fC (tt, pol n, decay 100 ps) it gives 1.97 ns (doc/map.md), where the strike bench of the CI run on 21a6b01 gives 2.69 ns on chain 1 (r0_pwell_20f_typical). No row compares the two there, so the map's delays and yields near the threshold are optimistic by about that much.
 
 ## Limits of the model
 
