@@ -981,7 +981,7 @@ def build(rows_spec, ports, critical):
             y += offset
             labels.append(("met3", net, a, y - 600, b, y) if side == "up" else ("met3", net, a, y, b, y + 600))
             pinned.add(net)
-    for net in SUPPLIES:
+    for net in sorted(SUPPLIES):
         x, high = spine_x[net], max(track_y[net]) + 165
         labels.append(("met1", net, x - 500, high - 600, x + 500, high))
         pinned.add(net)

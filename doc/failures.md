@@ -185,3 +185,8 @@ Fix: the keeper is read on a staircase of HEAD levels in a transient after the r
 The tail was first fitted as t = Qf / (I - Ik) + t_out over current steps up to 10 uA, which gave t_out of 0.7 ns. A 50 fC strike drives about 100 uA, under which the latch turns in a fraction of that, and the model gave 1.01 ns against 0.57 ns (tt, pol n).
 
 Fix: the tail takes its capacitance, trip and keeper curve from their own runs, the steps reach the largest sense current, and the time past the trip follows the overdrive as sqrt(2 Ch R / I). The fit leaves 0.1 % to 3.6 % on the steps past the lowest two at tt and ss (0.1 % to 11 % with them). At ff the n-well side, whose keeper is strong, fits to 4 % to 19 % and 64 % on the step nearest the keeper (block runs of `make map`).
+
+## Rebuilt layouts differed from the signed-off one
+The datasheet marked its sign-off run as changed after `make map`, because the GDS that `make map` drew again differed from the one the run had recorded. gdstk stamps each file with the time it is written, and layout/core.py placed the two supply labels in the order of a Python set, which follows the interpreter's hash seed. The geometry was the same.
+
+Fix: the GDS carries a fixed timestamp and the supplies are taken in sorted order, so every build of the same sources gives the same file (five hash seeds gave one file).
