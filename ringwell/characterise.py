@@ -1,12 +1,15 @@
 """Block runs that give the behavioural model its parameters at one corner."""
 
+import argparse
 import json
+import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
 
-from ringwell import kit
+from ringwell import kit, measure, model, strike
 from ringwell.rawfile import read_raw
 
 # Struck drain swept this far past the far rail, into its junction with the well (V)
@@ -19,8 +22,6 @@ EXCURSION_TOP = 0.9
 # Tail runs: current steps on HEAD
 TAIL_STEPS = 7
 TAIL_WINDOW = 40e-9
-# Span of HEAD excursion over which the keeper's peak is sought (V)
-KEEPER_SPAN = 0.6
 
 # The sense ramp lasts about as long as a strike's excursion. Over a slower ramp of 40 ns the
 # sense gates leaked back toward their bias at ff and read 20 % low. The ramp's displacement
@@ -28,7 +29,6 @@ KEEPER_SPAN = 0.6
 SENSE_RAMP = 2e-9
 SENSE_OFFSET_AT = 0.03
 
-HEAD_STEP = 0.005
 # HEAD ramp of the trip run: slow next to the latch, fast next to the p tail's coupled-gate leak
 TRIP_RAMP = 100e-9
 TRIP_SPAN = 0.7
@@ -56,15 +56,15 @@ REARM_BOUND = 5e-9
 
 POLARITIES = {
     # pol 0: NMOS drain into its p-well (chain 1, PB0), read by tail_n on HEADN
-    0: {"well": "pb0", "head": "headn", "rail": "0", "sign": 1.0, "output": "det",
+    0: {"well": "pb0", "head": "headn", "sign": 1.0, "output": "det",
         "drain": "y5_0"},
     # pol 1: n-well of chain 1 (NB0) pulled down, read by tail_p on HEADP
-    1: {"well": "nb0", "head": "headp", "rail": "vdd", "sign": -1.0, "output": "detb",
+    1: {"well": "nb0", "head": "headp", "sign": -1.0, "output": "detb",
         "drain": "y6_0"},
 }
 
-CORE_PORTS = ("PB0 PB1 PB2 PB3 PB4 PB5 NB0 NB1 NB2 NB3 NB4 NB5 ARM ARMB RNGI RNGB DET DETB "
-              "VDD VSS")
+# Well nets of the core's ports, in port order
+WELLS = tuple(f"pb{k}" for k in range(6)) + tuple(f"nb{k}" for k in range(6))
 
 
 class CharacteriseError(Exception):
@@ -106,17 +106,8 @@ def net_capacitance(netlist_text, net):
         elif inside and low.startswith("c"):
             fields = low.split()
             if len(fields) >= 4 and net.lower() in fields[1:3]:
-                total += _spice_value(fields[3])
+                total += strike.spice_number(fields[3])
     return total
-
-
-def _spice_value(text):
-    suffixes = (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6),
-                ("m", 1e-3), ("k", 1e3))
-    for suffix, scale in suffixes:
-        if text.endswith(suffix):
-            return float(text[: -len(suffix)]) * scale
-    return float(text)
 
 
 # DECKS
@@ -149,22 +140,22 @@ def _core(wells):
             "ringwell_core\n")
 
 
+def _rail(well):
+    return "0" if well.startswith("pb") else "vdd"
+
+
 def _idle_wells(forced=None):
     """Well nets of the core: the forced one by name, the others tied to their rails."""
-    wells = [f"pb{k}" for k in range(6)] + [f"nb{k}" for k in range(6)]
-    return [well if well == forced else ("0" if well.startswith("pb") else "vdd")
-            for well in wells]
+    return [well if well == forced else _rail(well) for well in WELLS]
 
 
 def _chains(forced=None):
     """Well nets, and the six load chains with every well but the forced one held at its rail
     by a source of its own, so that the current into each well can be read."""
-    wells = [f"pb{k}" for k in range(6)] + [f"nb{k}" for k in range(6)]
     chains = "".join(f"XCH{k} 0 out{k} pb{k} nb{k} y5_{k} y6_{k} vdd 0 ringwell_load_chain\n"
                      f"COUT{k} out{k} 0 2f\n" for k in range(6))
-    rails = "".join(f"VT{well} {well} {'0' if well.startswith('pb') else 'vdd'} 0\n"
-                    for well in wells if well != forced)
-    return wells, chains + rails
+    rails = "".join(f"VT{well} {well} {_rail(well)} 0\n" for well in WELLS if well != forced)
+    return list(WELLS), chains + rails
 
 
 def well_deck(corner, header, netlist, pol, rng):
@@ -233,7 +224,7 @@ def rest_deck(corner, header, netlist):
     return (_frame(corner, header, netlist, 0, "rest") + _core(_idle_wells()) + f"""
 .control
 set num_threads=1
-save v(headn) v(headp) v(xc.vbn) v(xc.vbp) v(flag)
+save v(headn) v(headp) v(flag)
 tran 20p {START:.6g} 0 20p
 let hn = v(headn)[length(v(headn)) - 1]
 let hp = v(headp)[length(v(headp)) - 1]
@@ -340,20 +331,17 @@ echo "capacitance = $&ch" > head.txt
 
 
 def strike_deck(header, netlist, pol, charge, rng=0, hit=1):
-    """The project's strike bench on the sign-off netlist, for the model's comparison."""
-    text = (kit.ROOT / "tb" / "strike.sp").read_text()
-    lines = text.splitlines()
-    body = []
-    for line in lines[1:]:
-        match = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
-        if match and match.group(1) in ("spice/ringwell_core.sp",):
-            continue
-        if match:
-            line = f".include {kit.ROOT}/{match.group(1)}"
-        body.append(line)
+    """The project's strike bench on the sign-off netlist, for the model's comparison.
+
+    The netlist holds ringwell_core, so the bench's own include of its schematic is dropped.
+    """
+    core = ".include spice/ringwell_core.sp\n"
+    body = strike.bench_body()
+    if body.count(core) != 1:
+        raise CharacteriseError(f"the strike bench no longer includes ringwell_core as {core!r}")
     return (f"* ringwell model comparison: strike bench, pol {pol}\n"
             f".include {header}\n.include {netlist}\n"
-            f".param rng={rng} qf={charge:.6g} pol={pol} hit={hit}\n" + "\n".join(body) + "\n")
+            f".param rng={rng} qf={charge:.6g} pol={pol} hit={hit}\n" + body.replace(core, ""))
 
 
 def keeper_deck(corner, header, netlist, pol, head_level):
@@ -367,6 +355,33 @@ save i(VH)
 tran 20p {START:.6g} 0 20p
 let ik = i(VH)[length(i(VH)) - 1]
 echo "keeper = $&ik" > keeper.txt
+.endc
+.end
+""")
+
+
+def reset_deck(corner, header, netlist, pol):
+    """FLAG raised by a large current step on HEAD, then cleared by a 2 ns reset."""
+    side = POLARITIES[pol]
+    vdd = corner["vdd"]
+    current = RESET_STEP
+    ends = f"{START:.6g} 0 {START + 10e-12:.6g} {current} {START + 1e-9:.6g} {current} " \
+           f"{START + 1.01e-9:.6g} 0"
+    if pol == 0:
+        step = f"ISTEP {side['head']} 0 PWL(0 0 {ends})\n"
+    else:
+        step = f"ISTEP vdd {side['head']} PWL(0 0 {ends})\n"
+    pulse = (f"VRST rst_src 0 PWL(0 {vdd} {RELEASE} {vdd} {RELEASE + 50e-12} 0 "
+             f"{RESET_AT:.6g} 0 {RESET_AT + 50e-12:.6g} {vdd} {RESET_AT + RESET_WIDTH:.6g} {vdd} "
+             f"{RESET_AT + RESET_WIDTH + 50e-12:.6g} 0)")
+    frame = _frame(corner, header, netlist, 0, f"reset, pol {pol}")
+    frame = re.sub(r"^VRST .*$", pulse, frame, count=1, flags=re.MULTILINE)
+    return (frame + _core(_idle_wells()) + step + f"""
+.control
+set num_threads=1
+save v(flag)
+tran 5p {RESET_AT + 10e-9:.6g} 0 20p
+write reset.raw v(flag)
 .endc
 .end
 """)
@@ -387,18 +402,6 @@ def mismatch_header(header_text, seed):
 
 # RESULTS
 
-def _read_numbers(path):
-    numbers = {}
-    for line in Path(path).read_text().splitlines():
-        if not line.strip():
-            continue
-        name, equals, value = line.partition("=")
-        if not equals:
-            raise CharacteriseError(f"{path}: unreadable line {line!r}")
-        numbers[name.strip()] = float(value)
-    return numbers
-
-
 def _read_table(path, columns):
     rows = []
     for line in Path(path).read_text().splitlines():
@@ -416,7 +419,7 @@ def _read_table(path, columns):
 def well_curves(folder, pol):
     """(excursion, current, capacitance) of a well run, signed away from the well's rail."""
     table = _read_table(Path(folder) / "well_dc.txt", 2)
-    numbers = _read_numbers(Path(folder) / "well.txt")
+    numbers = measure.read_info(Path(folder) / "well.txt")
     points = int(numbers["points"])
     if table.shape[0] != points:
         raise CharacteriseError(f"{folder}: {table.shape[0]} sweep points, expected {points}")
@@ -438,7 +441,7 @@ def drain_curves(folder, pol, vdd):
     rail the channels and junctions that then conduct to that rail.
     """
     table = _read_table(Path(folder) / "drain_dc.txt", 4)
-    capacitance = _read_numbers(Path(folder) / "drain.txt")["capacitance"]
+    capacitance = measure.read_info(Path(folder) / "drain.txt")["capacitance"]
     level, total, into_well = table[:, 0], table[:, 1], table[:, 3]
     # Excursion toward the far rail; currents signed to push the drain back toward rest
     if pol == 0:
@@ -489,8 +492,6 @@ def keeper_curve(folder, pol, head_level):
 
 def trip_excursion(folder, pol, head_level, vdd):
     """HEAD's excursion from rest when the tail's output turns on the slow ramp."""
-    from ringwell import measure
-
     data = read_raw(Path(folder) / "trip.raw")
     t, head, output = data["time"], data["hv"], data["ov"]
     times = measure.crossings(t, output, vdd / 2, "rise" if pol == 0 else "fall")
@@ -502,8 +503,6 @@ def trip_excursion(folder, pol, head_level, vdd):
 
 
 def tail_delays(folder, count, vdd):
-    from ringwell import measure
-
     delays = []
     for index in range(count):
         data = read_raw(Path(folder) / f"tail_{index}.raw")
@@ -512,12 +511,23 @@ def tail_delays(folder, count, vdd):
     return np.array(delays)
 
 
+def clear_time(folder, vdd):
+    """FLAG's fall after the start of the reset, which must follow a raised FLAG."""
+    data = read_raw(Path(folder) / "reset.raw")
+    t, flag = data["time"], data["flag"]
+    if not measure.level_at(t, flag, RESET_AT) > vdd / 2:
+        raise CharacteriseError(f"{folder}: FLAG was not raised before the reset")
+    falls = measure.crossings(t, flag, vdd / 2, "fall")
+    falls = falls[falls >= RESET_AT]
+    if falls.size == 0:
+        raise CharacteriseError(f"{folder}: FLAG did not clear after the reset")
+    return float(falls[0] - RESET_AT)
+
+
 # ONE POLARITY AT ONE CORNER
 
 def characterise(corner, header_path, netlist_path, folder, pol, samples=MISMATCH_SAMPLES):
     """Run every block of one polarity and return the model's parameters as plain data."""
-    from ringwell import model
-
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist_text = Path(netlist_path).read_text()
@@ -527,7 +537,7 @@ def characterise(corner, header_path, netlist_path, folder, pol, samples=MISMATC
     side = POLARITIES[pol]
 
     kit.run_ngspice(rest_deck(corner, header_path, probe), folder / "rest", "rest")
-    rest = _read_numbers(folder / "rest" / "rest.txt")
+    rest = measure.read_info(folder / "rest" / "rest.txt")
     head_level = rest[side["head"]]
 
     wells = {}
@@ -535,8 +545,8 @@ def characterise(corner, header_path, netlist_path, folder, pol, samples=MISMATC
         run = folder / f"well_{rng}"
         kit.run_ngspice(well_deck(corner, header_path, probe, pol, rng), run, "well")
         excursion, current, capacitance = well_curves(run, pol)
-        wells[rng] = {"excursion_v": excursion.tolist(), "current_a": current.tolist(),
-                      "capacitance_f": capacitance.tolist()}
+        wells[str(rng)] = {"excursion_v": excursion.tolist(), "current_a": current.tolist(),
+                           "capacitance_f": capacitance.tolist()}
 
     kit.run_ngspice(drain_deck(corner, header_path, probe, pol), folder / "drain", "drain")
     drain_excursion, restoring, junction, drain_capacitance = drain_curves(folder / "drain", pol,
@@ -549,7 +559,7 @@ def characterise(corner, header_path, netlist_path, folder, pol, samples=MISMATC
     kit.run_ngspice(keeper_sweep_deck(corner, header_path, probe, pol, head_level),
                     folder / "keeper", "keeper")
     head_excursion, keeper = keeper_curve(folder / "keeper", pol, head_level)
-    capacitance = _read_numbers(folder / "keeper" / "head.txt")["capacitance"]
+    capacitance = measure.read_info(folder / "keeper" / "head.txt")["capacitance"]
     trip = trip_excursion(folder / "keeper", pol, head_level, vdd)
 
     # Steps from just above the keeper, or a trip within the run, up to the sense current of
@@ -566,6 +576,9 @@ def characterise(corner, header_path, netlist_path, folder, pol, samples=MISMATC
 
     spread = mismatch(corner, header_path, probe, folder, pol, head_level, excursion, extra,
                       tail, samples)
+
+    kit.run_ngspice(reset_deck(corner, header_path, probe, pol), folder / "reset", "reset")
+    clear = clear_time(folder / "reset", vdd)
 
     return {
         "corner": dict(corner), "pol": pol,
@@ -586,6 +599,7 @@ def characterise(corner, header_path, netlist_path, folder, pol, samples=MISMATC
                  "output_delay_s": tail.output_delay, "flip_charge_c": tail.flip_charge,
                  "keeper_peak_a": tail.keeper_current},
         "spread": spread,
+        "clear_s": clear,
     }
 
 
@@ -601,7 +615,8 @@ def mismatch(corner, header_path, probe, folder, pol, head_level, excursion, ext
     # and blurs the lowest currents, and above a keeper that reads negative when weak
     target = max(3 * tail.keeper_current, MISMATCH_FLOOR)
     if not extra.max() > target:
-        raise CharacteriseError("the sense curve never reaches three times the keeper current")
+        raise CharacteriseError(f"the sense curve never reaches {target:g} A, where its "
+                                "mismatch is read")
     at = float(np.interp(target, np.maximum.accumulate(extra), excursion))
     # The keeper is read short of the trip, where the latch does not help it
     held = head_level - KEEPER_READ * tail.trip if pol == 0 else head_level + KEEPER_READ * tail.trip
@@ -619,7 +634,7 @@ def mismatch(corner, header_path, probe, folder, pol, head_level, excursion, ext
             raise CharacteriseError(f"seed {seed}: no sense current at {at:.3f} V")
         sense_logs.append(np.log(value / target))
         kit.run_ngspice(keeper_deck(corner, sample_header, probe, pol, held), run, "keeper")
-        keepers.append(abs(_read_numbers(run / "keeper.txt")["keeper"]))
+        keepers.append(abs(measure.read_info(run / "keeper.txt")["keeper"]))
     keepers = np.array(keepers)
     return {"samples": samples, "seeds": seeds, "at_excursion_v": at,
             "keeper_at_v": abs(held - head_level),
@@ -629,10 +644,7 @@ def mismatch(corner, header_path, probe, folder, pol, head_level, excursion, ext
 
 def head_for_range(parameters, rng):
     """The model's Head for one range from characterise()'s data."""
-    from ringwell import model
-
-    well = parameters["well"][str(rng)] if str(rng) in parameters["well"] else \
-        parameters["well"][rng]
+    well = parameters["well"][str(rng)]
     tail = parameters["tail"]
     spread = parameters["spread"]
     drain = parameters["drain"]
@@ -650,53 +662,9 @@ def save(parameters, path):
     Path(path).write_text(json.dumps(parameters, indent=1))
 
 
-def reset_deck(corner, header, netlist, pol):
-    """FLAG raised by a large current step on HEAD, then cleared by a 2 ns reset."""
-    side = POLARITIES[pol]
-    vdd = corner["vdd"]
-    current = RESET_STEP
-    ends = f"{START:.6g} 0 {START + 10e-12:.6g} {current} {START + 1e-9:.6g} {current} " \
-           f"{START + 1.01e-9:.6g} 0"
-    if pol == 0:
-        step = f"ISTEP {side['head']} 0 PWL(0 0 {ends})\n"
-    else:
-        step = f"ISTEP vdd {side['head']} PWL(0 0 {ends})\n"
-    pulse = (f"VRST rst_src 0 PWL(0 {vdd} {RELEASE} {vdd} {RELEASE + 50e-12} 0 "
-             f"{RESET_AT:.6g} 0 {RESET_AT + 50e-12:.6g} {vdd} {RESET_AT + RESET_WIDTH:.6g} {vdd} "
-             f"{RESET_AT + RESET_WIDTH + 50e-12:.6g} 0)")
-    frame = _frame(corner, header, netlist, 0, f"reset, pol {pol}")
-    frame = re.sub(r"^VRST .*$", pulse, frame, count=1, flags=re.MULTILINE)
-    return (frame + _core(_idle_wells()) + step + f"""
-.control
-set num_threads=1
-save v(flag)
-tran 5p {RESET_AT + 10e-9:.6g} 0 20p
-write reset.raw v(flag)
-.endc
-.end
-""")
-
-
-def clear_time(folder, vdd):
-    """FLAG's fall after the start of the reset, which must follow a raised FLAG."""
-    from ringwell import measure
-
-    data = read_raw(Path(folder) / "reset.raw")
-    t, flag = data["time"], data["flag"]
-    if not measure.level_at(t, flag, RESET_AT) > vdd / 2:
-        raise CharacteriseError(f"{folder}: FLAG was not raised before the reset")
-    falls = measure.crossings(t, flag, vdd / 2, "fall")
-    falls = falls[falls >= RESET_AT]
-    if falls.size == 0:
-        raise CharacteriseError(f"{folder}: FLAG did not clear after the reset")
-    return float(falls[0] - RESET_AT)
-
-
 # SIGN-OFF COMMANDS
 
 def _environment():
-    import os
-
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
              "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
@@ -710,16 +678,11 @@ def _environment():
 
 def model_bench():
     """Characterise one polarity, then compare the model with the strike bench at 50 fC."""
-    from ringwell import measure, model
-
     corner, header, netlist, folder, environ = _environment()
     pol = int(environ.get("SIGNOFF_POL", ""))
     if pol not in POLARITIES:
         raise CharacteriseError(f"SIGNOFF_POL must be 0 or 1, not {pol}")
     parameters = characterise(corner, header, netlist, folder / f"blocks_{pol}", pol)
-    kit.run_ngspice(reset_deck(corner, header, folder / f"blocks_{pol}" / "cells_probe.spice",
-                               pol), folder / f"reset_{pol}", "reset")
-    parameters["clear_s"] = clear_time(folder / f"reset_{pol}", corner["vdd"])
     save(parameters, folder / f"model_{pol}.json")
 
     kit.run_ngspice(strike_deck(header, netlist, pol, AGREEMENT_CHARGE), folder / "strike",
@@ -752,8 +715,6 @@ def model_bench():
 
 def pin_timing(parameters_by_pol):
     """Pin delays for the controller's bench: the slower polarity of each figure."""
-    from ringwell import model
-
     timing = {"flag_delay_ns": {}, "threshold_fc": {}, "tie_tau_ns": {}}
     for rng in (0, 1):
         heads = [head_for_range(parameters, rng) for parameters in parameters_by_pol]
@@ -775,22 +736,13 @@ def pin_timing(parameters_by_pol):
 def timing_command(out):
     """Characterise both polarities without mismatch and write the controller bench's timing."""
     corner, header, netlist, folder, _ = _environment()
-    parameters_by_pol = []
-    for pol in POLARITIES:
-        parameters = characterise(corner, header, netlist, folder / f"blocks_{pol}", pol,
-                                  samples=0)
-        kit.run_ngspice(reset_deck(corner, header, folder / f"blocks_{pol}" /
-                                   "cells_probe.spice", pol), folder / f"reset_{pol}", "reset")
-        parameters["clear_s"] = clear_time(folder / f"reset_{pol}", corner["vdd"])
-        parameters_by_pol.append(parameters)
+    parameters_by_pol = [characterise(corner, header, netlist, folder / f"blocks_{pol}", pol,
+                                      samples=0) for pol in POLARITIES]
     timing = {"corner": corner["name"], **pin_timing(parameters_by_pol)}
     Path(out).write_text(json.dumps(timing, indent=1) + "\n")
 
 
 def main(argv=None):
-    import argparse
-    import sys
-
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("bench", help="model against the strike bench, one polarity (sign-off)")

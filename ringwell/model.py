@@ -149,6 +149,9 @@ class Tail:
         if self.capacitance <= 0 or self.regeneration < 0 or self.output_delay < 0:
             raise ValueError("tail capacitance must be positive, its regeneration and delay "
                              "not negative")
+        # The flag loop asks for the floor at every step once the strike is over
+        self._floor_grid = np.linspace(0.0, self.trip, 200)
+        self._floor = np.minimum.accumulate(self.keeper_at(self._floor_grid)[::-1])[::-1]
 
     @property
     def flip_charge(self):
@@ -165,9 +168,7 @@ class Tail:
 
     def keeper_floor(self, u):
         """Least keeper current from excursion u up to the trip."""
-        grid = np.linspace(0.0, self.trip, 200)
-        floor = np.minimum.accumulate(self.keeper_at(grid)[::-1])[::-1]
-        return np.interp(u, grid, floor)
+        return np.interp(u, self._floor_grid, self._floor)
 
     def step_delay(self, current):
         """Delay of FLAG after a current step on HEAD; inf where the step can't flip the tail."""
@@ -264,6 +265,7 @@ def flag_delay(head, charge, decay, sense_scale=1.0, keeper_scale=1.0, window=WI
     tail = head.tail
 
     supply = head.drain.supply
+    c_drain = head.drain.capacitance
     v, e, u, w = (np.zeros_like(charge) for _ in range(4))
     flipped = np.full(charge.shape, np.inf)
     dead = np.zeros(charge.shape, bool)
@@ -274,7 +276,6 @@ def flag_delay(head, charge, decay, sense_scale=1.0, keeper_scale=1.0, window=WI
         step = t[k + 1] - t[k]
         drive_next = drive[:, k + 1]
         c_well = head.well.capacitance_at(v)
-        c_drain = head.drain.capacitance
         v_next, e_next = v.copy(), e.copy()
         for _ in range(NEWTON_STEPS):
             bias = v_next + e_next - supply
@@ -311,7 +312,7 @@ def flag_delay(head, charge, decay, sense_scale=1.0, keeper_scale=1.0, window=WI
         if np.all(np.isfinite(flipped) | dead):
             break
 
-    delay = flipped + head.tail.output_delay
+    delay = flipped + tail.output_delay
     delay[delay > window] = np.inf
     return delay.reshape(shape)
 

@@ -21,7 +21,8 @@ def spice_number(text):
     return float(low)
 
 
-def build_deck(corner, vdd, temp, rng, qf, tf, pol, hit, probes=()):
+def bench_body(tf="100p", probes=()):
+    """The strike bench below its title line, with the decay time and any probes set."""
     body = DECK.read_text().split("\n", 1)[1]
     default = ".param tr=10p tf=100p "
     if default not in body:
@@ -34,6 +35,11 @@ def build_deck(corner, vdd, temp, rng, qf, tf, pol, hit, probes=()):
             raise ValueError(f"{DECK} no longer saves and writes its record as '{save}', '{write}'")
         nodes = " ".join(f"v({node})" for node in probes)
         body = body.replace(save, f"{save} {nodes}").replace(write, f"{write} {nodes}")
+    return body
+
+
+def build_deck(corner, vdd, temp, rng, qf, tf, pol, hit, probes=()):
+    body = bench_body(tf, probes)
     # Row parameters go ahead of the body, as sign-off writes them, and the deck sets none
     rows = f".param rng={rng} qf={qf} pol={pol} hit={hit}\n"
     return ("* ringwell strike point\n" + kit.corner_header(corner, vdd, temp) + rows
