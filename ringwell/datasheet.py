@@ -196,13 +196,17 @@ def read_values(path, corners):
     return values
 
 
-def read_report(path, name):
+def read_json(path):
     try:
-        report = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except FileNotFoundError:
         raise DatasheetError(f"{path}: missing") from None
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{path}: {error}") from None
+
+
+def read_report(path, name):
+    report = read_json(path)
     try:
         if report["name"] != name:
             raise DatasheetError(f"{path}: the report of {report['name']!r}, not of {name!r}")
@@ -417,12 +421,7 @@ def numbers_or_none(path, values, what):
 
 
 def read_map(path, corners):
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: missing") from None
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
+    data = read_json(path)
 
     needed = ("command", "seed", "samples", "commit", "corners", "charge_fc", "decay_ps", "maps",
               "delay_vs_charge", "threshold_fc", "yield")
