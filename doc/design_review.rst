@@ -50,7 +50,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R8
      - CI time rested on unmeasured run times.
      - Erodes margin
-     - Each bench's time is measured at ss and ff and written as its ``minutes``. The planted circuit faults aim at short rows (the typical-corner system row and the keeper bench), and the logic fault at the controller's RTL bench. The model bench runs about four minutes a polarity and corner.
+     - Each bench's time is measured at ss and ff and written as its ``minutes``. The planted circuit faults aim at short rows (the typical-corner system row and the keeper bench), and the logic fault at the controller's RTL bench. The model bench took 3.7 minutes for its two polarities side by side at tt (`signoff sim signoff/ringwell.toml model --corner tt -j 2`).
      - CI log
    * - A1
      - Built as planned, the gate-on-well head moved HEADN by 30 mV for 20 fC at tt and never flagged.

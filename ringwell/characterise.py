@@ -23,9 +23,9 @@ EXCURSION_TOP = 0.9
 TAIL_STEPS = 7
 TAIL_WINDOW = 40e-9
 
-# The sense ramp lasts about as long as a strike's excursion. Over a slower ramp of 40 ns the
-# sense gates leaked back toward their bias at ff and read 20 % low. The ramp's displacement
-# current through the sense device's overlap is taken off as the step at its start.
+# The sense ramp lasts about as long as a strike's excursion. A ramp of 40 ns read 20 % low at
+# ff against a strike, most likely as the gates leaked back toward their bias. The ramp's
+# displacement current through the sense device's overlap is taken off as the step at its start.
 SENSE_RAMP = 2e-9
 SENSE_OFFSET_AT = 0.03
 
@@ -285,7 +285,8 @@ def keeper_sweep_deck(corner, header, netlist, pol, head_level):
     """HEAD held by a source after the release: its capacitance at rest, the keeper's current on
     a staircase from rest, and the excursion at which the output turns on a slow ramp.
 
-    The sweep is a transient, since at DC the n-well tail's coupled gate leaves its latch set.
+    The sweep is a transient, since the n-well tail sees HEAD only through its coupling
+    capacitor and never turns at DC.
     """
     side = POLARITIES[pol]
     sign = -1.0 if pol == 0 else 1.0

@@ -167,19 +167,19 @@ Fix: none kept. The heads keep 4 x 4 um, and the attempt is recorded with its fi
 - VBP jumps above VDD at each release (1.779 V to 1.825 V at tt) and returns over about 0.4 us. Three of 40 schematic mismatch samples at tt flag within 0.1 us of the release with the chains idle, while the 40 extracted samples of idle_mc hold.
 
 ## Model read the well 36 % fast at ss
-The first model forced the well with a source to take its capacitance and tie current, and drove that RC with the strike. At ss, 50 fC in range 0 on the p-well gave 0.65 ns against 1.09 ns on the strike bench, with a well peak of 0.83 V against 0.57 V. The strike source takes its charge from the struck drain as well, and at ss the inverter driving that drain cannot hold it, so the drain runs below ground until its junction to the well opens and returns charge.
+The first model forced the well with a source to take its capacitance and tie current, and drove that RC with the strike. At ss, 50 fC in range 0 on the p-well gave 0.65 ns against 1.09 ns on the strike bench, with a well peak of 0.83 V against 0.57 V. The strike source takes its charge from the struck drain as well. With the drain added, the model shows it running 0.7 V below ground at ss, where the inverter that drives it is weakest, until its junction to the well opens and returns charge. The strike bench's drain itself was not probed.
 
 Fix: the model carries the struck drain as a second node with its driver's current and its junction to the well, both from a drain sweep in which the well is held by its own source. The well peak became 0.566 V and the delay 1.105 ns at ss. These runs of ringwell/characterise.py were made outside sign-off on the netlists that `signoff sim` writes.
 
 ## Model read the n-well sense 20 % low at ff
-A 40 ns ramp of the well gave a sense current 20 % below what the same head carries during a 50 fC strike at ff, because over 40 ns the sense gate leaks back toward VBP at 85 C. The n-well delay at 50 fC came out 27 % slow.
+A 40 ns ramp of the well gave a sense current 20 % below what the same head carries during a 50 fC strike at ff, read with HEADP held in both runs. The n-well delay at 50 fC came out 27 % slow. The cause was not isolated. A ramp as short as a strike removed most of the difference, which points at the sense gate losing charge toward VBP over 40 ns at 85 C.
 
 Fix: the sense ramp lasts 2 ns, and its displacement current is taken off as the step at its start. The error at ff fell to 8.4 %.
 
-## Keeper read 13 uA at DC
-The DC sweep of HEADP at ff read the latch's pull-up, since at DC the n-well tail's coupled gate sits at its bias and leaves LAT low. The keeper then looked like tens of microamperes from the rest level on.
+## The n-well tail showed no trip at DC
+A DC sweep of HEADP never turned the n-well tail: DETB stayed high from HEADP's rest to 1.8 V at tt, because the tail's first stage sees HEADP only through XCS. The keeper curve then had no trip and no regeneration, and at ff it read 12 uA to 20 uA of pull-down from 0.1 V to 0.6 V above rest. Before that, the DC runs had also held RST high from the operating point, so the reset device set the curve.
 
-Fix: the keeper is read on a staircase of HEAD levels in a transient after the release. At ff the n-well keeper still reads about 13 uA short of the trip, where the idle n-well heads draw 1.4 uA (keeper bench, idle_p_na), and the model uses that curve.
+Fix: the DC runs hold RST low, and the keeper is read on a staircase of HEAD levels in a transient after the release, with the trip taken on a slow ramp. At ff the staircase reads 6.5 uA to 13 uA up to the trip at 0.22 V, where the idle n-well heads draw 1.4 uA (keeper bench, idle_p_na). The model uses that curve, and the tail's current steps start 1.2 times above its peak.
 
 ## A fixed output delay made 50 fC 78 % slow
 The tail was first fitted as t = Qf / (I - Ik) + t_out over current steps up to 10 uA, which gave t_out of 0.7 ns. A 50 fC strike drives about 100 uA, under which the latch turns in a fraction of that, and the model gave 1.01 ns against 0.57 ns (tt, pol n).

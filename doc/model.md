@@ -44,7 +44,7 @@ Each run is an ngspice deck that includes sign-off's model header and netlist of
 | reset | FLAG raised by a step, then a 2 ns reset | clear time, for the controller's bench |
 | mismatch | 12 fixed seeds of the sense and keeper runs | sigma of F at the larger of 3 Ik and 0.5 uA, sigma of Ik at 0.8 u_trip |
 
-The keeper is read in a transient, because at DC the n-well tail's coupled gate leaves the latch set and the held node then reads the latch's pull-up.
+The keeper is read in a transient, because the n-well tail sees HEADP only through its coupling capacitor and never turns at DC.
 
 ## Agreement with the transistors
 
