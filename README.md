@@ -14,7 +14,7 @@ The design derives from the paper on the modular bulk built-in current sensor (m
 
 ## Results
 
-Figures from the whole `.ci/run` on a clean clone of commit 21a6b01 on 23 December 2026, which ran `make test` (224 tests, the layout, and both sign-off runs) in 15.5 minutes on eight cores and ended with both runs in SIGNOFF OPEN. The runs of commit c914f4a before it and of 2a94ab5 after it (15.4 minutes, the last code change) gave the same figures. doc/datasheet.md was then written by `make datasheet` in the same clone, which also ran `make map`. Every row of signoff/ringwell.toml runs on the extracted core (ringwell_core drawn by layout/core.py and extracted by sign-off) with the schematic inputs, output stage and monitored load around it; signoff labels these figures "schematic" because the inputs and output stage have no layout. The schematic column is `signoff sim --schematic` or `make strike` on the same spice/ with no wire loads, from earlier runs. Every unmet row stands in signoff/pending.
+Figures from the whole `.ci/run` on a clean clone of commit 21a6b01 on 23 December 2026, which ran `make test` (224 tests, the layout, and both sign-off runs) in 15.5 minutes on eight cores and ended with both runs in SIGNOFF OPEN. The runs of commit c914f4a before it, and of 2a94ab5 and 7266a6f after it (19.3 minutes, the last code change), gave the same figures. doc/datasheet.md was then written by `make datasheet` in the same clone, which also ran `make map`. Every row of signoff/ringwell.toml runs on the extracted core (ringwell_core drawn by layout/core.py and extracted by sign-off) with the schematic inputs, output stage and monitored load around it; signoff labels these figures "schematic" because the inputs and output stage have no layout. The schematic column is `signoff sim --schematic` or `make strike` on the same spice/ with no wire loads, from earlier runs. Every unmet row stands in signoff/pending.
 
 | Row | Limit | Extracted core, worst | Where | Schematic, no wire loads | Status |
 |---|---|---|---|---|---|
