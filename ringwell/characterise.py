@@ -734,12 +734,21 @@ def pin_timing(parameters_by_pol):
     return timing
 
 
-def timing_command(out):
-    """Characterise both polarities without mismatch and write the controller bench's timing."""
-    corner, header, netlist, folder, _ = _environment()
-    parameters_by_pol = [characterise(corner, header, netlist, folder / f"blocks_{pol}", pol,
-                                      samples=0) for pol in POLARITIES]
-    timing = {"corner": corner["name"], **pin_timing(parameters_by_pol)}
+def timing_command(out, runs):
+    """Pin timing for the controller's bench from the model bench's saved parameters.
+
+    `make timing` runs the model bench at tt and then this, so the logic bench in sign-off reads
+    a committed file and does not repeat the block runs.
+    """
+    runs = Path(runs)
+    paths = [sorted(runs.glob(f"*/model_{pol}.json")) for pol in POLARITIES]
+    for pol, found in zip(POLARITIES, paths):
+        if len(found) != 1:
+            raise CharacteriseError(f"{runs}: expected one model_{pol}.json, found {len(found)}")
+    parameters_by_pol = [json.loads(found[0].read_text()) for found in paths]
+    timing = {"generated_by": "make timing (the model bench at tt, then "
+                              "python3 -m ringwell.characterise timing)",
+              "corner": paths[0][0].parent.name.split("_")[0], **pin_timing(parameters_by_pol)}
     Path(out).write_text(json.dumps(timing, indent=1) + "\n")
 
 
@@ -749,12 +758,13 @@ def main(argv=None):
     commands.add_parser("bench", help="model against the strike bench, one polarity (sign-off)")
     timing = commands.add_parser("timing", help="pin timing for the controller's bench")
     timing.add_argument("out")
+    timing.add_argument("--runs", required=True, help="the model bench's run folders")
     args = parser.parse_args(argv)
     try:
         if args.command == "bench":
             model_bench()
         else:
-            timing_command(args.out)
+            timing_command(args.out, args.runs)
     except (CharacteriseError, RuntimeError, ValueError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -85,7 +85,7 @@ def run_ngspice(deck_text, folder, name="run", timeout=1800):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     spiceinit = folder / ".spiceinit"
-    spiceinit.write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+    spiceinit.write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset skywaterpdk\n"
                          f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                             text=True, timeout=timeout)

@@ -246,7 +246,7 @@ def results_section(results, commit, command, jobs):
     lines.append(f"`{command}` on commit {commit}, with draw seed "
                  f"{', '.join(map(str, seeds))} and at most {jobs} simulations at a time. It took "
                  f"{total:.1f} minutes of wall time.")
-    lines += ["", "| Set | Corner | Conditions | Sample seeds | Samples | Failing | Sum of figure | Margin figures |",
+    lines += ["", "| Set | Corner | Conditions | Sample seeds | Samples | Failing | Worst figure | Margin figures |",
               "|---|---|---|---|---|---|---|---|"]
     failing_lines, failed_sets = [], []
     for result in results:
@@ -261,12 +261,12 @@ def results_section(results, commit, command, jobs):
         for conditions in mismatch_set.conditions():
             chosen = [sample for sample in result["samples"] if sample["conditions"] == conditions]
             failing = [sample for sample in chosen if sample["failing"]]
-            total_figure = sum(sample["value"] for sample in chosen)
+            worst_figure = max((sample["value"] for sample in chosen), default=float("nan"))
             margins = ", ".join(f"{name} {spread(chosen, name)}"
                                 for name in EXTRAS.get(mismatch_set.bench, ("", ()))[1])
             words = " ".join(f"{name}={value}" for name, value in conditions.items())
             lines.append(f"| {mismatch_set.name} | {where} | {words} | {seeds_text} | {len(chosen)} | "
-                         f"{len(failing)} | {mismatch_set.figure} {total_figure:g} | {margins} |")
+                         f"{len(failing)} | {mismatch_set.figure} {worst_figure:g} | {margins} |")
             failing_lines += [f"- {mismatch_set.name}, {words}, sample seed {sample['seed']}: "
                               f"{mismatch_set.figure} = {sample['value']:g}" for sample in failing]
     lines += ["", "Netlists, as signoff sim named them:", ""]

@@ -8,6 +8,7 @@ from ringwell import kit, measure
 from ringwell.rawfile import read_raw
 
 DECK = kit.ROOT / "tb" / "strike.sp"
+COMMON = ".include tb/strike_common.sp"
 
 
 def spice_number(text):
@@ -24,6 +25,9 @@ def spice_number(text):
 def bench_body(tf="100p", probes=()):
     """The strike bench below its title line, with the decay time and any probes set."""
     body = DECK.read_text().split("\n", 1)[1]
+    if body.count(COMMON) != 1:
+        raise ValueError(f"{DECK} no longer includes its netlist as '{COMMON}'")
+    body = body.replace(COMMON, (kit.ROOT / COMMON.split()[1]).read_text())
     default = ".param tr=10p tf=100p "
     if default not in body:
         raise ValueError(f"{DECK} no longer sets its fall time as '{default.strip()}'")

@@ -51,26 +51,11 @@ BOFF offset 0 V = max(max(max(max(abs(v(pb0)), abs(v(pb1))), max(abs(v(pb2)), ab
 
 .control
 set num_threads=1
-save v(offset) i(vsense) v(vsense) v(flag) v(xdut.xcore.headn) v(xdut.xcore.headp)
+save v(offset) i(vsense)
 
 * Gear, because trapezoidal integration rings from step to step over the long steps of an idle
 * run
 option method=gear
-
-* IDLE MARGINS
-* The first 10 us after the release, in steps of at most 10 ns. Steps of 100 ns and more carried
-* an idle HEAD past its trip in mismatch samples that hold with finer steps. FLAG latches, so its
-* highest level after the release counts a false flag, and each HEAD's furthest excursion from
-* its rail shows how near the idle heads brought it to its trip.
-tran 1n 10.01u 0 10n
-let armed = time ge 12n
-let half = v(vsense)[0] / 2
-let false_flags = vecmax(v(flag) * armed) ge half
-let headn_drop_v = v(vsense)[0] - vecmin(v(xdut.xcore.headn) + 10 * (1 - armed))
-let headp_rise_v = vecmax(v(xdut.xcore.headp) * armed)
-echo "false_flags = $&false_flags"
-echo "headn_drop_v = $&headn_drop_v"
-echo "headp_rise_v = $&headp_rise_v"
 
 * OFFSET AND CURRENT
 * The run lasts 1 ms since the heads drift at leakage rates

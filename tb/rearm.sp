@@ -58,12 +58,52 @@ ISP1 nb0 y6_0 EXP(0 {ipk*(pol==1)} {tfirst} {tr} {tfirst} {tf})
 ISN2 y5_0 pb0 EXP(0 {ipk*(pol==0)} {tsecond} {tr} {tsecond} {tf})
 ISP2 nb0 y6_0 EXP(0 {ipk*(pol==1)} {tsecond} {tr} {tsecond} {tf})
 
+* STEP CONTROL
+* Breakpoints over each strike, as in the strike bench
+VSTEP1 step1 0 PWL(0 0 {tfirst} 0
++ {tfirst+0.05*tf} 0 {tfirst+0.1*tf} 0 {tfirst+0.15*tf} 0 {tfirst+0.2*tf} 0 {tfirst+0.25*tf} 0
++ {tfirst+0.3*tf} 0 {tfirst+0.35*tf} 0 {tfirst+0.4*tf} 0 {tfirst+0.45*tf} 0 {tfirst+0.5*tf} 0
++ {tfirst+0.55*tf} 0 {tfirst+0.6*tf} 0 {tfirst+0.65*tf} 0 {tfirst+0.7*tf} 0 {tfirst+0.75*tf} 0
++ {tfirst+0.8*tf} 0 {tfirst+0.85*tf} 0 {tfirst+0.9*tf} 0 {tfirst+0.95*tf} 0 {tfirst+1*tf} 0
++ {tfirst+1.05*tf} 0 {tfirst+1.1*tf} 0 {tfirst+1.15*tf} 0 {tfirst+1.2*tf} 0 {tfirst+1.25*tf} 0
++ {tfirst+1.3*tf} 0 {tfirst+1.35*tf} 0 {tfirst+1.4*tf} 0 {tfirst+1.45*tf} 0 {tfirst+1.5*tf} 0
++ {tfirst+1.55*tf} 0 {tfirst+1.6*tf} 0 {tfirst+1.65*tf} 0 {tfirst+1.7*tf} 0 {tfirst+1.75*tf} 0
++ {tfirst+1.8*tf} 0 {tfirst+1.85*tf} 0 {tfirst+1.9*tf} 0 {tfirst+1.95*tf} 0 {tfirst+2*tf} 0
++ {tfirst+2.05*tf} 0 {tfirst+2.1*tf} 0 {tfirst+2.15*tf} 0 {tfirst+2.2*tf} 0 {tfirst+2.25*tf} 0
++ {tfirst+2.3*tf} 0 {tfirst+2.35*tf} 0 {tfirst+2.4*tf} 0 {tfirst+2.45*tf} 0 {tfirst+2.5*tf} 0
++ {tfirst+2.55*tf} 0 {tfirst+2.6*tf} 0 {tfirst+2.65*tf} 0 {tfirst+2.7*tf} 0 {tfirst+2.75*tf} 0
++ {tfirst+2.8*tf} 0 {tfirst+2.85*tf} 0 {tfirst+2.9*tf} 0 {tfirst+2.95*tf} 0 {tfirst+3*tf} 0
++ {tfirst+3.2*tf} 0 {tfirst+3.4*tf} 0 {tfirst+3.6*tf} 0 {tfirst+3.8*tf} 0 {tfirst+4*tf} 0
++ {tfirst+4.2*tf} 0 {tfirst+4.4*tf} 0 {tfirst+4.6*tf} 0 {tfirst+4.8*tf} 0 {tfirst+5*tf} 0
++ {tfirst+5.2*tf} 0 {tfirst+5.4*tf} 0 {tfirst+5.6*tf} 0 {tfirst+5.8*tf} 0 {tfirst+6*tf} 0)
+RSTEP1 step1 0 1k
+VSTEP2 step2 0 PWL(0 0 {tsecond} 0
++ {tsecond+0.05*tf} 0 {tsecond+0.1*tf} 0 {tsecond+0.15*tf} 0 {tsecond+0.2*tf} 0
++ {tsecond+0.25*tf} 0 {tsecond+0.3*tf} 0 {tsecond+0.35*tf} 0 {tsecond+0.4*tf} 0
++ {tsecond+0.45*tf} 0 {tsecond+0.5*tf} 0 {tsecond+0.55*tf} 0 {tsecond+0.6*tf} 0
++ {tsecond+0.65*tf} 0 {tsecond+0.7*tf} 0 {tsecond+0.75*tf} 0 {tsecond+0.8*tf} 0
++ {tsecond+0.85*tf} 0 {tsecond+0.9*tf} 0 {tsecond+0.95*tf} 0 {tsecond+1*tf} 0
++ {tsecond+1.05*tf} 0 {tsecond+1.1*tf} 0 {tsecond+1.15*tf} 0 {tsecond+1.2*tf} 0
++ {tsecond+1.25*tf} 0 {tsecond+1.3*tf} 0 {tsecond+1.35*tf} 0 {tsecond+1.4*tf} 0
++ {tsecond+1.45*tf} 0 {tsecond+1.5*tf} 0 {tsecond+1.55*tf} 0 {tsecond+1.6*tf} 0
++ {tsecond+1.65*tf} 0 {tsecond+1.7*tf} 0 {tsecond+1.75*tf} 0 {tsecond+1.8*tf} 0
++ {tsecond+1.85*tf} 0 {tsecond+1.9*tf} 0 {tsecond+1.95*tf} 0 {tsecond+2*tf} 0
++ {tsecond+2.05*tf} 0 {tsecond+2.1*tf} 0 {tsecond+2.15*tf} 0 {tsecond+2.2*tf} 0
++ {tsecond+2.25*tf} 0 {tsecond+2.3*tf} 0 {tsecond+2.35*tf} 0 {tsecond+2.4*tf} 0
++ {tsecond+2.45*tf} 0 {tsecond+2.5*tf} 0 {tsecond+2.55*tf} 0 {tsecond+2.6*tf} 0
++ {tsecond+2.65*tf} 0 {tsecond+2.7*tf} 0 {tsecond+2.75*tf} 0 {tsecond+2.8*tf} 0
++ {tsecond+2.85*tf} 0 {tsecond+2.9*tf} 0 {tsecond+2.95*tf} 0 {tsecond+3*tf} 0
++ {tsecond+3.2*tf} 0 {tsecond+3.4*tf} 0 {tsecond+3.6*tf} 0 {tsecond+3.8*tf} 0 {tsecond+4*tf} 0
++ {tsecond+4.2*tf} 0 {tsecond+4.4*tf} 0 {tsecond+4.6*tf} 0 {tsecond+4.8*tf} 0 {tsecond+5*tf} 0
++ {tsecond+5.2*tf} 0 {tsecond+5.4*tf} 0 {tsecond+5.6*tf} 0 {tsecond+5.8*tf} 0 {tsecond+6*tf} 0)
+RSTEP2 step2 0 1k
+
 .control
 set num_threads=1
 save v(flag) v(vdd)
 * The stop time is off the grid of maximum steps: a run ending on that grid can leave a last
 * step of 1e-23 s and abort
-tran 5p 100.01n 0 20p
+tran 5p 100.01n 0 100p
 let supply = v(vdd)[0]
 write rearm.raw v(flag)
 echo "t_reset = $&treset" > rearm.txt

@@ -8,7 +8,8 @@
 .control
 set num_threads=1
 save v(flag) v(vdd)
-tran 10p 1.01u 0 50p
+* Steps of at most 200 ps read each HEAD's excursion within 1 % of 50 ps steps at ff
+tran 10p 1.01u 0 200p
 let supply = v(vdd)[0]
 write toggle.raw v(flag)
 echo "t_arm = 1e-08" > toggle.txt

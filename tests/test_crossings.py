@@ -164,7 +164,7 @@ def test_header_of_unknown_kit_fails(monkeypatch):
 def test_strike_deck_sets_row_parameters_ahead_of_the_body():
     deck = build_deck(Run(point("fs_1v98_cold"), case("r1_50f"), "p", 6))
     rows = deck.index(".param rng=1 qf=50f pol=1 hit=6\n")
-    assert rows < deck.index(".param tr=10p tf=100p")
+    assert rows < deck.index(".include tb/strike_common.sp")
     assert deck.index(".param vdd=1.98") < rows
     assert deck.startswith("* ringwell strike at fs_1v98_cold\n")
 
@@ -194,7 +194,7 @@ def test_sample_seeds_follow_signoff_draws():
 
 def test_load_locked_sets():
     missed = mc.load_set("mc_missed_20f")
-    assert (missed.bench, missed.figure, missed.samples, missed.limit) == ("strike", "missed", 40, 0)
+    assert (missed.bench, missed.figure, missed.samples, missed.limit) == ("strike", "delay_ns", 40, 2)
     assert (missed.corner.name, missed.corner.vdd, missed.corner.temp) == ("ss", 1.4, -40)
     assert missed.conditions() == [{"hit": "1", "pol": "0", "qf": "20f", "rng": "0"},
                                    {"hit": "1", "pol": "1", "qf": "20f", "rng": "0"}]
@@ -261,15 +261,17 @@ def test_results_section_lists_misses_and_failures():
 def test_mismatch_results_name_failing_samples_and_failed_sets():
     missed = two_samples()
     samples = [{"conditions": {"hit": "1", "pol": pol, "qf": "20f", "rng": "0"}, "seed": seed, "value": value,
-                "failing": value > 0, "extras": {"delay_ns": 1.7}, "folder": ""}
-               for pol, seed, value in (("0", 10001, 0.0), ("0", 10002, 0.0), ("1", 10001, 1.0), ("1", 10002, 0.0))]
+                "failing": value > 2, "extras": {"delay_ns": value}, "folder": ""}
+               for pol, seed, value in (("0", 10001, 1.2), ("0", 10002, 1.4), ("1", 10001, 2.6), ("1", 10002, 1.9))]
     results = [{"set": missed, "seed": 1, "samples": samples, "error": "", "minutes": 1.0,
                 "netlists": "Schematic of ringwell_inputs"},
                {"set": mc.load_set("mc_false_flags"), "seed": 1, "samples": [], "error": "no values.csv",
                 "minutes": 0.5, "netlists": ""}]
     text = mc.results_section(results, "abc1234", "make mc", 3)
-    assert "| hit=1 pol=1 qf=20f rng=0 | 10001 to 10002 | 2 | 1 | missed 1 |" in text
-    assert "- mc_missed_20f, hit=1 pol=1 qf=20f rng=0, sample seed 10001: missed = 1" in text
+    assert "| hit=1 pol=0 qf=20f rng=0 | 10001 to 10002 | 2 | 0 | delay_ns 1.4 |" in text
+    assert "| hit=1 pol=1 qf=20f rng=0 | 10001 to 10002 | 2 | 1 | delay_ns 2.6 |" in text
+    assert "- mc_missed_20f, hit=1 pol=1 qf=20f rng=0, sample seed 10001: delay_ns = 2.6" in text
+    assert "sample seed 10002: delay_ns" not in text
     assert "| mc_false_flags | ff (1.98 V, 85 C) | all | 10001 to 10040 | none | **failed to run** |" in text
     assert "- mc_false_flags: no values.csv" in text
 
