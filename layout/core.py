@@ -19,6 +19,7 @@ LAYER = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvi": (75, 20), "npc": (95, 20),
+    "hvtp": (78, 44),
 }
 TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
@@ -28,9 +29,11 @@ MOS = {
     "sky130_fd_pr__nfet_01v8_lvt": ("n", True, False),
     "sky130_fd_pr__pfet_01v8": ("p", False, False),
     "sky130_fd_pr__pfet_01v8_lvt": ("p", True, False),
+    "sky130_fd_pr__pfet_01v8_hvt": ("p", False, False),
     "sky130_fd_pr__nfet_g5v0d10v5": ("n", False, True),
     "sky130_fd_pr__pfet_g5v0d10v5": ("p", False, True),
 }
+HVT = {"sky130_fd_pr__pfet_01v8_hvt"}
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # DIMENSIONS, NM
@@ -238,8 +241,8 @@ def mos(device, first=0, count=None):
     x_gate = snap(width / 2)
     poly_contact(shapes, x_gate, top)
     terminals.append(Terminal(gate, x_gate, top + 100, "up"))
-    if lvt:
-        shapes.append(("lvtn", sd - 180, -180, width - sd + 180, width_finger + 180))
+    if lvt or device.model in HVT:
+        shapes.append(("lvtn" if lvt else "hvtp", sd - 180, -180, width - sd + 180, width_finger + 180))
     return Item(shapes, terminals, width, (0, 0, width, width_finger), polarity,
                 device.nets[3] if polarity == "p" else None, thick)
 
@@ -1107,6 +1110,150 @@ def fingers(device, count):
     return dataclasses.replace(device, params={**device.params, "w": f"{width / 1000:g}", "nf": str(count)})
 
 
+# GATE CELLS
+# ringwell_inputs and ringwell_outbuf are two rows in matched columns: each p-channel device
+# turned over above its n-channel partner, with one metal 1 strap between their gate pads.
+# Source and drain nets take metal 2 tracks above the p row and below the n row, listed from the
+# row outward, with the supply rail outermost. A net that is on both track groups or on a gate
+# strap joins them on a metal 3 spine, at its gate column or in a slot of its own.
+
+GATE_CELLS = {
+    "ringwell_inputs": {
+        "columns": ["tap", ("XPE", "XNE"), ("XPA1", "XNA1"), ("XPA2", "XNA2"), ("XPB", "XNB"), "slot:ARMB",
+                    ("XPR1", "XNR1"), ("XPR2", "XNR2"), "slot:RNGI", "tap"],
+        "top": ["ARMP", "ENB", "ARM", "ARMB", "RNGB", "RNGI"],
+        "bottom": ["ENB", "ARM", "ARMB", "RNGB", "RNGI"],
+    },
+    "ringwell_outbuf": {
+        "columns": ["tap", ("XPI", "XNI"), ("XPO1", "XNO1"), ("XPO2", "XNO2"), ("XPO3", "XNO3"), ("XPF", "XNF"),
+                    "slot:FLAG", "tap"],
+        "top": ["PMID", "DETBN", "FLAGB", "FLAG"],
+        "bottom": ["NMID", "DETBN", "FLAGB", "FLAG"],
+    },
+}
+COLUMN_GAP = 500
+SLOT = 600
+TRACK_PITCH = 500
+GATE_GAP = 600
+
+
+def gate_row(placed, dy):
+    """Items at their x, with their implants and well, moved up by dy; returns shapes and terminals."""
+    shapes, terminals = [], []
+    for item, x in placed:
+        shapes += moved(item.shapes, x, 0)
+        terminals += [dataclasses.replace(t, x=t.x + x) for t in item.terminals]
+    shapes += implants(placed) + wells(placed)
+    return moved(shapes, 0, dy), [dataclasses.replace(t, y=t.y + dy) for t in terminals]
+
+
+def gate_cell(name, devices, ports):
+    plan = GATE_CELLS[name]
+
+    # COLUMNS
+    p_row, n_row, gates, slots, x = [], [], {}, {}, 0
+    for column in plan["columns"]:
+        if column == "tap":
+            top_item, bottom_item = turned_over(tap("n", "VDD")), tap("p", "VSS")
+        elif isinstance(column, str):
+            slots[column[5:]] = x + SLOT // 2
+            x += SLOT + COLUMN_GAP
+            continue
+        else:
+            top_item, bottom_item = turned_over(mos(devices[column[0]])), mos(devices[column[1]])
+            if devices[column[0]].nets[1] != devices[column[1]].nets[1]:
+                raise ValueError(f"{column} do not share a gate")
+        width = max(top_item.width, bottom_item.width)
+        x_gate = x + snap(width / 2)
+        for item, placed in ((top_item, p_row), (bottom_item, n_row)):
+            offset = x_gate - (item.terminals[-1].x if column != "tap" else item.width // 2)
+            placed.append((item, snap(offset)))
+        if column != "tap":
+            gates[devices[column[0]].nets[1]] = x_gate
+        x += width + COLUMN_GAP
+    right = x - COLUMN_GAP
+
+    # ROWS
+    # The n row's diffusions start at zero, the p row's end at y_top, with the gate pads between
+    reach = PAD + 200
+    low_pads = max(devices[c[1]].w // devices[c[1]].nf for c in plan["columns"] if isinstance(c, tuple)) + reach
+    high_pads = max(devices[c[0]].w // devices[c[0]].nf for c in plan["columns"] if isinstance(c, tuple)) + reach
+    y_top = low_pads + GATE_GAP + high_pads
+    y_middle = low_pads + GATE_GAP // 2
+    shapes, bottom_terminals = gate_row(n_row, 0)
+    top_shapes, top_terminals = gate_row(p_row, y_top)
+    shapes += top_shapes
+
+    # GATE STRAPS
+    straps = {}
+    for net, x_gate in gates.items():
+        low = min(t.y for t in bottom_terminals if t.net == net and t.x == x_gate and t.side == "up")
+        high = max(t.y for t in top_terminals if t.net == net and t.x == x_gate and t.side == "down")
+        shapes.append(("met1", x_gate - COLUMN // 2, low + 140, x_gate + COLUMN // 2, high - 140))
+        straps[net] = (x_gate - COLUMN // 2, y_middle - 150, x_gate + COLUMN // 2, y_middle + 150)
+
+    # TRACKS
+    tracks = {}
+    for side, nets, terminals, base, step in (("top", plan["top"], top_terminals, y_top + 600, TRACK_PITCH),
+                                              ("bottom", plan["bottom"], bottom_terminals, -600, -TRACK_PITCH)):
+        supply = "VDD" if side == "top" else "VSS"
+        leaving = [t for t in terminals if t.side == ("up" if side == "top" else "down")]
+        found = {t.net for t in leaving} - {supply}
+        if found != set(nets):
+            raise ValueError(f"{name}: {side} tracks {nets} differ from the nets there, {sorted(found)}")
+        rail = base + step * len(nets) + (step // abs(step)) * (RAIL - TRACK) // 2
+        for index, net in enumerate(nets + [supply]):
+            y_track = base + step * index if net != supply else rail
+            half = (RAIL if net == supply else TRACK) // 2
+            xs = [t.x for t in leaving if t.net == net]
+            spine = gates.get(net, slots.get(net))
+            xs += [spine] if spine is not None and net != supply else []
+            x0, x1 = (0, right) if net == supply else (min(xs) - 165, max(xs) + 165)
+            shapes.append(("met2", x0, y_track - half, x1, y_track + half))
+            tracks[side, net] = (x0, y_track - half, x1, y_track + half)
+            for t in leaving:
+                if t.net == net:
+                    low, high = sorted((t.y, y_track + (165 if step > 0 else -165)))
+                    shapes += [("met1", t.x - COLUMN // 2, low, t.x + COLUMN // 2, high),
+                               ("via1", t.x - 75, y_track - 75, t.x + 75, y_track + 75)]
+
+    # SPINES
+    for net in sorted(set(plan["top"]) | set(plan["bottom"])):
+        points = [(tracks[side, net][1] + tracks[side, net][3]) // 2 for side in ("top", "bottom") if (side, net) in tracks]
+        x_spine = gates.get(net, slots.get(net))
+        if net in gates:
+            shapes += via_stack(x_spine, y_middle, 1, 3)
+            points.append(y_middle)
+        if len(points) < 2:
+            continue
+        if x_spine is None:
+            raise ValueError(f"{name}: {net} needs a spine and has no gate column or slot")
+        shapes.append(("met3", x_spine - 150, min(points), x_spine + 150, max(points)))
+        shapes += [shape for y in points if y != y_middle for shape in via_stack(x_spine, y, 2, 3)]
+
+    # PINS
+    labels = []
+    for net in ports:
+        box = tracks.get(("top", net)) or tracks.get(("bottom", net))
+        if box:
+            labels.append(("met2", net, box[0], box[1], box[0] + 300, box[3]))
+        elif net in straps:
+            labels.append(("met1", net) + straps[net])
+        else:
+            raise ValueError(f"{name}: port {net} has no metal to carry its label")
+
+    cell = gdstk.Cell(name)
+    for layer, a, b, c, d in shapes:
+        number, kind = LAYER[layer]
+        cell.add(gdstk.rectangle((a / 1000, b / 1000), (c / 1000, d / 1000), layer=number, datatype=kind))
+    for layer, net, a, b, c, d in labels:
+        number, kind = PIN[layer]
+        cell.add(gdstk.rectangle((a / 1000, b / 1000), (c / 1000, d / 1000), layer=number, datatype=kind))
+        number, kind = TEXT[layer]
+        cell.add(gdstk.Label(net, ((a + c) / 2000, (b + d) / 2000), layer=number, texttype=kind))
+    return cell
+
+
 def picture(gds, png):
     """A picture of the whole cell in the kit's KLayout colours."""
     import klayout.lay as lay
@@ -1122,9 +1269,18 @@ def picture(gds, png):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--spice", default=str(ROOT / "spice"))
-    parser.add_argument("--out", default=str(ROOT / "build/gds/ringwell_core.gds"))
+    parser.add_argument("--cell", default=TOP, choices=[TOP] + sorted(GATE_CELLS))
+    parser.add_argument("--out", help="GDS file (default build/gds/CELL.gds)")
     parser.add_argument("--picture", help="also render the layout to this PNG file")
     args = parser.parse_args()
+    args.out = args.out or str(ROOT / f"build/gds/{args.cell}.gds")
+
+    if args.cell in GATE_CELLS:
+        subcircuits = read_subcircuits([Path(args.spice) / f"{args.cell}.sp"])
+        devices, skipped = flatten(subcircuits, args.cell)
+        cell = gate_cell(args.cell, {device.name: device for device in devices}, subcircuits[args.cell]["ports"])
+        write(cell, args.out, f"{len(devices)} devices; not drawn: {', '.join(skipped) or 'none'}", args.picture)
+        return
 
     subcircuits = read_subcircuits([Path(args.spice) / f"{name}.sp" for name in SCHEMATIC])
     devices, skipped = flatten(subcircuits, TOP)
@@ -1210,18 +1366,22 @@ def main():
     critical = {net for device in devices for net in device.nets if CRITICAL.search(net)}
     cell = build(rows, ports, critical)
 
+    write(cell, args.out, f"{len(devices)} devices; not drawn: {', '.join(skipped) or 'none'}", args.picture)
+
+
+def write(cell, path, summary, png=None):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
-    out = Path(args.out)
+    out = Path(path)
     out.parent.mkdir(parents=True, exist_ok=True)
     # A fixed timestamp keeps the file the same from one build to the next, so sign-off's record
     # of its inputs still matches after a rebuild
     library.write_gds(out, timestamp=datetime.datetime(2026, 1, 1))
     x0, y0 = cell.bounding_box()[0]
     x1, y1 = cell.bounding_box()[1]
-    print(f"wrote {out}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(devices)} devices; not drawn: {', '.join(skipped) or 'none'}")
-    if args.picture:
-        picture(out, args.picture)
+    print(f"wrote {out}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {summary}")
+    if png:
+        picture(out, png)
 
 
 if __name__ == "__main__":
