@@ -12,12 +12,21 @@ XHN5 PB5 HEADN RNGI VBN ARM ARMB VDD VSS ringwell_head_n
 XTN HEADN ARM DET VBN VDD VSS ringwell_tail_n
 
 * N-WELL HEADS
-XHP0 NB0 HEADP RNGB VBP ARM ARMB VDD VSS ringwell_head_p
-XHP1 NB1 HEADP RNGB VBP ARM ARMB VDD VSS ringwell_head_p
-XHP2 NB2 HEADP RNGB VBP ARM ARMB VDD VSS ringwell_head_p
-XHP3 NB3 HEADP RNGB VBP ARM ARMB VDD VSS ringwell_head_p
-XHP4 NB4 HEADP RNGB VBP ARM ARMB VDD VSS ringwell_head_p
-XHP5 NB5 HEADP RNGB VBP ARM ARMB VDD VSS ringwell_head_p
-XTP HEADP ARMB DETB VBP VDD VSS ringwell_tail_p
+XHP0 NB0 HEADP RNGB VBP VKP VCP ARM ARMB VDD VSS ringwell_head_p
+XHP1 NB1 HEADP RNGB VBP VKP VCP ARM ARMB VDD VSS ringwell_head_p
+XHP2 NB2 HEADP RNGB VBP VKP VCP ARM ARMB VDD VSS ringwell_head_p
+XHP3 NB3 HEADP RNGB VBP VKP VCP ARM ARMB VDD VSS ringwell_head_p
+XHP4 NB4 HEADP RNGB VBP VKP VCP ARM ARMB VDD VSS ringwell_head_p
+XHP5 NB5 HEADP RNGB VBP VKP VCP ARM ARMB VDD VSS ringwell_head_p
+XTP HEADP ARMB DETB VBP VKP VCP VDD VSS ringwell_tail_p
+
+* N-WELL WIRE LOAD ESTIMATES
+CHEADP HEADP VSS 25f
+CNB0 NB0 VSS 5f
+CNB1 NB1 VSS 5f
+CNB2 NB2 VSS 5f
+CNB3 NB3 VSS 5f
+CNB4 NB4 VSS 5f
+CNB5 NB5 VSS 5f
 
 .ends ringwell_core

@@ -1,28 +1,58 @@
-* ringwell_head_p: n-well tie and sense device
-.subckt ringwell_head_p NB HEAD RNGB VBP ARM ARMB VDD VSS
+* ringwell_head_p: n-well tie, sense device and local comparator
+.subckt ringwell_head_p NB HEAD RNGB VBP VKP VCP ARM ARMB VDD VSS
 
 * TIES
-* Thick oxide: 0.42/1.5 gives R0 of 90 to 240 kohm over corners with a third of the channel
-* capacitance per area of a thin device
+* thick 0.42/1.5: R0 90 to 240 kohm over corners, a third of a thin device's channel capacitance
 XMT0 NB VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 1/0.37 gives tau1 near 0.35 ns at tt, which still lets 50 fC through at tt. 1/0.2 did not.
-XMT1 NB RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.37 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.42/0.5: puts the range 1 threshold near 25 fC at tt, mid-window between 10 fC and 50 fC
+XMT1 NB RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SENSE
-* lvt 4/0.35 in two fingers, biased at VBP through XRB, with its body on NB. The strike then
-* drives gate and body together, which halved the flag delay at tt and ss against the gate alone.
-XMS HEAD GATE VDD NB sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
-* 32 fF against about 5 fF on the gate passes 85 % of the excursion
-XCC GATE NB sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* lvt 4/0.35 in two fingers, body on NB: the reference copies and the replica repeat this device
+XMS DRAIN GATE VDD NB sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+* 5 x 5 um, 50 fF: 0.9 of the well excursion reaches the gate
+XCC GATE NB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * GATE LEAK
-* A short lvt device with its gate at VBP holds the gate at VBP, as in the p-well head
+* lvt 1/0.35 at zero Vgs holds the gate at VBP
 XRB GATE VBP VBP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GATE REFRESH
-* Connects the gate to VBP whenever the tail is disarmed, with a half-area dummy as in the
-* p-well head
+* The dummy, half the switch's width with both ends on the gate, takes back the switch's charge
+* at release
+* 0.84/0.15: sets the gate to VBP within the reset pulse
 XSW GATE ARM VBP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+* half of the switch
 XSWD GATE ARMB GATE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* CASCODE
+* lvt 1/0.35, as on every reference copy: a quarter of the sense width keeps SP's junction small
+XMC SP VCP DRAIN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* KEEPER
+* two 0.42/1 units: 11 to 14 times a head's idle current over corners, long for matching
+XMK SP VKP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=2 ad=0.1218 as=0.2436 pd=1 ps=2
+
+* RESET
+* minimum nfet: holds SP at VSS while disarmed, and its release charge pulls SP below VSS
+XNR SP ARMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* INVERTER
+* The pull-up is always on and weak, so the trip sits low and SP carries only the pull-down's
+* gate. It draws current only after a detection, until the reset.
+* 0.42/4 with its gate on VSS
+XIP SPB VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.84/0.15 on ARM restores SPB at the reset, which releases the shared line
+XIR SPB ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+* lvt 0.84/0.15: trip near 0.6 V at ss and 0.55 V at ff against the weak pull-up
+XIN SPB SP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+
+* DRIVER
+* 3/0.15: 2 um was 0.1 ns slower to DETB at ss with the lvt INV1
+XMD HEAD SPB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* WIRE LOAD ESTIMATES
+CGATE GATE VSS 4f
+CSP SP VSS 1f
 
 .ends ringwell_head_p
