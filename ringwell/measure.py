@@ -87,10 +87,11 @@ def level_at(t, v, when):
 # BENCH FIGURES
 
 def strike_figures(data, info):
-    """Flag and latch delay, detection and well excursion of one strike."""
+    """Flag, latch and head delays, detection and well excursion of one strike."""
     t = _vector(data, "time")
     flag = _vector(data, "flag")
     det = _vector(data, "det")
+    head = _vector(data, "sn")
     well = _vector(data, "well")
     t0 = _number(info, "t0")
     window = _positive(info, "window")
@@ -103,6 +104,7 @@ def strike_figures(data, info):
     flag_times = crossings(t, flag, level, "rise")
     flagged = int(np.any((flag_times >= t0) & (flag_times <= t0 + window)))
     det_delay = delay(t, det, t0, level, "rise", window)
+    head_delay = delay(t, head, t0, level, "rise", window)
 
     # A flag already up at the strike is a false flag: it counts as raised, and the strike
     # itself as missed, so every row that reads this run fails.
@@ -122,6 +124,7 @@ def strike_figures(data, info):
         "delay_ns": flag_delay * NANO,
         "flagged": flagged,
         "missed": missed,
+        "sn_ns": head_delay * NANO,
         "det_ns": det_delay * NANO,
         "well_peak_v": well_peak,
     }

@@ -91,14 +91,24 @@ BDET detv 0 V = pw0*v(xdut.det) + pw1*(v(vdd) - v(xdut.detb))
 .param h1={hit==1} h2={hit==2} h3={hit==3} h4={hit==4} h5={hit==5} h6={hit==6}
 BWELL wellv 0 V = h1*(pw0*v(pb0) + pw1*v(nb0)) + h2*(pw0*v(pb1) + pw1*v(nb1)) + h3*(pw0*v(pb2) + pw1*v(nb2)) + h4*(pw0*v(pb3) + pw1*v(nb3)) + h5*(pw0*v(pb4) + pw1*v(nb4)) + h6*(pw0*v(pb5) + pw1*v(nb5))
 
+* The struck head's inverter output, rising as its node passes the trip: SNB of a p-well head,
+* the inverse of SPB of an n-well head
+BSN snv 0 V = h1*(pw0*v(xdut.xcore.xhn0.snb) + pw1*(v(vdd) - v(xdut.xcore.xhp0.spb)))
++ + h2*(pw0*v(xdut.xcore.xhn1.snb) + pw1*(v(vdd) - v(xdut.xcore.xhp1.spb)))
++ + h3*(pw0*v(xdut.xcore.xhn2.snb) + pw1*(v(vdd) - v(xdut.xcore.xhp2.spb)))
++ + h4*(pw0*v(xdut.xcore.xhn3.snb) + pw1*(v(vdd) - v(xdut.xcore.xhp3.spb)))
++ + h5*(pw0*v(xdut.xcore.xhn4.snb) + pw1*(v(vdd) - v(xdut.xcore.xhp4.spb)))
++ + h6*(pw0*v(xdut.xcore.xhn5.snb) + pw1*(v(vdd) - v(xdut.xcore.xhp5.spb)))
+
 .control
 set num_threads=1
-save v(flag) v(detv) v(wellv) v(vdd) v(polv) v(xdut.xcore.headn) v(xdut.xcore.headp)
+save v(flag) v(detv) v(wellv) v(snv) v(vdd) v(polv)
 tran 5p 32n 0 100p
 let det = v(detv)
 let well = v(wellv)
+let sn = v(snv)
 let supply = v(vdd)[0]
-write strike.raw v(flag) det well
+write strike.raw v(flag) det well sn
 echo "t0 = 1.2e-08" > strike.txt
 echo "window = 2e-08" >> strike.txt
 echo "vdd = $&supply" >> strike.txt

@@ -121,7 +121,7 @@ def test_read_ascii_case():
     ("absent.raw", "no such raw file"),
     ("truncated.raw", "truncated"),
     ("garbled.raw", "garbled header"),
-    ("count.raw", "declares 5 variables"),
+    ("count.raw", "declares 6 variables"),
     ("nan.raw", "NaN"),
     ("complex.raw", "complex"),
 ])
@@ -136,8 +136,17 @@ def test_strike_pwell():
     figures = strike_figures(make_cases.strike_trace(pol=0), {"t0": 5e-9, "window": 5e-9, "vdd": 1.8, "pol": 0})
     assert figures["delay_ns"] == pytest.approx(0.825, abs=1e-3)
     assert figures["det_ns"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["sn_ns"] == pytest.approx(0.3, abs=1e-3)
     assert (figures["flagged"], figures["missed"]) == (1, 0)
     assert figures["well_peak_v"] == pytest.approx(0.35)
+
+
+def test_strike_head_falling_edge_is_no_trip():
+    data = make_cases.strike_trace(pol=0)
+    data["sn"] = 1.8 - data["sn"]
+    figures = strike_figures(data, {"t0": 5e-9, "window": 5e-9, "vdd": 1.8, "pol": 0})
+    assert figures["sn_ns"] == pytest.approx(5.0)
+    assert figures["delay_ns"] == pytest.approx(0.825, abs=1e-3)
 
 
 def test_strike_nwell():
@@ -150,10 +159,11 @@ def test_strike_nwell():
 
 @pytest.mark.parametrize("pol", [0, 1])
 def test_strike_never_flags(pol):
-    data = make_cases.strike_trace(pol=pol, flag_rise_ns=None, det_rise_ns=None)
+    data = make_cases.strike_trace(pol=pol, flag_rise_ns=None, det_rise_ns=None, sn_rise_ns=None)
     figures = strike_figures(data, {"t0": 5e-9, "window": 5e-9, "vdd": 1.8, "pol": pol})
     assert figures["delay_ns"] == pytest.approx(5.0)
     assert figures["det_ns"] == pytest.approx(5.0)
+    assert figures["sn_ns"] == pytest.approx(5.0)
     assert (figures["flagged"], figures["missed"]) == (0, 1)
 
 
@@ -307,7 +317,7 @@ def test_cli_system(tmp_path, capsys):
 # COMMAND LINE
 
 @pytest.mark.parametrize("kind, expected", [
-    ("strike", {"delay_ns": 0.825, "flagged": 1, "missed": 0, "det_ns": 0.5, "well_peak_v": 0.35}),
+    ("strike", {"delay_ns": 0.825, "flagged": 1, "missed": 0, "sn_ns": 0.3, "det_ns": 0.5, "well_peak_v": 0.35}),
     ("rearm", {"clear_ns": 0.7, "rearm_delay_ns": 1.0}),
     ("toggle", {"false_flags": 2}),
 ])

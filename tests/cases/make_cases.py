@@ -23,8 +23,8 @@ def pwl(t, corners_ns):
     return np.interp(t, times, levels)
 
 
-def strike_trace(pol=0, vdd=1.8, flag_rise_ns=5.825, det_rise_ns=5.5, peak=0.35):
-    """Strike at 5 ns: FLAG and det ramp through vdd/2 at the given times, the well swings by peak."""
+def strike_trace(pol=0, vdd=1.8, flag_rise_ns=5.825, det_rise_ns=5.5, peak=0.35, sn_rise_ns=5.3):
+    """Strike at 5 ns: FLAG, det and sn ramp through vdd/2 at the given times, the well swings by peak."""
     t = grid(12, 0.05)
     data = {"time": t}
     if flag_rise_ns is None:
@@ -35,6 +35,10 @@ def strike_trace(pol=0, vdd=1.8, flag_rise_ns=5.825, det_rise_ns=5.5, peak=0.35)
         data["det"] = np.zeros_like(t)
     else:
         data["det"] = pwl(t, [(det_rise_ns - 0.1, 0), (det_rise_ns + 0.1, vdd)])
+    if sn_rise_ns is None:
+        data["sn"] = np.zeros_like(t)
+    else:
+        data["sn"] = pwl(t, [(sn_rise_ns - 0.05, 0), (sn_rise_ns + 0.05, vdd)])
     swing = pwl(t, [(5, 0), (5.2, peak), (7, 0.05), (12, 0)])
     data["well"] = swing if pol == 0 else vdd - swing
     return data
@@ -88,7 +92,8 @@ def info_text(**values):
     return ("\n".join(lines) + "\n").encode()
 
 
-STRIKE_VARIABLES = [("time", "time"), ("v(flag)", "voltage"), ("v(det)", "voltage"), ("well", "notype")]
+STRIKE_VARIABLES = [("time", "time"), ("v(flag)", "voltage"), ("v(det)", "voltage"), ("well", "notype"),
+                    ("sn", "notype")]
 FLAG_VARIABLES = [("time", "time"), ("v(flag)", "voltage")]
 
 
@@ -97,7 +102,7 @@ FLAG_VARIABLES = [("time", "time"), ("v(flag)", "voltage")]
 def cases():
     """Every case file as a mapping of path under tests/cases to its bytes."""
     strike = strike_trace()
-    strike_columns = [strike[name] for name in ("time", "flag", "det", "well")]
+    strike_columns = [strike[name] for name in ("time", "flag", "det", "well", "sn")]
     strike_raw = binary_raw(STRIKE_VARIABLES, strike_columns)
     rearm = rearm_trace(REARM_CLEAN)
     toggle = toggle_trace()
@@ -121,7 +126,7 @@ def cases():
     files["broken/truncated.raw"] = strike_raw[:-100]
     files["broken/garbled.raw"] = strike_raw.replace(b"Flags: real\n", b"Flags real\n", 1)
     short = [column[:4] for column in strike_columns]
-    declared = raw_header(STRIKE_VARIABLES, 4, declared=5) + "Binary:\n"
+    declared = raw_header(STRIKE_VARIABLES, 4, declared=len(STRIKE_VARIABLES) + 1) + "Binary:\n"
     files["broken/count.raw"] = declared.encode() + np.column_stack(short).astype("<f8").tobytes()
     flag_with_nan = strike["flag"][:4].copy()
     flag_with_nan[2] = np.nan
