@@ -3,13 +3,23 @@
 + VDD VSS
 
 * P-WELL HEADS
-XHN0 PB0 HEADN RNGI VBN ARM ARMB VDD VSS ringwell_head_n
-XHN1 PB1 HEADN RNGI VBN ARM ARMB VDD VSS ringwell_head_n
-XHN2 PB2 HEADN RNGI VBN ARM ARMB VDD VSS ringwell_head_n
-XHN3 PB3 HEADN RNGI VBN ARM ARMB VDD VSS ringwell_head_n
-XHN4 PB4 HEADN RNGI VBN ARM ARMB VDD VSS ringwell_head_n
-XHN5 PB5 HEADN RNGI VBN ARM ARMB VDD VSS ringwell_head_n
-XTN HEADN ARM DET VBN VDD VSS ringwell_tail_n
+XHN0 PB0 HEADN RNGI VBN VKN ARM ARMB VDD VSS ringwell_head_n
+XHN1 PB1 HEADN RNGI VBN VKN ARM ARMB VDD VSS ringwell_head_n
+XHN2 PB2 HEADN RNGI VBN VKN ARM ARMB VDD VSS ringwell_head_n
+XHN3 PB3 HEADN RNGI VBN VKN ARM ARMB VDD VSS ringwell_head_n
+XHN4 PB4 HEADN RNGI VBN VKN ARM ARMB VDD VSS ringwell_head_n
+XHN5 PB5 HEADN RNGI VBN VKN ARM ARMB VDD VSS ringwell_head_n
+XTN HEADN ARM DET VBN VKN VDD VSS ringwell_tail_n
+
+* P-WELL WIRE LOAD ESTIMATES
+* Estimates, removed once the core is drawn
+CHEADN HEADN VSS 25f
+CPB0 PB0 VSS 5f
+CPB1 PB1 VSS 5f
+CPB2 PB2 VSS 5f
+CPB3 PB3 VSS 5f
+CPB4 PB4 VSS 5f
+CPB5 PB5 VSS 5f
 
 * N-WELL HEADS
 XHP0 NB0 HEADP RNGB VBP ARM ARMB VDD VSS ringwell_head_p
