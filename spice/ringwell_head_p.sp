@@ -48,8 +48,8 @@ XIR SPB ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XIN SPB SP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 
 * DRIVER
-* 3/0.15: 2 um was 0.1 ns slower to DETB at ss with the lvt INV1
-XMD HEAD SPB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 4.5/0.15: 3 um was 0.06 ns slower to FLAG at ss
+XMD HEAD SPB VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * WIRE LOAD ESTIMATES
 CGATE GATE VSS 4f

@@ -34,8 +34,8 @@ XNB14 NB13 VDD NB14 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.
 XNB15 NB14 VDD NB15 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * next of the sixteen, same size
 XNB16 NB15 VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Replica of six sense devices
-XMR X VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=12 ad=3.48 as=4.06 pd=28.74 ps=33.32
+* Replica of two sense devices, so each head idles at IB/2: 5.5 nA at ss
+XMR X VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=9.58 ps=14.22
 * lvt follower: X sits about 0.4 V (tt) and 0.7 V (ss) below VBP, which leaves the IB stack its
 * headroom at ss. At ff the replica leaks past IB and X and VBP both rest near VDD.
 XMB VSS X VBP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -60,8 +60,12 @@ XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCD1 CB CB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * lvt 0.42/1, lower diode: the pair drops 0.89 V at tt, 1.23 V at ss, 1.08 V at ff
 XCD2 VCP VCP CB VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.42/8 on VKP: a few nanoamperes through the diodes
-XFS VCP VKP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Two 0.42/8 in series on VKP sink the diodes' current. One alone drew 30 nA more at tt and
+* held the sense drains lower there, where they idle on their drain-induced leakage.
+* upper of the pair
+XFS VCP VKP FS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* lower of the pair
+XFS2 FS VKP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 3 x 3 um holds VCP against the cascodes' drain edges
 XCCP VCP VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
@@ -92,13 +96,12 @@ XCKP VKP VDD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * DETB is the latch node itself, since the output gate sits beside the tail
 * lvt 1/0.15: the trip sits low, so a rising HEAD flips it early
 XN1 DETB HEAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.84/0.15 pull-up restores DETB within the reset pulse
-XP1 DETB HEAD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+* 1.68/0.15 pull-up restores DETB within the reset pulse
+XP1 DETB HEAD VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.26 ps=3.26
 
 * INV2, DETB TO HEAD
-* 0.42/4: 2.4 uA at 0.1 V on HEAD, against 0.82 uA of six idle drivers at ff and 130 uA of one
-* driver at ss
-XN2 HEAD DETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.42/0.9 at 0.1 V on HEAD beats six idle drivers at ff and loses to one driver at ss
+XN2 HEAD DETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.84/0.15 completes the latch
 XP2 HEAD DETB PARM VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 * the same size on ARMB, so the reset never fights the latch
