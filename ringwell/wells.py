@@ -21,6 +21,8 @@ MET1_FRINGE_CAP = 40.57e-18  # F/um
 
 # HEADS AS DRAWN
 HEAD_CELL = {"PB": "ringwell_head_n", "NB": "ringwell_head_p"}
+# Bias pins after VBN or VBP, shared by each side's heads and tail
+TAIL_EXTRA = {"PB": "vkn", "NB": "vkp vcp"}
 TAIL_CELL = {"PB": "ringwell_tail_n", "NB": "ringwell_tail_p"}
 BIAS_PIN = {"PB": "VBN", "NB": "VBP"}
 
@@ -129,7 +131,7 @@ def bias(well, corner):
     deck = [f"* {BIAS_PIN[well]} at {corner}", kit.corner_header(corner).rstrip(),
             kit.leaf_includes().rstrip(), "VDD vdd 0 {vdd}",
             f"VH h 0 {rest['head']:g}", f"VA a 0 {rest['arm']:g}",
-            f"XT h a d b vdd 0 {TAIL_CELL[well]}",
+            f"XT h a d b {TAIL_EXTRA[well]} vdd 0 {TAIL_CELL[well]}",
             ".control", "op", "let vb = v(b)", "echo bias $&vb", ".endc", ".end"]
     log = kit.run_ngspice("\n".join(deck) + "\n",
                           kit.ROOT / "build" / "wells" / f"bias_{well.lower()}_{corner}", "bias")
@@ -163,9 +165,10 @@ def chain_lines(well, node, bare=False):
 
 
 def head_line(well, node, bias_node, name="XH"):
-    """The head subcircuit as drawn, armed and at rest in range 0, with its bias pin on bias_node."""
+    """The head subcircuit as drawn, armed and at rest in range 0, with its bias pins on bias_node."""
     head, rng = ("vdd", "0") if well == "PB" else ("0", "vdd")
-    return f"{name} {node} {head} {rng} {bias_node} vdd 0 vdd 0 {HEAD_CELL[well]}"
+    extra = " ".join(f"{bias_node}_{pin}" for pin in TAIL_EXTRA[well].split())
+    return f"{name} {node} {head} {rng} {bias_node} {extra} vdd 0 vdd 0 {HEAD_CELL[well]}"
 
 
 def sense_lines(well, node, width, body_tied, model=None):
@@ -269,7 +272,9 @@ def load_lines(well, node, **candidate):
             well_diode_line(well, "XDW", (node, "vdd") if well == "PB" else ("0", node)),
             *chain_lines(well, node),
             head_line(well, node, f"{node}_bias"),
-            f"XT {rest} {rest} {node}_det {node}_bias vdd 0 {TAIL_CELL[well]}",
+            f"XT {rest} {rest} {node}_det {node}_bias "
+            + " ".join(f"{node}_bias_{pin}" for pin in TAIL_EXTRA[well].split())
+            + f" vdd 0 {TAIL_CELL[well]}",
             f"CR {node} 0 {route_capacitance():.6g}"]
 
 

@@ -26,7 +26,7 @@ XSW GATE ARMB VBN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XSWD GATE ARM GATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * KEEPER
-* lvt 0.42/0.5, the unit of the tail's reference diode: 13 to 18 times the idle sense current
+* lvt 0.42/0.5, the unit of the tail's reference diode: 9 to 11 times the idle sense current at the trip
 XMK SN VKN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SN RESET

@@ -17,13 +17,13 @@ XBARMB armb_src armb vdd 0 ringwell_tb_buf
 XBRNGB vdd rngb vdd 0 ringwell_tb_buf
 
 * N-WELL TAIL AND HEADS
-XTP headp armb detb vbp vdd 0 ringwell_tail_p
-XHP0 nb0 headp rngb vbp arm armb vdd 0 ringwell_head_p
-XHP1 nb1 headp rngb vbp arm armb vdd 0 ringwell_head_p
-XHP2 nb2 headp rngb vbp arm armb vdd 0 ringwell_head_p
-XHP3 nb3 headp rngb vbp arm armb vdd 0 ringwell_head_p
-XHP4 nb4 headp rngb vbp arm armb vdd 0 ringwell_head_p
-XHP5 nb5 headp rngb vbp arm armb vdd 0 ringwell_head_p
+XTP headp armb detb vbp vkp vcp vdd 0 ringwell_tail_p
+XHP0 nb0 headp rngb vbp vkp vcp arm armb vdd 0 ringwell_head_p
+XHP1 nb1 headp rngb vbp vkp vcp arm armb vdd 0 ringwell_head_p
+XHP2 nb2 headp rngb vbp vkp vcp arm armb vdd 0 ringwell_head_p
+XHP3 nb3 headp rngb vbp vkp vcp arm armb vdd 0 ringwell_head_p
+XHP4 nb4 headp rngb vbp vkp vcp arm armb vdd 0 ringwell_head_p
+XHP5 nb5 headp rngb vbp vkp vcp arm armb vdd 0 ringwell_head_p
 
 * LOOP PROBE
 * The loop is opened at the transconductance of the replica XMR, which carries VBP back to X.

@@ -51,7 +51,7 @@ set top = "$&supply"
 * TRIPS
 * Each forced node swept across the supply; the trip is where its head's inverter output crosses
 * half the supply
-dc vsn 0 $top 5m
+dc vsn 0 $top 10m
 let halfway = $top / 2
 set half = "$&halfway"
 let low_n = v(xhn0.snb) gt $half
@@ -61,7 +61,7 @@ if low_n[0] = 0
 end
 let trip_n_v = vecmax(v(xhn0.sn) * low_n)
 set trip_n = "$&trip_n_v"
-dc vsp 0 $top 5m
+dc vsp 0 $top 10m
 let low_p = v(xhp0.spb) lt $half
 if low_p[length(low_p) - 1] = 0
   echo "keeper: SPB is high with SP at VDD"

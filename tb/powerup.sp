@@ -60,7 +60,8 @@ RBN5 nb5 vdd 1meg
 
 .control
 set num_threads=1
-save v(flag) v(vdd) v(xdut.xcore.vbn) v(xdut.xcore.vbp)
+save v(flag) v(vdd) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vkn) v(xdut.xcore.vkp)
++ v(xdut.xcore.vcp)
 
 * Gear, because trapezoidal integration rings over the long steps of the quiet stretches
 option method=gear
@@ -85,9 +86,9 @@ end
 
 * BIAS SETTLING
 * The fast ramp again with RST held throughout. Options go after the reset, which clears them.
-* VBN is read from VSS and VBP from VDD, as the sense devices see them. Each has settled once it
-* stays within 2 % of its level at the end of the run, or within 2 mV where that is wider, the
-* solver's resolution on a node near VDD.
+* VBN, VKN and VKP are read from VSS, VBP and VCP from VDD, as their devices see them. Each has
+* settled once it stays within 2 % of its level at the end of the run, or within 2 mV where that
+* is wider, the solver's resolution on a node near VDD.
 alterparam trelease=1
 reset
 option method=gear
@@ -97,21 +98,34 @@ if time[length(time) - 1] < 301u
   set complete = 0
 end
 let ramp_end = 1u
-let vbn = v(xdut.xcore.vbn)
-let vbp = v(vdd) - v(xdut.xcore.vbp)
 let after = time ge ramp_end
+let vbn = v(xdut.xcore.vbn)
 let vbn_band = max(0.02 * vbn[length(vbn) - 1], 2m)
-let vbp_band = max(0.02 * vbp[length(vbp) - 1], 2m)
 let vbn_out = vecmax(time * after * (abs(vbn - vbn[length(vbn) - 1]) gt vbn_band))
-let vbp_out = vecmax(time * after * (abs(vbp - vbp[length(vbp) - 1]) gt vbp_band))
 let settle_vbn_fast_us = 1e6 * max(vecmin(time + 1 * (time le vbn_out)) - ramp_end, 0)
-let settle_vbp_fast_us = 1e6 * max(vecmin(time + 1 * (time le vbp_out)) - ramp_end, 0)
 echo "settle_vbn_fast_us = $&settle_vbn_fast_us"
+let vbp = v(vdd) - v(xdut.xcore.vbp)
+let vbp_band = max(0.02 * vbp[length(vbp) - 1], 2m)
+let vbp_out = vecmax(time * after * (abs(vbp - vbp[length(vbp) - 1]) gt vbp_band))
+let settle_vbp_fast_us = 1e6 * max(vecmin(time + 1 * (time le vbp_out)) - ramp_end, 0)
 echo "settle_vbp_fast_us = $&settle_vbp_fast_us"
-set settle_fast = "$&settle_vbn_fast_us"
-if settle_vbp_fast_us > settle_vbn_fast_us
-  set settle_fast = "$&settle_vbp_fast_us"
-end
+let vkn = v(xdut.xcore.vkn)
+let vkn_band = max(0.02 * vkn[length(vkn) - 1], 2m)
+let vkn_out = vecmax(time * after * (abs(vkn - vkn[length(vkn) - 1]) gt vkn_band))
+let settle_vkn_fast_us = 1e6 * max(vecmin(time + 1 * (time le vkn_out)) - ramp_end, 0)
+echo "settle_vkn_fast_us = $&settle_vkn_fast_us"
+let vkp = v(xdut.xcore.vkp)
+let vkp_band = max(0.02 * vkp[length(vkp) - 1], 2m)
+let vkp_out = vecmax(time * after * (abs(vkp - vkp[length(vkp) - 1]) gt vkp_band))
+let settle_vkp_fast_us = 1e6 * max(vecmin(time + 1 * (time le vkp_out)) - ramp_end, 0)
+echo "settle_vkp_fast_us = $&settle_vkp_fast_us"
+let vcp = v(vdd) - v(xdut.xcore.vcp)
+let vcp_band = max(0.02 * vcp[length(vcp) - 1], 2m)
+let vcp_out = vecmax(time * after * (abs(vcp - vcp[length(vcp) - 1]) gt vcp_band))
+let settle_vcp_fast_us = 1e6 * max(vecmin(time + 1 * (time le vcp_out)) - ramp_end, 0)
+echo "settle_vcp_fast_us = $&settle_vcp_fast_us"
+let settle_fast = max(max(max(settle_vbn_fast_us, settle_vbp_fast_us), max(settle_vkn_fast_us, settle_vkp_fast_us)), settle_vcp_fast_us)
+set settle_fast = "$&settle_fast"
 
 * SLOW RAMP
 * RST held throughout, and the bias settled as above
@@ -131,18 +145,34 @@ if $complete = 1
   echo "flag_peak_v = $&flag_peak_v"
 end
 let ramp_end = 1m
-let vbn = v(xdut.xcore.vbn)
-let vbp = v(vdd) - v(xdut.xcore.vbp)
 let after = time ge ramp_end
+let vbn = v(xdut.xcore.vbn)
 let vbn_band = max(0.02 * vbn[length(vbn) - 1], 2m)
-let vbp_band = max(0.02 * vbp[length(vbp) - 1], 2m)
 let vbn_out = vecmax(time * after * (abs(vbn - vbn[length(vbn) - 1]) gt vbn_band))
-let vbp_out = vecmax(time * after * (abs(vbp - vbp[length(vbp) - 1]) gt vbp_band))
 let settle_vbn_slow_us = 1e6 * max(vecmin(time + 1 * (time le vbn_out)) - ramp_end, 0)
-let settle_vbp_slow_us = 1e6 * max(vecmin(time + 1 * (time le vbp_out)) - ramp_end, 0)
 echo "settle_vbn_slow_us = $&settle_vbn_slow_us"
+let vbp = v(vdd) - v(xdut.xcore.vbp)
+let vbp_band = max(0.02 * vbp[length(vbp) - 1], 2m)
+let vbp_out = vecmax(time * after * (abs(vbp - vbp[length(vbp) - 1]) gt vbp_band))
+let settle_vbp_slow_us = 1e6 * max(vecmin(time + 1 * (time le vbp_out)) - ramp_end, 0)
 echo "settle_vbp_slow_us = $&settle_vbp_slow_us"
-let bias_settle_us = max(max($settle_fast, settle_vbn_slow_us), settle_vbp_slow_us)
+let vkn = v(xdut.xcore.vkn)
+let vkn_band = max(0.02 * vkn[length(vkn) - 1], 2m)
+let vkn_out = vecmax(time * after * (abs(vkn - vkn[length(vkn) - 1]) gt vkn_band))
+let settle_vkn_slow_us = 1e6 * max(vecmin(time + 1 * (time le vkn_out)) - ramp_end, 0)
+echo "settle_vkn_slow_us = $&settle_vkn_slow_us"
+let vkp = v(xdut.xcore.vkp)
+let vkp_band = max(0.02 * vkp[length(vkp) - 1], 2m)
+let vkp_out = vecmax(time * after * (abs(vkp - vkp[length(vkp) - 1]) gt vkp_band))
+let settle_vkp_slow_us = 1e6 * max(vecmin(time + 1 * (time le vkp_out)) - ramp_end, 0)
+echo "settle_vkp_slow_us = $&settle_vkp_slow_us"
+let vcp = v(vdd) - v(xdut.xcore.vcp)
+let vcp_band = max(0.02 * vcp[length(vcp) - 1], 2m)
+let vcp_out = vecmax(time * after * (abs(vcp - vcp[length(vcp) - 1]) gt vcp_band))
+let settle_vcp_slow_us = 1e6 * max(vecmin(time + 1 * (time le vcp_out)) - ramp_end, 0)
+echo "settle_vcp_slow_us = $&settle_vcp_slow_us"
+let settle_slow = max(max(max(settle_vbn_slow_us, settle_vbp_slow_us), max(settle_vkn_slow_us, settle_vkp_slow_us)), settle_vcp_slow_us)
+let bias_settle_us = max($settle_fast, settle_slow)
 if $complete = 1
   echo "bias_settle_us = $&bias_settle_us"
 end
