@@ -56,9 +56,7 @@ SUPPLIES = {"VDD", "VSS"}
 PROBED = ["HEADN", "HEADP", "VBN", "VBP"]
 CRITICAL = re.compile(r"^HEAD[NP]$")
 PART = re.compile(r"(.+)\[(\d+):(\d+)\]")
-SWITCHING = {"ARM", "ARMB", "RNGI", "RNGB", "DET", "DETB", "XTP.ARML", "XTP.ARMD", "XTP.PARM", "XTN.NARM"}
-# Nets kept off the channels, joined in li beside their row
-LOCAL = re.compile(r"^XTP\.G1$|\.LATB?$")
+SWITCHING = {"ARM", "ARMB", "RNGI", "RNGB", "DET", "DETB", "XTP.PARM", "XTN.NARM"}
 
 
 def snap(value):
@@ -180,7 +178,6 @@ class Item:
     tabs: list = dataclasses.field(default_factory=list)
     tap_of: str = None
     stretch: tuple = None
-    abut: bool = False
     before: bool = False
 
     @property
@@ -350,14 +347,6 @@ def mim(device, apart=False):
     return Item(shapes, terminals, w + 400, tabs=tabs)
 
 
-# HEADS
-# A head is one cell: the thick tie at the bottom under its capacitor, a line of thin devices
-# turned gates down above it, and the gate's via stack over the switches. Its own nets stay in
-# li and metal 1 inside; the shared ones leave upward, the well pin downward in metal 3.
-
-LANE_SPACE = 520
-
-
 def moved(shapes, dx, dy):
     return [(layer, a + dx, b + dy, c + dx, d + dy) for layer, a, b, c, d in shapes]
 
@@ -374,249 +363,6 @@ def via_stack(x, y, low, high):
             layer, half = cuts[level]
             shapes.append((layer, x - half, y - half, x + half, y + half))
     return shapes
-
-
-def plate(device, x0, y0):
-    """A MIM capacitor whose metal 3 bottom plate starts at (x0, y0), its top plate filled with vias."""
-    w, l = device.w, device.l
-    x1, y1 = x0 + 140, y0 + 140
-    shapes = [("met3", x0, y0, x1 + w + 140, y1 + l + 140), ("capm", x1, y1, x1 + w, y1 + l),
-              ("met4", x1, y1, x1 + w, y1 + l)]
-    for x in range(x1 + 200, x1 + w - 400 + 1, 400):
-        for y in range(y1 + 200, y1 + l - 400 + 1, 400):
-            shapes.append(("via3", x, y, x + 200, y + 200))
-    return shapes
-
-
-class Cell:
-    """A head's drawing: devices placed by name, their columns and gate pads, and the shared nets' exits."""
-
-    def __init__(self, parts, top, bias=0):
-        self.parts, self.top, self.bias = parts, top, bias
-        self.shapes, self.terminals, self.placed = [], [], {}
-
-    def add(self, name, x, y, first=0, turned=True):
-        item = mos(self.parts[name], first)
-        item = turned_over(item) if turned else item
-        self.shapes += moved(item.shapes, x, y)
-        self.placed[name] = (x, y, item)
-        return x + item.width
-
-    def line(self, order, y, x=0):
-        """Devices turned over left to right from x with their tops at y; returns the right end."""
-        for name, first, space in order:
-            x = self.add(name, x, y, first) + space
-        return x - space
-
-    def column(self, name, index):
-        x0, y0, item = self.placed[name]
-        return x0 + item.terminals[index].x, y0 + item.terminals[index].y
-
-    def pad(self, name):
-        """The gate pad's x and the bottom and top of its metal 1."""
-        x0, y0, item = self.placed[name]
-        finger = self.parts[name].w // self.parts[name].nf
-        if item.terminals[-1].side == "up":
-            return x0 + item.terminals[-1].x, y0 + finger + 240, y0 + finger + 530
-        return x0 + item.terminals[-1].x, y0 - finger - 530, y0 - finger - 240
-
-    def right_gap(self, name):
-        x0, _, item = self.placed[name]
-        return x0 + item.width + LANE_SPACE // 2
-
-    def lane(self, net, x_pad, y0, y1, x_lane, y_exit=None):
-        """A gate pad's metal 1 run to a lane between devices and up it."""
-        y_exit = self.top + 200 if y_exit is None else y_exit
-        self.shapes.append(("met1", min(x_pad - 130, x_lane - 80), y0, max(x_pad + 130, x_lane + 80), y1))
-        self.shapes.append(("met1", x_lane - 80, y0, x_lane + 80, y_exit))
-        if net:
-            self.terminals.append(Terminal(net, x_lane, y_exit, "up"))
-
-    def exit(self, name, index, net_index):
-        self.terminals.append(Terminal(self.parts[name].nets[net_index], *self.column(name, index), "up"))
-
-    def li_up(self, name, index, y):
-        x_col, y_col = self.column(name, index)
-        self.shapes.append(("li", x_col - 85, y_col - 100, x_col + 85, y))
-        return x_col
-
-    def bare(self, x_at, y0, y1):
-        """Leaves the contacts on x_at between y0 and y1 to li alone, without mcon and metal 1."""
-        for shape in [shape for shape in self.shapes if shape[0] in ("mcon", "met1") and shape[1] + shape[3] == 2 * x_at
-                      and shape[2] < y1 and shape[4] > y0]:
-            self.shapes.remove(shape)
-
-    def item(self, pitch, tabs):
-        """The head with its shared exits on the row's baseline, so the devices beside it in the row reach the same channel."""
-        shift = max(t.y for t in self.terminals)
-        return Item(moved(self.shapes, 0, -shift), [dataclasses.replace(t, y=t.y - shift) for t in self.terminals], pitch,
-                    tabs=[(net, a, b, y - shift, side) for net, a, b, y, side in tabs], abut=True)
-
-    def tap(self, kind, net, x, y, thick=False):
-        self.shapes += moved(tap(kind, net, thick).shapes, x, y)
-        return x + 205
-
-    def jog(self, x0, x1, y):
-        """A metal 2 jog between two metal 1 lanes."""
-        self.shapes += via_stack(x0, y, 1, 2) + via_stack(x1, y, 1, 2)
-        self.shapes.append(("met2", min(x0, x1), y - 135, max(x0, x1), y + 135))
-
-    def bias_join(self, y):
-        """Joins the switch's bias column to the leak device's, which leaves for both, clear of the switches' gate lanes."""
-        x_bias, y_bias = self.column("XRB", self.bias)
-        x_switch, y_switch = self.column("XSW", 1)
-        self.shapes += [("met1", x_bias - 130, y_bias, x_bias + 130, y), ("met1", x_switch - 130, y_switch, x_switch + 130, y)]
-        self.jog(x_bias, x_switch, y)
-        self.terminals.append(Terminal(self.parts["XRB"].nets[2], x_bias, y, "up"))
-
-    def bare_columns(self, columns):
-        for name, index in columns:
-            x0, y0, item = self.placed[name]
-            low, high = sorted((y0, y0 - self.parts[name].w // self.parts[name].nf))
-            self.bare(self.column(name, index)[0], low, high)
-
-    def gate_island(self, name, y_plate):
-        """The gate's via stack on a column of name, with the top plate's metal 4 run to it."""
-        x, y = self.column(name, 0)[0], self.top + 350
-        self.shapes.append(("met1", x - 130, self.top - 355, x + 130, y))
-        self.shapes += via_stack(x, y, 1, 4)
-        self.shapes.append(("met4", x - 300, y_plate + 2000, x + 300, y + 300))
-
-    def bias_tie(self, name, index):
-        """Ties a device's gate pad to one of its columns in li."""
-        x_bias, y0, y1 = self.pad(name)
-        x_source = self.column(name, index)[0]
-        self.shapes += [("li", min(x_source, x_bias) - 85, y0 - 30, max(x_source, x_bias) + 85, y1 + 30),
-                        ("li", x_source - 85, y0 - 30, x_source + 85, self.top - 500)]
-
-
-def head_n(parts):
-    # The leak device turns its gate column to the sense drain, so the bias leaves clear of HEAD
-    top, pitch = 3500, 6700
-    cell = Cell(parts, top, bias=1)
-    shapes = cell.shapes
-    end = cell.line([("XMT1", 0, LANE_SPACE), ("XMS", 0, 400), ("XRB", 1, LANE_SPACE), ("XSWD", 0, LANE_SPACE), ("XSW", 1, 0)], top)
-
-    # TIE
-    tie = mos(parts["XMT0"])
-    x_tie = cell.column("XMT1", 0)[0] - tie.terminals[0].x
-    cell.add("XMT0", x_tie, 0, turned=False)
-    x_sense = cell.placed["XMS"][0]
-    shapes += [("hvi", -180, -380, pitch - 180, 1240), ("nsdm", -155, -125, pitch - 155, 545),
-               ("nsdm", -150, top - 1125, pitch - 150, top + 125), ("nsdm", x_sense - 125, top - 1625, x_sense + 975, top),
-               ("psdm", 375, 1575, 1035, 2245)]
-    # The tie's gap takes a substrate tap, so no n-diffusion of the head is out of latch-up reach
-    x_tap = cell.tap("p", "VSS", 500, 1700)
-    cell.bare(x_tap, 1700, 2120)
-    shapes.append(("li", cell.column("XMT1", 0)[0], 1825, x_tap, 1995))
-
-    # CAPACITOR AND WELL
-    x_plate, y_plate = cell.column("XMT1", 1)[0] + 100, -2000
-    shapes += plate(parts["XCC"], x_plate, y_plate)
-    shapes += via_stack(cell.column("XMT0", 1)[0], 210, 1, 3)
-    x_drain, y_drain = cell.column("XMT1", 1)
-    shapes += via_stack(x_drain, y_drain, 1, 3)
-    shapes.append(("met3", x_drain - 300, y_plate + 3980, x_drain + 300, y_drain + 300))
-    tabs = [(parts["XMT0"].nets[0], x_plate + 1940, x_plate + 2340, y_plate, "down")]
-
-    # SUPPLY AND GATE
-    x_left = cell.li_up("XMT1", 0, top + 365)
-    x_right = cell.li_up("XMS", 0, top + 365)
-    shapes += [("li", x_left - 85, top + 195, x_right + 85, top + 365), ("li", x_left - 85, 0, x_left + 85, top)]
-    x_gate, y0, _ = cell.pad("XMS")
-    x_lane = cell.column("XMS", 1)[0] + 350
-    shapes += [("li", x_gate - 85, y0 + 10, x_lane + 85, y0 + 180), ("li", x_lane - 85, y0 + 10, x_lane + 85, top + 365)]
-    ends = [cell.li_up(name, index, top + 365) for name, index in (("XRB", 0), ("XSWD", 0), ("XSWD", 1), ("XSW", 0))]
-    shapes.append(("li", x_lane - 85, top + 195, max(ends) + 85, top + 365))
-    cell.bias_tie("XRB", 1)
-    cell.gate_island("XSWD", y_plate)
-    cell.bare_columns([("XMT1", 0), ("XRB", 0), ("XSWD", 1), ("XSW", 0)])
-    cell.bare(cell.column("XMT0", 0)[0], 0, 420)
-    for name in ("XMS", "XRB"):
-        cell.bare(*cell.pad(name))
-
-    # SHARED
-    # VSS leaves over the tie, so no supply column runs beside the sense drain's
-    x_ground = (x_left + cell.right_gap("XMT1")) // 2
-    shapes += [("mcon", x_ground - 85, top + 195, x_ground + 85, top + 365), ("met1", x_ground - 130, top + 135, x_ground + 130, top + 425)]
-    cell.terminals.append(Terminal(parts["XMS"].nets[2], x_ground, top + 280, "up"))
-    cell.bare_columns([("XMS", 0)])
-    cell.exit("XMS", 1, 0)
-    cell.bias_join(top + 900)
-    cell.lane(parts["XMT1"].nets[1], *cell.pad("XMT1"), cell.right_gap("XMT1"))
-    cell.lane(parts["XMT0"].nets[1], *cell.pad("XMT0"), cell.right_gap("XRB"))
-    cell.lane(parts["XSWD"].nets[1], *cell.pad("XSWD"), cell.right_gap("XSWD"))
-    cell.lane(parts["XSW"].nets[1], *cell.pad("XSW"), end + LANE_SPACE // 2)
-    return cell.item(pitch, tabs)
-
-
-def head_p(parts):
-    """As the p-well head, with the sense device in its own well on the pin above the other devices."""
-    top, upper, pitch = 4100, 7750, 6400
-    cell = Cell(parts, top, bias=1)
-    shapes = cell.shapes
-    x_tap = cell.tap("n", "VDD", 0, top - 420)
-    end = cell.line([("XMT1", 0, LANE_SPACE), ("XRB", 1, LANE_SPACE), ("XSWD", 0, LANE_SPACE), ("XSW", 1, 0)], top, 810)
-    x_well_tap = cell.tap("n", parts["XMS"].nets[3], 0, upper - 2000)
-    cell.add("XMS", 810, upper)
-    x_tie_tap = cell.tap("n", "VDD", 2190, 0, thick=True)
-    cell.add("XMT0", 3010, 0, turned=False)
-
-    # WELLS
-    shapes += [("nwell", -100, -500, pitch - 100, 920), ("hvi", -200, -600, pitch, 1090),
-               ("nsdm", 2065, -125, 2725, 545), ("psdm", 2885, -125, 5355, 545),
-               ("nwell", -200, top - 1180, pitch - 200, top + 180),
-               ("nsdm", -125, top - 545, 535, top + 125), ("psdm", 685, top - 1125, end + 125, top + 125),
-               ("nwell", -180, upper - 2180, 2590, upper + 180),
-               ("nsdm", -125, upper - 2125, 535, upper - 1455), ("psdm", 685, upper - 2125, 2535, upper + 125)]
-
-    # CAPACITOR AND WELL PIN
-    x_plate, y_plate = 660, -1380
-    shapes += plate(parts["XCC"], x_plate, y_plate)
-    shapes += via_stack(cell.column("XMT0", 1)[0], 210, 1, 3)
-    x_drain, y_drain = cell.column("XMT1", 1)
-    shapes += via_stack(x_drain, y_drain, 1, 3)
-    y_well_tap = upper - 1790
-    shapes += via_stack(x_well_tap, y_well_tap, 1, 3)
-    shapes += [("met3", x_drain - 300, y_plate + 3980, x_drain + 300, y_drain + 300),
-               ("met3", x_well_tap - 300, y_plate + 3980, x_plate + 270, y_well_tap + 300)]
-    tabs = [(parts["XMT0"].nets[0], x_plate + 1940, x_plate + 2340, y_plate, "down")]
-
-    # SUPPLY
-    x_supply = cell.li_up("XMT1", 0, top + 365)
-    shapes += [("li", x_tap - 85, top - 380, x_tap + 85, top + 365), ("li", x_tap - 85, top + 195, x_supply + 85, top + 365),
-               ("li", x_supply - 85, top + 195, x_supply + 85, upper - 1800),
-               ("li", x_supply - 130, 40, cell.column("XMT0", 0)[0] + 85, 380), ("li", x_supply - 130, 40, x_supply + 40, top - 500)]
-
-    # GATE
-    x_gate, _, y_pad = cell.pad("XMS")
-    shapes.append(("li", x_gate - 85, top + 195, x_gate + 85, y_pad))
-    ends = [cell.li_up(name, index, top + 365) for name, index in (("XRB", 0), ("XSWD", 0), ("XSWD", 1), ("XSW", 0))]
-    shapes.append(("li", x_gate - 85, top + 195, max(ends) + 85, top + 365))
-    cell.bias_tie("XRB", 1)
-    cell.gate_island("XSWD", y_plate)
-    cell.bare_columns([("XMT1", 0), ("XRB", 0), ("XSWD", 1), ("XSW", 0)])
-    for x in (x_tap, x_tie_tap, cell.column("XMT0", 0)[0]):
-        cell.bare(x, min(0, top - 420), max(420, top))
-    for name in ("XMS", "XRB"):
-        cell.bare(*cell.pad(name))
-
-    # SHARED
-    x_first, x_last = cell.li_up("XMS", 0, upper + 365), cell.li_up("XMS", 2, upper + 365)
-    shapes.append(("li", x_first - 85, upper + 195, x_last + 85, upper + 365))
-    cell.bare_columns([("XMS", 2)])
-    cell.exit("XMS", 0, 2)
-    cell.exit("XMS", 1, 0)
-    cell.bias_join(top + 900)
-    # RNGB steps right in metal 2 to clear the sense device's well and the bias column, and leaves over the gate's via stack
-    x_range, x_exit = cell.right_gap("XMT1"), cell.column("XSWD", 0)[0]
-    cell.lane(None, *cell.pad("XMT1"), x_range, top + 1450)
-    cell.jog(x_range, x_exit, top + 1450)
-    cell.terminals.append(Terminal(parts["XMT1"].nets[1], x_exit, top + 1450, "up"))
-    cell.lane(parts["XMT0"].nets[1], *cell.pad("XMT0"), cell.right_gap("XRB"))
-    cell.lane(parts["XSWD"].nets[1], *cell.pad("XSWD"), cell.right_gap("XSWD"))
-    cell.lane(parts["XSW"].nets[1], *cell.pad("XSW"), end + LANE_SPACE // 2)
-    return cell.item(pitch, tabs)
 
 
 # ROWS
@@ -641,8 +387,6 @@ def mirrored(item):
 
 
 def gap(left, right):
-    if left.abut and right.abut:
-        return 0
     if left.tabs or right.tabs or not left.diff or not right.diff:
         return 1800 if left.well or right.well else 1500
     if left.key == right.key:
@@ -695,7 +439,6 @@ def build_row(items, flip=False):
         tabs += [(net, x0 + a, x0 + b, y, side) for net, a, b, y, side in item.tabs]
     shapes += implants(places)
     shapes += wells(places)
-    terminals = local_straps(shapes, terminals)
 
     if flip:
         shapes = [(layer, a, -d, c, -b) for layer, a, b, c, d in shapes]
@@ -706,39 +449,6 @@ def build_row(items, flip=False):
     metal = [(shape[1], shape[3]) for shape in shapes if shape[0] == "met1"]
     metal += [(t.x - COLUMN // 2, t.x + COLUMN // 2) for t in terminals]
     return Row(shapes, terminals, tabs, bottom, top, x, metal)
-
-
-def local_straps(shapes, terminals):
-    """Joins each local net's columns with an li strap past the row's li on their side; returns the other terminals."""
-    groups = defaultdict(list)
-    for terminal in terminals:
-        if LOCAL.search(terminal.net):
-            groups[terminal.net].append(terminal)
-    for net, group in sorted(groups.items()):
-        sides = {terminal.side for terminal in group}
-        if len(sides) != 1:
-            raise ValueError(f"{net} leaves its row on both sides")
-        down = sides.pop() == "down"
-        x0, x1 = min(t.x for t in group) - 85, max(t.x for t in group) + 85
-        near = [shape for shape in shapes if shape[0] == "li" and shape[1] < x1 + 170 and shape[3] > x0 - 170]
-        if down:
-            y1 = min(shape[2] for shape in near) - 170
-            y0 = y1 - 170
-        else:
-            y0 = max(shape[4] for shape in near) + 170
-            y1 = y0 + 170
-        shapes.append(("li", x0, y0, x1, y1))
-        shapes += [("li", t.x - 85, min(t.y, y0), t.x + 85, max(t.y, y1)) for t in group]
-        # The contacts' metal 1 pads go too, which would be left under the minimum area; a pad
-        # on a via stack stays and takes a contact down to the strap
-        for t in group:
-            for pad in [shape for shape in shapes if shape[0] == "met1" and shape[1] <= t.x <= shape[3] and shape[2] <= t.y <= shape[4]]:
-                inside = [shape for shape in shapes if pad[1] <= shape[1] and shape[3] <= pad[3] and pad[2] <= shape[2] and shape[4] <= pad[4]]
-                if any(shape[0] == "via1" for shape in inside):
-                    shapes += [("mcon", t.x - 85, t.y - 85, t.x + 85, t.y + 85), ("li", t.x - 85, t.y - 85, t.x + 85, t.y + 85)]
-                    continue
-                shapes[:] = [shape for shape in shapes if shape is not pad and not (shape[0] == "mcon" and shape in inside)]
-    return [terminal for terminal in terminals if not LOCAL.search(terminal.net)]
 
 
 def implants(placed):
@@ -1009,99 +719,124 @@ def build(rows_spec, ports, critical):
 
 
 # FLOORPLAN
-# Rows from the bottom up: each bank of heads shares a row with the tail devices on HEAD, three
-# heads mirrored on their left and three on their right, so HEAD is one strap between the outer
-# heads' drains. The rest of each tail goes to the next row inward: nothing in a head row stands
-# taller than the heads, which keeps HEAD's columns short. The tails are written out device by
-# device. In a list, head:X is the drawn head X, ~ turns an item over, | mirrors it, [a:b] is a
-# run of fingers, and a list of names is a stack of devices on end, in which ~ puts a drain at
-# the bottom. space:W is W um left empty besides the gaps at its ends. < sets an item before the
-# row's start, so the row keeps its place, and a capacitor there leaves its top plate upward.
-# LAT and LATB leave each latch on opposite sides, LAT away from HEAD, and stay in li.
+# Rows from the bottom up: two rows of three p-well heads, tail_n, tail_p, and two rows of three
+# n-well heads. A row is written out item by item: ~ turns an item over, | mirrors it, [a:b] is a
+# run of fingers, and a list of names is a stack of devices on end, in which ~ puts a drain at the
+# bottom. < sets an item before the row's start, so the row keeps its place, and a capacitor there
+# leaves its top plate upward. Each head's entries give its devices' drain, gate, source and body
+# (a capacitor's top and bottom plate) in the head's own names.
+# A head is drawn on the nets of its table, not on the schematic's, so LVS compares the drawn
+# head with the schematic rather than the schematic with itself.
+# Every head keeps its sense gate above its row and SN and the driver's HEAD below it, each on
+# one short track, with the sense device and its keeper side by side.
 
-TAIL_N_HEAD = [
-    "~XTN.XNA", "~XTN.XN2", "XTN.XN1", "~XTN.XBN1", ["~XTN.XBN2"],
-    ["~XTN.XBP2"], "~|XTN.XBP1", ["~XTN.XP1"], "ntap:VDD", "~XTN.XPR", "~XTN.XK",
+HEAD_N = [
+    "mvptap",
+    "~XMT0 PB VDD VSS VSS",
+    "~|XCC GATE PB",
+    "ptap",
+    "~XMT1 PB RNGI VSS VSS",
+    "~XSWD GATE ARM GATE VSS",
+    "~XSW GATE ARMB VBN VSS",
+    "~XRB GATE VBN VBN VSS",
+    "XMS SN GATE VSS VSS",
+    "XMK SN VKN VDD VDD",
+    "XMR SN ARM VDD VDD",
+    "~XIP SNB SN VDD VDD",
+    "ntap:VDD",
+    "~XIN SNB SN VSS VSS",
+    "XMD HEAD SNB VSS VSS",
+    "ptap",
 ]
-TAIL_N_THIN = [
-    "ntap:VDD", "XTN.XKD",
-    "ptap", "XTN.XMR[0:1]", "XTN.XD1", "XTN.XMR[1:2]", "XTN.XD2", "XTN.XD3", "XTN.XMR[2:3]", "XTN.XVD", "ptap",
+HEAD_P = [
+    "mvtap:VDD",
+    "~XMT0 NB VSS VDD VDD",
+    "~|XCC GATE NB",
+    "ntap:VDD",
+    "~XMT1 NB RNGB VDD VDD",
+    "~XSWD GATE ARMB GATE VDD",
+    "~XSW GATE ARM VBP VDD",
+    "~XRB GATE VBP VBP VDD",
+    "XMC SP VCP DRAIN VDD",
+    "ntap:NB",
+    "XMS DRAIN GATE VDD NB",
+    "XMK SP VKP VSS VSS",
+    "XNR SP ARMB VSS VSS",
+    "~XIN SPB SP VSS VSS",
+    "ptap",
+    "ntap:VDD",
+    "~XIP SPB VSS VDD VDD",
+    "~XIR SPB ARM VDD VDD",
+    "XMD HEAD SPB VDD VDD",
 ]
-TAIL_P_PMOS = [
-    "ntap:VDD", "XTP.XMR[0:2]", "XTP.XD1", "XTP.XMR[2:4]", "XTP.XMR[4:6]", "XTP.XD2", "ntap:VDD",
-    "XTP.XMR[6:8]", "XTP.XMR[8:10]", "XTP.XD3", "XTP.XMR[10:12]", "XTP.XD4", "ntap:VDD",
-    "XTP.XPI", "XTP.XPD", ["XTP.XMB"], "ntap:VDD",
+
+# The replica and the keeper reference share one row of sense units, the reference in the middle
+TAIL_N = [
+    "mvtap:VDD", [f"XTN.XPB{index}" for index in range(1, 11)], "mvtap:VDD",
+    "ptap", "XTN.XRP[0:3]", "XTN.XRF", "XTN.XRP[3:6]", "XTN.XVD", "ptap",
+    "XTN.XN1", "XTN.XN2", "XTN.XNA", "ptap",
+    "ntap:VDD", "XTN.XP1", "XTN.XP2", "XTN.XPR", "ntap:VDD", [f"XTN.XKD{index}" for index in range(1, 9)],
+    "XTN.XCK",
 ]
-TAIL_P_HEAD = ["ptap", "~XTP.XNR", "~XTP.XK"]
-# The latch and its buffer go past the last head with the coupling capacitor, whose far plate
-# G1 stays in li with the devices on it. LAT passes under the capacitor, so HEAD ends at its near
-# plate.
-TAIL_P_G1 = [
-    "ntap:VDD", "~XTP.XPA", "~XTP.XP2", "~XTP.XCS", "ptap", "~XTP.XSG", "~XTP.XRL", ["~XTP.XN1"], "~XTP.XBN1",
-    ["~XTP.XBN2"], "ntap:VDD", ["~XTP.XBP2"], "~|XTP.XBP1", ["~XTP.XPRD"], ["~XTP.XP1[0:1]", "~XTP.XP1[1:2]"],
+# The reference copies sit between the replica's fingers, their cascodes beside them
+TAIL_P = [
+    "<XTP.XCX",
+    "mvptap", [f"XTP.XNB{index}" for index in range(1, 9)], "mvptap", [f"XTP.XNB{index}" for index in range(9, 17)],
+    "mvptap", "mvtap:VDD", [f"XTP.XPF{index}" for index in range(1, 5)], "mvtap:VDD",
+    "ntap:VDD", "XTP.XMR[0:2]", "XTP.XRS1", "XTP.XMR[2:4]", "XTP.XMR[4:6]", "XTP.XRS2", "XTP.XMR[6:8]",
+    "XTP.XMR[8:10]", "XTP.XRS3", "XTP.XMR[10:12]", "ntap:VDD",
+    "XTP.XRC1", "XTP.XRC2", "XTP.XRC3", "XTP.XCD1", "XTP.XCD2", "XTP.XMB", "XTP.XP1", "XTP.XP2", "XTP.XPA", "ntap:VDD",
+    "ptap", ["XTP.XKD1", "XTP.XKD2"], "XTP.XFS", "XTP.XN1", "XTP.XN2", "XTP.XNR", "ptap",
+    "XTP.XCBP", "XTP.XCCP", "XTP.XCKP",
 ]
-TAIL_P_NMOS = ["ptap", "XTP.XKD", "XTP.XB1", "ptap", "XTP.XNI", "ptap"]
-# The space keeps the n-channel group far enough right that XKD's KD jumper to the head row
-# passes the ends of the ARM, ARMB and RNGB tracks below that row rather than crossing them
-TAIL_P_CAP = ["space:6.4", "XTP.XCBP", "XTP.XCB1", "XTP.XCD"]
-# The bias loop's capacitor stands in the long row's height at the core's left edge, where X's
-# jumpers run: its top plate joins X's track above the row, its bottom plate VSS's below
-BIAS_CAP = ["<XTP.XCX"]
 
 
-def natural(name):
-    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+def head(instance, table, ports):
+    """A head's row items, and its devices' nets in the core's names."""
+    tokens, nets = [], {}
+    for entry in table:
+        token, *local = entry.split()
+        if not local:
+            kind, _, net = token.partition(":")
+            tokens.append(f"{kind}:{ports.get(net, net)}" if net else token)
+            continue
+        turn = token[:len(token) - len(token.lstrip("~|"))]
+        name = f"{instance}.{token[len(turn):]}"
+        tokens.append(turn + name)
+        nets[name] = [ports.get(net, f"{instance}.{net}") for net in local]
+    return tokens, nets
 
 
-def matching(devices, pattern):
-    return sorted((name for name in devices if fnmatch.fnmatchcase(name, pattern)), key=natural)
-
-
-def long_row(devices):
-    """The long bias stacks, with a tap at each end of every stack so no diffusion is far from one."""
-    bias_p = matching(devices, "XTP.XNB*")
-    half = (len(bias_p) + 1) // 2
-    return BIAS_CAP + [
-        "ptap", ["XTN.XN1S"], ["XTP.XND"],
-        "mvtap:VDD", matching(devices, "XTN.XPB*"),
-        "mvtap:VDD", matching(devices, "XTP.XPF*"), "mvtap:VDD",
-        "mvptap", bias_p[:half], "mvptap", bias_p[half:], "mvptap",
-    ]
-
-
-def heads(bank, tail):
-    """Three heads mirrored, the tail's devices on HEAD, three heads."""
-    return [f"|head:{bank}{index}" for index in range(3)] + tail + [f"head:{bank}{index}" for index in range(3, 6)]
-
-
-def floorplan(devices):
-    rows = [
-        (heads("XHN", TAIL_N_HEAD), False),
-        (long_row(devices) + TAIL_N_THIN, False),
-        (TAIL_P_PMOS + TAIL_P_CAP + TAIL_P_NMOS, False),
-        (heads("XHP", TAIL_P_HEAD) + TAIL_P_G1, True),
-    ]
+def floorplan(devices, instances):
+    """The rows, and the nets each head's devices are drawn on."""
+    rows, wiring = [], {}
+    for bank, table in (("XHN", HEAD_N), ("XHP", HEAD_P)):
+        for indices in (range(3), range(3, 6)):
+            tokens = []
+            for index in indices:
+                items, nets = head(f"{bank}{index}", table, instances[f"{bank}{index}"])
+                tokens += items
+                wiring.update(nets)
+            rows.append((tokens, False))
+    rows[2:2] = [(TAIL_N, False), (TAIL_P, False)]
     named = set()
     for tokens, _ in rows:
         for token in tokens:
-            if isinstance(token, str) and token.lstrip("~|<").startswith("head:"):
-                named.update(name for name in devices if name.startswith(token.lstrip("~|<")[5:] + "."))
-                continue
             for name in token if isinstance(token, list) else [token]:
                 named.add(re.sub(r"\[.*", "", name.lstrip("~|<")))
     for name, device in devices.items():
         if name in named:
             continue
-        print(f"note: {name} has no place in the floorplan and goes at the end of a row of its kind")
+        print(f"note: {name} has no place in the floorplan and goes at the end of a tail row")
         if device.model == MIM:
-            rows[2][0].append(name)
+            rows[3][0].append(name)
         elif MOS[device.model][2]:
-            rows[1][0].extend(([f"mvtap:{device.nets[3]}"] if MOS[device.model][0] == "p" else []) + [[name]])
+            rows[2][0].extend(([f"mvtap:{device.nets[3]}"] if MOS[device.model][0] == "p" else ["mvptap"]) + [[name]])
         elif MOS[device.model][0] == "n":
-            rows[0][0].extend(["ptap", name])
+            rows[2][0].extend(["ptap", name])
         else:
-            rows[2][0].extend([f"ntap:{device.nets[3]}", name])
-    return rows
+            rows[3][0].extend([f"ntap:{device.nets[3]}", name])
+    return rows, wiring
 
 
 def fingers(device, count):
@@ -1287,7 +1022,12 @@ def main():
     by_name = {device.name: device for device in devices}
     instances = local_nets(subcircuits, TOP)
     ports = subcircuits[TOP]["ports"]
-    plan = floorplan(by_name)
+    plan, wiring = floorplan(by_name, instances)
+    for name, nets in wiring.items():
+        if name in by_name:
+            if len(nets) != len(by_name[name].nets):
+                raise ValueError(f"{name}: the head's table gives {len(nets)} nets for {len(by_name[name].nets)} terminals")
+            by_name[name] = dataclasses.replace(by_name[name], nets=nets)
 
     # FINGERS
     # A device whose listed parts no longer cover its fingers is drawn whole where its first part was.
@@ -1303,12 +1043,6 @@ def main():
         print(f"note: the parts listed for {name} do not cover its {by_name[name].nf} fingers; it is drawn whole")
     drawn = set()
 
-    def resolve(net):
-        if "." in net:
-            instance, local = net.split(".", 1)
-            return instances[instance].get(local, net)
-        return net
-
     def present(names):
         for name in names:
             if name not in by_name:
@@ -1322,18 +1056,11 @@ def main():
         if isinstance(token, str) and token[:1] == "<":
             item = placement(token[1:], True)
             return item and dataclasses.replace(item, before=True)
-        if isinstance(token, str) and token.startswith("head:"):
-            prefix = token[5:] + "."
-            parts = {name[len(prefix):]: device for name, device in by_name.items() if name.startswith(prefix)}
-            drawn.update(prefix + name for name in parts)
-            return (head_n if MOS[parts["XMS"].model][0] == "n" else head_p)(parts)
-        if isinstance(token, str) and token.startswith("space:"):
-            return Item([], [], nm(token[6:]))
         if token in ("ptap", "mvptap"):
             return tap("p", "VSS", token == "mvptap")
         if isinstance(token, str) and token.startswith(("ntap:", "mvtap:")):
             kind, net = token.split(":", 1)
-            return tap("n", resolve(net), kind == "mvtap")
+            return tap("n", net, kind == "mvtap")
         if isinstance(token, list):
             found = []
             for name in token:

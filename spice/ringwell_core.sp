@@ -11,16 +11,6 @@ XHN4 PB4 HEADN RNGI VBN VKN ARM ARMB VDD VSS ringwell_head_n
 XHN5 PB5 HEADN RNGI VBN VKN ARM ARMB VDD VSS ringwell_head_n
 XTN HEADN ARM DET VBN VKN VDD VSS ringwell_tail_n
 
-* P-WELL WIRE LOAD ESTIMATES
-* Removed once the core is drawn
-CHEADN HEADN VSS 25f
-CPB0 PB0 VSS 5f
-CPB1 PB1 VSS 5f
-CPB2 PB2 VSS 5f
-CPB3 PB3 VSS 5f
-CPB4 PB4 VSS 5f
-CPB5 PB5 VSS 5f
-
 * N-WELL HEADS
 XHP0 NB0 HEADP RNGB VBP VKP VCP ARM ARMB VDD VSS ringwell_head_p
 XHP1 NB1 HEADP RNGB VBP VKP VCP ARM ARMB VDD VSS ringwell_head_p
@@ -29,14 +19,5 @@ XHP3 NB3 HEADP RNGB VBP VKP VCP ARM ARMB VDD VSS ringwell_head_p
 XHP4 NB4 HEADP RNGB VBP VKP VCP ARM ARMB VDD VSS ringwell_head_p
 XHP5 NB5 HEADP RNGB VBP VKP VCP ARM ARMB VDD VSS ringwell_head_p
 XTP HEADP ARMB DETB VBP VKP VCP VDD VSS ringwell_tail_p
-
-* N-WELL WIRE LOAD ESTIMATES
-CHEADP HEADP VSS 25f
-CNB0 NB0 VSS 5f
-CNB1 NB1 VSS 5f
-CNB2 NB2 VSS 5f
-CNB3 NB3 VSS 5f
-CNB4 NB4 VSS 5f
-CNB5 NB5 VSS 5f
 
 .ends ringwell_core

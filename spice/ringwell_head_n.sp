@@ -44,10 +44,4 @@ XIN SNB SN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * 1 um: a wider driver loaded SNB more than it sped HEAD at ss
 XMD HEAD SNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOAD ESTIMATES
-* estimate, removed once the head is drawn
-CGATE GATE VSS 4f
-* estimate, removed once the head is drawn
-CSN SN VSS 1f
-
 .ends ringwell_head_n

@@ -51,8 +51,4 @@ XIN SPB SP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436
 * 3/0.15: 2 um was 0.1 ns slower to DETB at ss with the lvt INV1
 XMD HEAD SPB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* WIRE LOAD ESTIMATES
-CGATE GATE VSS 4f
-CSP SP VSS 1f
-
 .ends ringwell_head_p
