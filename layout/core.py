@@ -671,10 +671,16 @@ def build(rows_spec, ports, critical):
             for terminal in terminals:
                 low, high = sorted((terminal.y + offset, y_track + (-165 if down else 165)))
                 shapes.append(("met1", terminal.x - COLUMN // 2, low, terminal.x + COLUMN // 2, high))
-            for x in landings + [x for x, a, b in jumpers.get(net, []) if index in (a, b)]:
+            # A critical track's via pads that stand closer than the metal 2 space merge, so no notch is left between them
+            pads = []
+            for x in sorted(landings + [x for x, a, b in jumpers.get(net, []) if index in (a, b)]):
                 shapes.append(("via1", x - 75, y_track - 75, x + 75, y_track + 75))
-                if net in critical:
-                    shapes.append(("met2", x - 160, y_track - 130, x + 160, y_track + 130))
+                if pads and x - 160 - pads[-1][1] < 140:
+                    pads[-1][1] = x + 160
+                else:
+                    pads.append([x - 160, x + 160])
+            if net in critical:
+                shapes += [("met2", a, y_track - 130, b, y_track + 130) for a, b in pads]
 
     for net, runs in jumpers.items():
         for x, a, b in runs:
