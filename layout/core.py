@@ -57,6 +57,8 @@ PROBED = ["HEADN", "HEADP", "VBN", "VBP"]
 CRITICAL = re.compile(r"^HEAD[NP]$")
 PART = re.compile(r"(.+)\[(\d+):(\d+)\]")
 SWITCHING = {"ARM", "ARMB", "RNGI", "RNGB", "DET", "DETB", "XTP.PARM", "XTN.NARM"}
+# A head's own nodes stay off the channels, joined in li beside their row
+LOCAL = re.compile(r"^XH[NP]\d\.(GATE|SN|SNB|SP|SPB)$")
 
 
 def snap(value):
@@ -439,6 +441,7 @@ def build_row(items, flip=False):
         tabs += [(net, x0 + a, x0 + b, y, side) for net, a, b, y, side in item.tabs]
     shapes += implants(places)
     shapes += wells(places)
+    terminals = local_straps(shapes, terminals)
 
     if flip:
         shapes = [(layer, a, -d, c, -b) for layer, a, b, c, d in shapes]
@@ -449,6 +452,39 @@ def build_row(items, flip=False):
     metal = [(shape[1], shape[3]) for shape in shapes if shape[0] == "met1"]
     metal += [(t.x - COLUMN // 2, t.x + COLUMN // 2) for t in terminals]
     return Row(shapes, terminals, tabs, bottom, top, x, metal)
+
+
+def local_straps(shapes, terminals):
+    """Joins each local net's columns with an li strap past the row's li on their side; returns the other terminals."""
+    groups = defaultdict(list)
+    for terminal in terminals:
+        if LOCAL.search(terminal.net):
+            groups[terminal.net].append(terminal)
+    for net, group in sorted(groups.items()):
+        sides = {terminal.side for terminal in group}
+        if len(sides) != 1:
+            raise ValueError(f"{net} leaves its row on both sides")
+        down = sides.pop() == "down"
+        x0, x1 = min(t.x for t in group) - 85, max(t.x for t in group) + 85
+        near = [shape for shape in shapes if shape[0] == "li" and shape[1] < x1 + 170 and shape[3] > x0 - 170]
+        if down:
+            y1 = min(shape[2] for shape in near) - 170
+            y0 = y1 - 170
+        else:
+            y0 = max(shape[4] for shape in near) + 170
+            y1 = y0 + 170
+        shapes.append(("li", x0, y0, x1, y1))
+        shapes += [("li", t.x - 85, min(t.y, y0), t.x + 85, max(t.y, y1)) for t in group]
+        # The contacts' metal 1 pads go too, which would be left under the minimum area; a pad
+        # on a via stack stays and takes a contact down to the strap
+        for t in group:
+            for pad in [shape for shape in shapes if shape[0] == "met1" and shape[1] <= t.x <= shape[3] and shape[2] <= t.y <= shape[4]]:
+                inside = [shape for shape in shapes if pad[1] <= shape[1] and shape[3] <= pad[3] and pad[2] <= shape[2] and shape[4] <= pad[4]]
+                if any(shape[0] == "via1" for shape in inside):
+                    shapes += [("mcon", t.x - 85, t.y - 85, t.x + 85, t.y + 85), ("li", t.x - 85, t.y - 85, t.x + 85, t.y + 85)]
+                    continue
+                shapes[:] = [shape for shape in shapes if shape is not pad and not (shape[0] == "mcon" and shape in inside)]
+    return [terminal for terminal in terminals if not LOCAL.search(terminal.net)]
 
 
 def implants(placed):
