@@ -812,13 +812,15 @@ HEAD_P = [
     "XMD HEAD SPB VDD VDD",
 ]
 
-# The replica and the keeper reference share one row of sense units, the reference in the middle
+# The replica and the keeper reference share one row of sense units, the reference in the middle.
+# tail_p's keeper diode, cascode bias source and capacitors end the row, which is otherwise the narrowest.
 TAIL_N = [
     "mvtap:VDD", [f"XTN.XPB{index}" for index in range(1, 11)], "mvtap:VDD",
     "ptap", "XTN.XRP[0:3]", "XTN.XRF", "XTN.XRP[3:6]", "XTN.XVD", "ptap",
     "XTN.XN1", "XTN.XN2", "XTN.XNA", "ptap",
     "ntap:VDD", "XTN.XP1", "XTN.XP2", "XTN.XPR", "ntap:VDD", [f"XTN.XKD{index}" for index in range(1, 9)],
     "XTN.XCK",
+    "ptap", ["XTP.XKD1", "XTP.XKD2"], "XTP.XFS", "ptap", "XTP.XCBP", "XTP.XCCP", "XTP.XCKP",
 ]
 # The reference copies sit between the replica's fingers, their cascodes beside them
 TAIL_P = [
@@ -828,8 +830,7 @@ TAIL_P = [
     "ntap:VDD", "XTP.XMR[0:2]", "XTP.XRS1", "XTP.XMR[2:4]", "XTP.XMR[4:6]", "XTP.XRS2", "XTP.XMR[6:8]",
     "XTP.XMR[8:10]", "XTP.XRS3", "XTP.XMR[10:12]", "ntap:VDD",
     "XTP.XRC1", "XTP.XRC2", "XTP.XRC3", "XTP.XCD1", "XTP.XCD2", "XTP.XMB", "XTP.XP1", "XTP.XP2", "XTP.XPA", "ntap:VDD",
-    "ptap", ["XTP.XKD1", "XTP.XKD2"], "XTP.XFS", "XTP.XN1", "XTP.XN2", "XTP.XNR", "ptap",
-    "XTP.XCBP", "XTP.XCCP", "XTP.XCKP",
+    "ptap", "XTP.XN1", "XTP.XN2", "XTP.XNR", "ptap",
 ]
 
 
