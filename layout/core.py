@@ -766,7 +766,7 @@ def build(rows_spec, ports, critical):
 # run of fingers, and a list of names is a stack of devices on end, in which ~ puts a drain at the
 # bottom. < sets an item before the row's start, so the row keeps its place, and a capacitor there
 # leaves its top plate upward. Each head's entries give its devices' drain, gate, source and body
-# (a capacitor's top and bottom plate) in the head's own names.
+# (a capacitor's top and bottom plate) in the head's own names, and [X] is X alone in a stack.
 # A head is drawn on the nets of its table, not on the schematic's, so LVS compares the drawn
 # head with the schematic rather than the schematic with itself.
 # Every head keeps its sense gate above its row and SN and the driver's HEAD below it, each on
@@ -774,7 +774,7 @@ def build(rows_spec, ports, critical):
 
 HEAD_N = [
     "mvptap",
-    "~XMT0 PB VDD VSS VSS",
+    "~[~XMT0] PB VDD VSS VSS",
     "~|XCC GATE PB",
     "ptap",
     "~XMT1 PB RNGI VSS VSS",
@@ -807,7 +807,7 @@ HEAD_P = [
     "~XIN SPB SP VSS VSS",
     "ptap",
     "ntap:VDD",
-    "~XIP SPB VSS VDD VDD",
+    "~[~XIP] SPB VSS VDD VDD",
     "~XIR SPB ARM VDD VDD",
     "XMD HEAD SPB VDD VDD",
 ]
@@ -844,8 +844,9 @@ def head(instance, table, ports):
             tokens.append(f"{kind}:{ports.get(net, net)}" if net else token)
             continue
         turn = token[:len(token) - len(token.lstrip("~|"))]
-        name = f"{instance}.{token[len(turn):]}"
-        tokens.append(turn + name)
+        body = token[len(turn):]
+        name = f"{instance}.{body.strip('[]~')}"
+        tokens.append(turn + body.replace(body.strip("[]~"), name))
         nets[name] = [ports.get(net, f"{instance}.{net}") for net in local]
     return tokens, nets
 
@@ -866,7 +867,7 @@ def floorplan(devices, instances):
     for tokens, _ in rows:
         for token in tokens:
             for name in token if isinstance(token, list) else [token]:
-                named.add(re.sub(r"\[.*", "", name.lstrip("~|<")))
+                named.add(re.sub(r"\[.*", "", name.strip("~|<[]")))
     for name, device in devices.items():
         if name in named:
             continue
@@ -1096,6 +1097,8 @@ def main():
         if isinstance(token, str) and token[:1] in "~|":
             item = placement(token[1:], ahead)
             return item and (turned_over if token[0] == "~" else mirrored)(item)
+        if isinstance(token, str) and token[:1] == "[":
+            return placement([token[1:-1]], ahead)
         if isinstance(token, str) and token[:1] == "<":
             item = placement(token[1:], True)
             return item and dataclasses.replace(item, before=True)
