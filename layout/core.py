@@ -1,7 +1,6 @@
 import argparse
 import dataclasses
 import datetime
-import fnmatch
 import os
 import re
 from collections import defaultdict
@@ -769,8 +768,8 @@ def build(rows_spec, ports, critical):
 # (a capacitor's top and bottom plate) in the head's own names, and [X] is X alone in a stack.
 # A head is drawn on the nets of its table, not on the schematic's, so LVS compares the drawn
 # head with the schematic rather than the schematic with itself.
-# Every head keeps its sense gate above its row and SN and the driver's HEAD below it, each on
-# one short track, with the sense device and its keeper side by side.
+# Every head joins its sense gate in li above its row and SN below it, and sends HEAD down to the
+# channel. The sense device and its keeper stand side by side, both upright.
 
 HEAD_N = [
     "mvptap",
