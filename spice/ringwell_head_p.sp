@@ -51,8 +51,4 @@ XIN SPB SP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436
 * 4.5/0.15: 3 um was 0.06 ns slower to FLAG at ss
 XMD HEAD SPB VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
-* WIRE LOAD ESTIMATES
-CGATE GATE VSS 4f
-CSP SP VSS 1f
-
 .ends ringwell_head_p
