@@ -1124,11 +1124,14 @@ GATE_CELLS = {
         "top": ["ARMP", "ENB", "ARM", "ARMB", "RNGB", "RNGI"],
         "bottom": ["ENB", "ARM", "ARMB", "RNGB", "RNGI"],
     },
+    # The inverter sits beside the gate it drives, and FLAG, FLAGB and DETBN take the tracks
+    # nearest the rows: this keeps their spines short and FLAG off the VDD rail, whose coupling
+    # lifts FLAG on a fast supply ramp
     "ringwell_outbuf": {
-        "columns": ["tap", ("XPI", "XNI"), ("XPO1", "XNO1"), ("XPO2", "XNO2"), ("XPO3", "XNO3"), ("XPF", "XNF"),
+        "columns": ["tap", ("XPI", "XNI"), ("XPO2", "XNO2"), ("XPO1", "XNO1"), ("XPO3", "XNO3"), ("XPF", "XNF"),
                     "slot:FLAG", "tap"],
-        "top": ["PMID", "DETBN", "FLAGB", "FLAG"],
-        "bottom": ["NMID", "DETBN", "FLAGB", "FLAG"],
+        "top": ["FLAG", "FLAGB", "DETBN", "PMID"],
+        "bottom": ["FLAG", "FLAGB", "DETBN", "NMID"],
     },
 }
 COLUMN_GAP = 500
