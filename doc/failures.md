@@ -190,3 +190,55 @@ Fix: the tail takes its capacitance, trip and keeper curve from their own runs, 
 The datasheet marked its sign-off run as changed after `make map`, because the GDS that `make map` drew again differed from the one the run had recorded. gdstk stamps each file with the time it is written, and layout/core.py placed the two supply labels in the order of a Python set, which follows the interpreter's hash seed. The geometry was the same.
 
 Fix: the GDS carries a fixed timestamp and the supplies are taken in sorted order, so every build of the same sources gives the same file (five hash seeds gave one file).
+
+## Strike bench undersampled the strike
+The strike bench ran with a 20 ps maximum step, which samples the strike's 10 ps rise in one or two steps. At tt the well excursion read 3 % low and the p-well flag delay of the old drawn core 17 % long against 5 ps steps with breakpoints every 2 ps over the strike (2.685 ns against 2.287 ns, runs outside the repository's commands on the extracted netlist of signoff's strike run).
+
+Fix: the strike bench places breakpoints every twentieth of tf over the first three tf of the strike and every fifth over the next three, and lets the step grow to 100 ps elsewhere. The same case then reads 2.279 ns in 696 steps in place of 1624. The rearm bench does the same over both of its strikes.
+
+## Kit expansion took most of each run
+ngspice spent 5.2 s of a 7.8 s strike run expanding the kit's device subcircuits, once per run. `set skywaterpdk` in the sign-off configurations' start-up lines brings that to 0.9 s, with the same delays to the last printed digit on the p-well and n-well strikes tried (one strike each at tt, outside the repository's commands).
+
+## The model bench read a changed strike deck
+A model run started before the strike bench moved its netlist to tb/strike_common.sp read the new deck with the old code and stopped at the strike comparison. Its block runs had already saved their parameters, from which `make timing` wrote the controller's pin timing.
+
+## SNB rose only once SN was near 0.4 V
+The first p-well head used a standard-Vt inverter pfet, whose trip at ss and -40 C sat near 0.4 V, so SN had to fall 1 V before the driver turned on (2.40 ns at ss for 20 fC).
+
+Fix: an lvt pfet 0.84/0.35 over a minimum nfet puts the trip near 0.8 V at ss.
+
+## Short sense channel raised the idle current
+The p-well sense device at L 0.15 (for its gate charge) idled 3.6 times higher at tt through its drain-induced gain, since SN rests at VDD while the old replica's drain sat at VBN.
+
+Fix: the replica is six sense units, so each head idles at a sixth of IB with the same drain-induced gain in replica and head.
+
+## Keeper ratio moved with the keeper's width
+A 0.84 um keeper against a 0.42 um reference diode unit gave a different keeper ratio at each corner through the narrow-width effect.
+
+Fix: keeper and diode units share one width and length (lvt 0.42/0.5).
+
+## N-well head stalled below its inverter's trip
+In the first n-well head the inverter tripped near 0.7 V at tt, and SP stopped at 0.71 V against the keeper, so SPB fell only to 0.98 V and nothing flagged. At ff the idle sense devices leak about 0.8 uA each, a struck one reaches about 12 uA, and the keeper met it at SP 0.69 V, below the trip.
+
+Fix: a ratioed inverter, a weak always-on pull-up (0.42/4) with a pfet on ARM that restores SPB at reset, so SP carries one gate and the trip sits near 0.6 V at ss and 0.55 V at ff.
+
+## Cascode gate set from the replica closed the cascodes
+VCP taken from the replica's drain rose to VDD at ff, where the replica leaks past IB, and turned every cascode off. A follower below VBP left VCP at 0.66 V at ss, where the sense drain rose to 1.25 V and the sense device ran out of drain voltage.
+
+Fix: VCP comes from two lvt pfet diodes below VDD, sunk by two 0.42/8 nfets in series on VKP.
+
+## Cascode dead time and low strike current at ss
+The strike pulls the n-well sense drain down about 0.13 V through its junction to NB and its gate overlap, which turns the cascode off, so for 0.5 ns to 0.66 ns at ss the sense current only recharges that drain before SP starts to rise. Behind the cascode the struck device also loses the drain-induced gain that K1's probe had, and peaked at 2 to 2.7 uA in place of 5.7 uA.
+
+Fix, in part: the replica is two sense devices wide, so each head idles at half of IB (5.5 nA in place of 1.8 nA at ss), and the peak rose to 3.7 uA. r0_nwell_20f still misses at ss (doc/sizing.md), and the idle current costs the tt budget one for one.
+
+## Fewer keeper reference copies lost the ff flag
+With one reference copy in place of three on the n-well side (to save about 56 nA at tt), the 20 fC n-well strike no longer flagged at ff. The cause was not isolated. Three copies are kept.
+
+## Output driver leaked FLAG up at low supply
+Below about 0.35 V the standard-Vt 6 um pull-up of the output driver leaked more than the 1 um pull-down conducted, so FLAG followed VDD on the 1 ms ramp at ff (0.275 V on the old drawn core). On the 1 us ramp at ss nothing resolves below about 0.9 V, and FLAG follows VDD through the pull-up's drain junction and overlap.
+
+Fix: an hvt 8/0.15 pull-up in four fingers, an lvt 2/0.15 pull-down, and an lvt 1/0.35 device holding FLAGB high while ARM is undefined. powerup_low reads 0.061 V at ss with every cell extracted.
+
+## Probes of DET and DETB inside the core
+DET and DETB are ports of ringwell_core, so their nodes are xdut.det and xdut.detb, and a probe of xdut.xcore.det stopped the write of the record.

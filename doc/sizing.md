@@ -245,3 +245,90 @@ In a schematic with lumped loads like L3 (HEAD 15 fF, 2.5 fF on each gate, 2 fF 
 On the n-well side at tt and ff the bias sits in the sense devices' leakage (VBP within 20 mV of VDD), the keeper is four times that leakage, and in the extracted core HEADP stalls near 0.38 V, where the struck head's current meets the keeper. A removal study on the L3 netlist at tt (the extracted capacitors of one group of nets deleted at a time) gave 4.03 ns without HEADP's wiring, 5.82 ns without DETB's, 5.92 ns without G1's and 1.74 ns without HEADP, G1, the gates, NB and DETB together, against 11.19 ns with all of them.
 
 core_r0_20f and every detection row of signoff/ringwell.toml stay open in signoff/pending with these figures. Meeting them needs a sense path that is far less sensitive to the gate's and HEAD's capacitance, or more idle current than the 0.5 uA limit allows at tt. Both are changes of architecture.
+
+## Heads that compare locally
+
+The drawn core of the shared-HEAD heads showed that no sizing of one struck sense device moves a passive node of about 15 fF in time (design review, K1). Each head now compares its sense current with its own keeper on a small node, SN in the p-well head and SP in the n-well head, and a driver powered from the rail pulls the shared line. The tails are the plain latch of the mBBICS paper (section III.B). The schematic was sized first with lumped loads no lighter than the drawn ones: 25 fF on each shared line, 4 fF on each sense gate, 5 fF on each well pin and 1 fF on each SN and SP.
+
+### Stage delays at ss
+
+20 fC, range 0, chain 1, 1.4 V, -40 C, schematic with the lumped loads, each stage to half supply unless stated. The p-well column is from a probe of the strike bench on commit 02f4b90, the n-well column from a probe on commit 9787406 (both outside the repository's commands, with the strike bench's netlist).
+
+| Stage | Budget | P-well | N-well |
+|---|---|---|---|
+| Strike to the compared node at its inverter's trip | 0.6 ns | 0.74 ns to SN at half supply | 1.19 ns to SP at 0.7 V, of which 0.49 ns before SP moves |
+| Node to inverter output (SNB, SPB) | | 0.17 ns | 0.29 ns |
+| Inverter output to the shared line at INV1's trip | 0.2 ns | 0.25 ns | 0.27 ns |
+| Shared line to DET or DETB | | 0.15 ns | 0.11 ns |
+| DET or DETB to FLAG, 50 fF | | 0.22 ns | 0.26 ns |
+| SNB or SPB to FLAG | 0.8 ns | 0.62 ns | 0.64 ns |
+| Flag delay | 1.5 ns | 1.53 ns | 2.12 ns |
+
+The strike bench now prints sn_ns, the strike to the struck head's inverter output at half supply, beside det_ns. On the merged schematic (`signoff sim signoff/ringwell.toml strike --schematic --corner tt,ss,ff --samples 0`, commit ba964ae) it gives:
+
+| Side | Corner | sn_ns | det_ns | delay_ns |
+|---|---|---|---|---|
+| p-well | tt | 0.668 | 0.878 | 0.981 |
+| p-well | ss | 0.826 | 1.216 | 1.501 |
+| p-well | ff | 0.779 | 0.973 | 1.051 |
+| n-well | tt | 1.381 | 1.555 | 1.668 |
+| n-well | ss | 1.354 | 1.725 | 2.087 |
+| n-well | ff | 1.160 | 1.272 | 1.348 |
+
+### P-well head attempts
+
+Each at ss, 20 fC, flag delay on the schematic with the lumped loads, each change on top of the line before unless stated. Runs of `python3 -m ringwell.strike` on scratch copies.
+
+| Attempt | Change | Flag at ss |
+|---|---|---|
+| 1 | MS 1.5/0.25, keeper and diode lvt 0.84/0.5 with two reference copies, standard-Vt inverter 0.84/0.42, MD 1 um | 2.40 ns |
+| 2 | lvt inverter pfet 0.84/0.35, MD 2 um | 1.98 ns |
+| 3 | MS 3/0.25, replica scaled | 2.57 ns |
+| 4 | MS 1.5/0.15 | 1.57 ns, idle 0.264 uA at tt |
+| 5 | MS 1/0.15 | 1.74 ns |
+| 6 | 1.5/0.15 with a six-unit replica | 1.93 ns, idle 0.161 uA |
+| 7 | 5 x 5 um coupling capacitor, inverter pfet 0.42 | 1.80 ns |
+| 8 | MD 1 um | 1.77 ns |
+| 9 | attempt 6 with MD 3 um and INV1 pfet 2 um | 1.95 ns |
+| 10 | attempt 8 with MS 2/0.15 and keeper and diode units 0.42 | 1.75 ns |
+| 11 | attempt 8 with INV1 lvt 1/0.35 | 1.71 ns |
+| 12 | 10 and 11 together | 1.70 ns |
+| 13 | a starved inverter nfet | 1.70 ns |
+| 14 | inverter pfet 0.84 | 1.59 ns |
+| 15 | attempt 12 with XRB 0.42 | 1.63 ns |
+| 16 | 14 and 15 together | 1.53 ns, idle 0.165 uA |
+| 17 | 4 x 4 um coupling capacitor | 1.76 ns |
+| 18 | 6 x 6 um coupling capacitor | 1.435 ns, but bias settling 71 us at ss |
+| 19 | inverter pfet 1.26 | 1.52 ns |
+| 20 | one reference copy, keeper 0.84 | 1.56 ns, idle 0.154 uA |
+| 21, kept | keeper 0.42, one reference copy into an eight-unit diode | 1.53 ns, idle 0.158 uA |
+
+The range 1 tie was lengthened from 0.42/0.55 (threshold 35 fC to 40 fC at every corner) through 0.42/0.8 to 0.42/1.1, which puts the threshold between 25 fC and 30 fC at tt and ss and between 30 fC and 35 fC at ff, near the middle of the 10 fC to 50 fC window.
+
+### N-well head attempts
+
+At ss, 20 fC, flag delay on the schematic with the lumped loads, runs on scratch copies of the strike bench.
+
+| Attempt | Change | Flag at ss |
+|---|---|---|
+| 1 | VCP from an lvt nfet follower below VBP, inverter pull-up 0.42/0.15 on SP, driver 3 um, coupling capacitor 4 x 4 um | 6.43 ns, no flag at tt |
+| 2 | standard-Vt follower for VCP | 5.09 ns |
+| 3 | VCP from a standard-Vt and an lvt pfet diode below VDD | 3.28 ns, no flag at ff, idle 244 nA at tt |
+| 4 | pull-up 0.42/0.5 on SP | 3.61 ns |
+| 5 | coupling capacitor 5 x 5 um, driver 2 um | 3.39 ns |
+| 6 | ratioed inverter, always-on pull-up 0.42/1 | 2.99 ns |
+| 7 | two lvt diodes for VCP, pull-up 0.42/4 and an ARM pfet, holder 0.42/4 | 3.14 ns, idle 177 nA at tt |
+| 8 | INV1 pull-down lvt, driver 3 um, MT1 0.42/0.5, larger reset devices | 2.95 ns |
+| 9 | cascode body on NB | 3.29 ns |
+| 10 | sense device 6 um with replica and reference copies scaled | 2.94 ns |
+| 11 | VCP pulled to VSS | 2.83 ns, idle 356 nA at tt |
+| 12 | IB stack of eight in place of sixteen | 2.41 ns |
+| 13 | replica of three sense devices | 2.40 ns, idle 283 nA at tt |
+| 14 | replica of two, one reference copy, holder and driver, original VCP sink | 2.08 ns, idle 326 nA, no flag at ff |
+| 15, kept | replica of two, three reference copies, holder 0.42/0.9, driver 4.5 um, VCP sink of two 0.42/8 in series, INV1 pull-up 1.68 | 2.12 ns, idle 335 nA at tt |
+
+The n-well range 1 tie went from 1/0.37 (threshold 35 fC to 40 fC at tt and ff) to 0.42/0.5, which puts it between 25 fC and 30 fC at tt and ff and 20 fC to 25 fC at ss.
+
+### Why r0_nwell_20f stays out of reach at ss
+
+SP must swing about 0.6 V to its inverter's trip at ss on about 5 fF. Behind the cascode the struck lvt pfet peaks near 3.7 uA, from 5.5 nA idle, and the strike first pulls the sense drain 0.13 V down through its junction to NB and its gate overlap, which turns the cascode off for about 0.5 ns. Higher idle current is the only lever found that buys time at ss, and it costs the tt supply current one for one: the sensor now draws 0.494 uA at tt on the schematic against the 0.5 uA limit. Without the cascode the heads idle on their drain-induced leakage at tt (K5). The n-well 20 fC rows therefore stay in signoff/pending with these attempts.
