@@ -41,7 +41,7 @@ XIP SNB SN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436
 XIN SNB SN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DRIVER
-* 1 um: a wider driver loaded SNB more than it sped HEAD at ss
-XMD HEAD SNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2 um: pulls the drawn HEADN (38 fF of wiring) past INV1's trip 0.05 ns sooner at ss than 1 um
+XMD HEAD SNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends ringwell_head_n

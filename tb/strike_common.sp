@@ -15,7 +15,11 @@ XBEN en_src en vdd 0 ringwell_tb_buf
 XBRNG rng_src rngp vdd 0 ringwell_tb_buf
 
 * SENSOR
-XDUT pb0 pb1 pb2 pb3 pb4 pb5 nb0 nb1 nb2 nb3 nb4 nb5 rst en rngp flag vdd 0 ringwell
+* The cells of ringwell sit at the top of the bench, so sign-off renames the drawn core's inner
+* nodes as it extracts them
+XIN rst en rngp arm armb rngi rngb vdd 0 ringwell_inputs
+XCORE pb0 pb1 pb2 pb3 pb4 pb5 nb0 nb1 nb2 nb3 nb4 nb5 arm armb rngi rngb det detb vdd 0 ringwell_core
+XOUT det detb arm flag vdd 0 ringwell_outbuf
 CFLAG flag 0 50f
 
 * MONITORED LOAD
@@ -84,7 +88,7 @@ RSTEP step 0 1k
 * PROBE
 BPOL polv 0 V = pol
 * The latch output that rises on a detection: DET for the p-well, the inverse of DETB for the n-well
-BDET detv 0 V = pw0*v(xdut.det) + pw1*(v(vdd) - v(xdut.detb))
+BDET detv 0 V = pw0*v(det) + pw1*(v(vdd) - v(detb))
 * Selectors are evaluated as parameters, because inside a B-source hit==6 read false with
 * hit=6 and the hit=6 runs printed a well excursion of 0
 .param pw0={pol==0} pw1={pol==1}
@@ -93,12 +97,12 @@ BWELL wellv 0 V = h1*(pw0*v(pb0) + pw1*v(nb0)) + h2*(pw0*v(pb1) + pw1*v(nb1)) + 
 
 * The struck head's inverter output, rising as its node passes the trip: SNB of a p-well head,
 * the inverse of SPB of an n-well head
-BSN snv 0 V = h1*(pw0*v(xdut.xcore.xhn0.snb) + pw1*(v(vdd) - v(xdut.xcore.xhp0.spb)))
-+ + h2*(pw0*v(xdut.xcore.xhn1.snb) + pw1*(v(vdd) - v(xdut.xcore.xhp1.spb)))
-+ + h3*(pw0*v(xdut.xcore.xhn2.snb) + pw1*(v(vdd) - v(xdut.xcore.xhp2.spb)))
-+ + h4*(pw0*v(xdut.xcore.xhn3.snb) + pw1*(v(vdd) - v(xdut.xcore.xhp3.spb)))
-+ + h5*(pw0*v(xdut.xcore.xhn4.snb) + pw1*(v(vdd) - v(xdut.xcore.xhp4.spb)))
-+ + h6*(pw0*v(xdut.xcore.xhn5.snb) + pw1*(v(vdd) - v(xdut.xcore.xhp5.spb)))
+BSN snv 0 V = h1*(pw0*v(xcore.xhn0.snb) + pw1*(v(vdd) - v(xcore.xhp0.spb)))
++ + h2*(pw0*v(xcore.xhn1.snb) + pw1*(v(vdd) - v(xcore.xhp1.spb)))
++ + h3*(pw0*v(xcore.xhn2.snb) + pw1*(v(vdd) - v(xcore.xhp2.spb)))
++ + h4*(pw0*v(xcore.xhn3.snb) + pw1*(v(vdd) - v(xcore.xhp3.spb)))
++ + h5*(pw0*v(xcore.xhn4.snb) + pw1*(v(vdd) - v(xcore.xhp4.spb)))
++ + h6*(pw0*v(xcore.xhn5.snb) + pw1*(v(vdd) - v(xcore.xhp5.spb)))
 
 .control
 set num_threads=1

@@ -1,6 +1,5 @@
 * ringwell toggle bench
 .include spice/ringwell_core.sp
-.include spice/ringwell.sp
 .include tb/load.sp
 .include tb/drivers.sp
 .include tb/toggle_common.sp

@@ -12,7 +12,11 @@ XBEN en_src en vdd 0 ringwell_tb_buf
 XBRNG rng_src rngp vdd 0 ringwell_tb_buf
 
 * SENSOR
-XDUT pb0 pb1 pb2 pb3 pb4 pb5 nb0 nb1 nb2 nb3 nb4 nb5 rst en rngp flag vdd 0 ringwell
+* The cells of ringwell sit at the top of the bench, so sign-off renames the drawn core's inner
+* nodes as it extracts them
+XIN rst en rngp arm armb rngi rngb vdd 0 ringwell_inputs
+XCORE pb0 pb1 pb2 pb3 pb4 pb5 nb0 nb1 nb2 nb3 nb4 nb5 arm armb rngi rngb det detb vdd 0 ringwell_core
+XOUT det detb arm flag vdd 0 ringwell_outbuf
 CFLAG flag 0 50f
 
 * CLOCKS

@@ -72,7 +72,7 @@ make strike      # one 20 fC strike at the typical corner on the schematic netli
 make test        # the tests, the layout, then both sign-off runs
 ```
 
-`make strike RANGE=0 QF=20f TF=100p POL=n CORNER=ss VDD=1.4 TEMP=-40` runs the strike bench at any other point; every argument has a default. `PROBE="xdut.xcore.headn xdut.detb"` adds inner nodes, each printed at the strike and at its extreme after it. The test command runs `python3 -m pytest -q`, draws the core with `make layout`, and then runs `signoff run signoff/ringwell.toml` and `signoff run signoff/ringwell_core.toml`.
+`make strike RANGE=0 QF=20f TF=100p POL=n CORNER=ss VDD=1.4 TEMP=-40` runs the strike bench at any other point; every argument has a default. `PROBE="xcore.headn detb"` adds inner nodes, each printed at the strike and at its extreme after it. The test command runs `python3 -m pytest -q`, draws the core with `make layout`, and then runs `signoff run signoff/ringwell.toml` and `signoff run signoff/ringwell_core.toml`.
 
 ## Pins
 
