@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan added cases C1 to C4, and a review of the first circuit added F1 to F5, G1 and G2. The table keeps each failing case, how serious it is, what was done, and the test or run that covers it. A1 to A3 record the changes of architecture made since, each checked against the same cases by the runs named in its row.
+The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan added cases C1 to C4, and a review of the first circuit added F1 to F5, G1 and G2. The table keeps each failing case, how serious it is, what was done, and the test or run that covers it. A1 to A3 record the changes of architecture made since, each checked against the same cases by the runs named in its row. A review of the drawn core added K1 to K10, which led to the heads that compare locally.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,53 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Blocks rows
      - The heads were redrawn as compact cells, HEAD shortened, and each tail buffers its latch node (LAT) locally before the route to the output stage. The heads gained both arming pins for the switch-charge dummies. The extracted core now flags 20 fC in 2.73 ns (p-well) and 6.40 ns (n-well) at tt (`.ci/run` on a clean clone of commit 82fce86), but misses 2 ns at every corner but ff on the p-well side, and the n-well side does not flag at ff. The rows stay open with their figures and the layout attempts in doc/sizing.md.
      - ``core_r0_20f``, every detection row of signoff/ringwell.toml; signoff/pending
+   * - K1
+     - One struck sense device had to move the shared HEAD, about 15 fF of route plus six drains, by 0.3 V to 0.45 V from a few nanoamperes of idle current. The extracted core flagged 20 fC in 3.88 ns (p-well) and 4.82 ns (n-well) at ss, and the n-well side not at all at ff.
+     - Blocks rows
+     - Each head compares its sense current with its own keeper on SN or SP, of about 2 fF of wiring once drawn, and a rail-powered driver pulls the shared line, whose capacitance now costs tenths of a nanosecond. The tails are plain latches. The p-well side meets 2 ns on the extracted sensor; the n-well side does not (K7), and its rows stay in signoff/pending.
+     - every detection row on the extracted sensor, ``r0_line_100f`` (own row, 100 fF more on each shared line at ss), strike bench ``sn_ns``
+   * - K2
+     - ``.ci/run`` took 38 minutes on eight cores and failed: the model and logic commands timed out at 8 minutes inside the whole run, and the spec group alone added to about 229 CPU minutes.
+     - Blocks the landing
+     - ngspice expands the kit's devices in a fifth of the time with ``set skywaterpdk``; the strike bench places breakpoints over the strike and no longer steps at 20 ps through 32 ns; the toggle benches step at up to 200 ps; the idle mismatch set runs a 10 us bench of its own in place of the 1 ms quiescent run; the logic bench reads pin timing written once by ``make timing`` from the model bench's block runs. ``.ci/run`` ends by printing the summed run time of both sign-off runs, read from their run folders by ``ringwell/runtime.py``, and each bench's ``minutes`` is three times its longest run in a whole run.
+     - the CI log (run time line), tests/test_runtime.py
+   * - K3
+     - core_r0_20f could not pass while ringwell_inputs and ringwell_outbuf had no layout, and every figure of signoff/ringwell.toml was labelled schematic.
+     - Blocks a row
+     - layout/core.py also draws both cells, DRC and LVS clean, and both configurations give them their layout keys.
+     - ``core_r0_20f``, signoff/ringwell_core.toml ``drc``, ``lvs``; the labels of signoff/ringwell.toml
+   * - K4
+     - powerup_low was blamed on ARM, but at VDD 0.30 V on the 1 ms ramp at ff the output gate was right and the driver's standard-Vt 6 um pull-up leaked past its 1 um pull-down.
+     - Blocks a row; record
+     - The driver is an hvt 8/0.15 pull-up over an lvt 2/0.15 pull-down, and an lvt 1/0.35 device holds FLAGB high while ARM is undefined (doc/failures.md). DETB to FLAG stays three stages.
+     - ``powerup_low`` at every corner on both ramps
+   * - K5
+     - With the n-well heads idling on their drain-induced leakage the sensor stayed over 0.5 uA at tt.
+     - Blocks a row
+     - Each n-well sense drain and its reference copies sit behind a cascode whose gate VCP the tail sets from two lvt diodes below VDD. The n-well replica was later cut to two sense devices to buy current at ss (K7), which spends most of the margin this gave.
+     - ``sensor_current``
+   * - K6
+     - A per-head keeper window of 4 to 10 could not absorb one pair's mismatch.
+     - Blocks a row
+     - No upper bound but the range 1 window. Each keeper is one unit of its side's reference diode (lvt 0.42/0.5 on the p-well side, two nfet 0.42/1 units on the n-well side), and the keeper bench reads each head's keeper at its inverter's trip over its idle sense current at every corner, against at least 8.
+     - ``keeper_ratio_n``, ``keeper_ratio_p`` (own rows, at least 8), ``mc_false_flags``, ``idle_mc``, fault ``keeper_half``
+   * - K7
+     - The drafted budget put the n-well flag at 1.8 ns to 2.0 ns at ss, since SP must swing about 0.7 V on about 5 fF.
+     - Erodes margin
+     - The budget table in doc/sizing.md gives each stage measured at ss. On the schematic with the lumped loads the n-well flag is 2.09 ns at ss; drawn, the strike's pull on the cascoded sense drain and the larger gate wiring make it slower. The attempts and the analysis that bounds it are in doc/sizing.md, and the rows stay in signoff/pending.
+     - strike bench ``sn_ns`` and ``det_ns``, ``r0_nwell_20f``, doc/sizing.md
+   * - K8
+     - A keeper bias decoupled to the wrong rail starts with every keeper off at power-up.
+     - Erodes margin
+     - VKN is decoupled to VSS and VKP to VDD, so both keepers start strong. The powerup bench reads the settling of VBN, VBP, VKN, VKP and VCP.
+     - ``bias_settle``, ``powerup_release``
+   * - K9
+     - Toggling moved the old shared line 19 mV to 82 mV, as much as it could move a 4 fF node.
+     - Record
+     - The toggle mismatch bench prints the largest move of any head's SN and SP while armed, against a tenth of each node's swing to its inverter's trip at ff.
+     - ``sn_excursion``, ``sp_excursion`` (own rows), ``toggle_quiet``, ``mc_false_flags``
+   * - K10
+     - mc_missed_20f counted a strike flagged at 4 ns as detected, because a miss was only a flag absent from the 20 ns window.
+     - Record; the locked row changed
+     - The locked row now reads each sample's flag delay against 2 ns, and the project copies the changed lock. ``make mc`` prints the worst figure of each set.
+     - ``mc_missed_20f``

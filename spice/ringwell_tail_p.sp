@@ -34,8 +34,8 @@ XNB14 NB13 VDD NB14 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.
 XNB15 NB14 VDD NB15 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * next of the sixteen, same size
 XNB16 NB15 VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Replica of two sense devices, so each head idles at IB/2: 5.5 nA at ss
-XMR X VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=9.58 ps=14.22
+* Replica of three sense devices, so each head idles at IB/3: the sensor stays under 0.5 uA at tt
+XMR X VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=6 ad=1.74 as=2.32 pd=14.37 ps=18.96
 * lvt follower: X sits about 0.4 V (tt) and 0.7 V (ss) below VBP, which leaves the IB stack its
 * headroom at ss. At ff the replica leaks past IB and X and VBP both rest near VDD.
 XMB VSS X VBP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -7,8 +7,8 @@
 .control
 set num_threads=1
 save v(flag) v(vdd)
-* Steps of at most 200 ps read each HEAD's excursion within 1 % of 50 ps steps at ff
-tran 10p 1.01u 0 200p
+* Steps of at most 1 ns, as in the toggle mismatch bench
+tran 10p 1.01u 0 1n
 let supply = v(vdd)[0]
 write toggle.raw v(flag)
 echo "t_arm = 1e-08" > toggle.txt

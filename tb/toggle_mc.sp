@@ -9,8 +9,8 @@ set num_threads=1
 save v(flag) v(vdd) v(xcore.headn) v(xcore.headp)
 + v(xcore.xhn0.sn) v(xcore.xhn1.sn) v(xcore.xhn2.sn) v(xcore.xhn3.sn) v(xcore.xhn4.sn) v(xcore.xhn5.sn)
 + v(xcore.xhp0.sp) v(xcore.xhp1.sp) v(xcore.xhp2.sp) v(xcore.xhp3.sp) v(xcore.xhp4.sp) v(xcore.xhp5.sp)
-* Steps of at most 200 ps read each HEAD's excursion within 1 % of 50 ps steps at ff
-tran 10p 210n 0 200p
+* Steps of at most 1 ns read each head's SN and SP excursion within 2 % of 200 ps steps at ff
+tran 10p 210n 0 1n
 let supply = v(vdd)[0]
 
 * HEAD MARGINS

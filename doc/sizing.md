@@ -332,3 +332,24 @@ The n-well range 1 tie went from 1/0.37 (threshold 35 fC to 40 fC at tt and ff) 
 ### Why r0_nwell_20f stays out of reach at ss
 
 SP must swing about 0.6 V to its inverter's trip at ss on about 5 fF. Behind the cascode the struck lvt pfet peaks near 3.7 uA, from 5.5 nA idle, and the strike first pulls the sense drain 0.13 V down through its junction to NB and its gate overlap, which turns the cascode off for about 0.5 ns. Higher idle current is the only lever found that buys time at ss, and it costs the tt supply current one for one: the sensor now draws 0.494 uA at tt on the schematic against the 0.5 uA limit. Without the cascode the heads idle on their drain-induced leakage at tt (K5). The n-well 20 fC rows therefore stay in signoff/pending with these attempts.
+
+### Drawn core of the comparing heads
+
+layout/core.py draws each head as a stretch of a row from a short table of its devices and nets, with the sense gate, SN or SP and the inverter output joined in li beside the devices, and the tails from the schematic. The extraction (`signoff extract signoff/ringwell_core.toml ringwell_core`, commit 844c290 of the layout) puts 37.6 fF of wiring on HEADN and 40.5 fF on HEADP against the 25 fF estimate, about 2 fF on each SN and SP, 5.9 fF to 6.7 fF on each sense gate against 4 fF, and 4.9 fF on each n-well sense drain behind its cascode, which the schematic did not estimate.
+
+On the extracted core (`signoff sim signoff/ringwell_core.toml strike --corner tt,ss,ff`), 20 fC in range 0 on chain 1:
+
+| Attempt | P-well tt / ss / ff | N-well tt / ss / ff |
+|---|---|---|
+| D1, as sized on the schematic | 1.27 / 1.97 / 1.33 ns | 3.14 / 3.56 ns / no flag |
+| D2, p-well driver 2 um | 1.24 / 1.93 / 1.29 ns | not run |
+| D3, and INV1's pull-up lvt 2/0.35 on DET | 1.14 / 1.72 / 1.23 ns | not run |
+
+D3 is kept. On the n-well side sn_ns grows from 1.35 ns on the schematic to 2.44 ns at ss: the sense drain's 4.9 fF behind the cascode lengthens the dead time that the strike's pull on that drain causes, and the sense gate carries half again its estimate.
+| D4, n-well replica of three sense devices in place of two | not rerun | 3.94 / 4.01 ns / no flag |
+
+D4 is kept: the sensor drew 0.505 uA at tt with the replica of two in the sign-off run of commit 0deb81c, and draws 0.418 uA with three (`signoff sim signoff/ringwell.toml quiescent --corner tt`). The n-well rows miss with either.
+
+## CI time
+
+ngspice spent most of each short run expanding the kit's device subcircuits, and the strike bench stepped at 20 ps through its whole 32 ns. With `set skywaterpdk`, breakpoints over the strike and 1 ns steps in the toggle benches, the whole sign-off run of commit 0deb81c (both configurations, faults included, eight busy cores, 200 ps toggle steps) summed 159.4 minutes of tool run time and took 23 minutes of wall time. Its largest benches were toggle_mc (57.7 minutes, 80 runs), strike (33.3 minutes, 116 runs), the model bench (25.1 minutes, which stops on the comparing heads), idle (9.9) and system (7.6). The toggle benches then moved to 1 ns steps, which read each head's SN and SP excursion within 2 % of 200 ps steps (two samples at ff) and cut toggle_mc's runs from about 43 s to about 25 s. Each bench's `minutes` is at least three times its longest run in that whole run; the powerup runs at tt and ss were cut at their 1 minute there and have 6.
