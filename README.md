@@ -2,13 +2,14 @@
 
 ringwell is a modular bulk built-in current sensor for a secure microcontroller on SKY130 (sky130A, 1.8 V devices). Heads tie each monitored well of the logic to its rail through a long-channel device and sense the excursion that a laser or particle strike causes. Six heads share one latching tail per polarity, and FLAG rises when either tail flips. FLAG stays high until RST, and pin RNG selects a fine (0) or coarse (1) detection range. The bulk carries no offset in normal operation, and there is no trim.
 
-The design derives from the paper on the modular bulk built-in current sensor (mBBICS), sections III.B to III.D, and the paper on the single BBICS for pull-up and pull-down networks. It differs in the heads and tails: each sense device idles at a current set by its tail's bias, and the well reaches its gate through a MIM capacitor. Each keeper is mirrored from idle sense devices in its tail, so it follows the six idle heads over process, supply and temperature. The n-well sense device also takes its body from the well, and the n-well tail reads its head node through a coupled and biased inverter gate, so it trips about 0.25 V above the node's rest level at every corner.
+The design derives from the paper on the modular bulk built-in current sensor (mBBICS), sections III.B to III.D, and the paper on the single BBICS for pull-up and pull-down networks. It differs in the heads: each sense device idles at a current set by its tail's bias, the well reaches its gate through a MIM capacitor, and the sense current is compared with the head's own keeper on a node of a few femtofarads (SN in a p-well head, SP in an n-well head). When the sense current wins, the head's inverter turns on a driver that pulls the line shared by six heads, and the tail, the plain latch of the mBBICS paper, flips. Each keeper is one unit of its side's reference diode, fed by idle copies of the sense device, so the keeper holds eight to fifteen times its head's idle current at every corner. The n-well sense device takes its body from the well and sits behind a cascode, so it idles at its bias and not on its drain-induced leakage.
 
 ```
- PB[0..5] ── head_n x6 ──HEADN──► tail_n ──DET───┐
-              (MT0, MT1, MS, CC)  ▲ VBN  ▲ ARM   ├─► outbuf ──► FLAG
- NB[0..5] ── head_p x6 ──HEADP──► tail_p ──DETB──┘     ▲ ARM
-                                  ▲ VBP  ▲ ARMB
+            head_n x6: tie, sense, keeper, SN, inverter, driver
+ PB[0..5] ──► CC ► MS ─SN─► inv ─► MD ──HEADN──► tail_n ──DET───┐
+                   ▲VBN ▲VKN                   ▲ ARM (latch)     ├─► outbuf ──► FLAG
+ NB[0..5] ──► CC ► MS ─SP─► inv ─► MD ──HEADP──► tail_p ──DETB──┘     ▲ ARM
+                   ▲VBP ▲VKP ▲VCP              ▲ ARMB
  RST, EN, RNG ──► inputs ──► ARM, ARMB, RNGI, RNGB
 ```
 
@@ -53,22 +54,20 @@ ringwell_core passes KLayout and Magic DRC with no errors and matches LVS (161 d
 
 ## Model and detection map
 
-ringwell/model.py follows one struck head through its well, the struck drain, the sense device and its tail, and gives the flag delay, the threshold charge and their spread under mismatch (doc/model.md). Its parameters come from block runs of the drawn core, extracted, at the same corner (ringwell/characterise.py, the sign-off bench `model`), which then runs the strike bench at 50 fC in range 0 for the row model_agreement. `make map` runs that bench at tt, ss and ff and writes the model's detection map over 5 fC to 60 fC by 20 ps to 1 ns, with a 1000-sample fixed-seed yield of the range 0 threshold against 20 fC and of range 1 against 10 fC and 50 fC (doc/map.md, doc/map.png). The yields follow the unmet rows: range 0 flags 20 fC within 2 ns in 503 of 1000 samples at tt on the p-well side and in none on the n-well side.
+ringwell/model.py follows one struck head of the earlier shared-HEAD core through its well, the struck drain, the sense device and its tail, and gives the flag delay, the threshold charge and their spread under mismatch (doc/model.md). Its parameters come from block runs of the drawn core at the same corner (ringwell/characterise.py, the sign-off bench `model`). Those block runs expect the shared HEAD, so on the comparing heads the model bench stops and model_agreement stands in signoff/pending; doc/map.md, doc/map.png, doc/datasheet.md and doc/delay_vs_charge.png are those of the shared-HEAD core and were not rebuilt.
 
 ## Controller
 
-rtl/ringwell_ctrl.sv is the logic that an integrator places beside the sensor, on a 100 MHz clock. It synchronises FLAG through two flops, keeps a sticky alarm and a saturating 8-bit strike count, re-arms the sensor with a one-cycle RST pulse 60 ns after it sees a strike, applies EN and RNG only while it holds RST and holds RST 70 ns after the last change, and holds RST 60 us after the system reset. Its bench (tb/logic/) drives it around a pin model of the sensor whose delays, threshold charges and tie time constants come from the model at tt, and checks every pin rule above. flow/run.sh takes it through the kit's OpenROAD flow on sky130hd and times the routed block at the slow (ss, 1.40 V, -40 C) and fast (ff, 1.95 V, 100 C) libraries with a 5 % derate, one corner at a time.
+rtl/ringwell_ctrl.sv is the logic that an integrator places beside the sensor, on a 100 MHz clock. It synchronises FLAG through two flops, keeps a sticky alarm and a saturating 8-bit strike count, re-arms the sensor with a one-cycle RST pulse 60 ns after it sees a strike, applies EN and RNG only while it holds RST and holds RST 70 ns after the last change, and holds RST 60 us after the system reset. Its bench (tb/logic/) drives it around a pin model of the sensor whose delays, threshold charges and tie time constants come from tb/logic/sensor_timing.json, written by `make timing` from the model bench's block runs at tt (of the shared-HEAD core), and checks every pin rule above. flow/run.sh takes it through the kit's OpenROAD flow on sky130hd and times the routed block at the slow (ss, 1.40 V, -40 C) and fast (ff, 1.95 V, 100 C) libraries with a 5 % derate, one corner at a time.
 
 ![Core layout](doc/core_layout.png)
-
-![Flag delay against charge (model)](doc/delay_vs_charge.png)
 
 ## Quick start
 
 On a fresh machine with the kit and the tools named below, each command first installs the Python packages that it imports:
 
 ```
-make strike      # one 20 fC strike at the typical corner on the schematic netlists; prints the flag delay
+make strike      # one 20 fC strike at the typical corner on the schematic netlists; prints the flag delay and sn_ns
 make test        # the tests, the layout, then both sign-off runs
 ```
 
@@ -88,18 +87,18 @@ make test        # the tests, the layout, then both sign-off runs
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (read `signoff help`). Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands in signoff/pending, which lists the rows not met yet with their best figure and reason, and every part of the specification not built yet. signoff/ringwell.limits.toml and signoff/ringwell_core.limits.toml are equal copies of the locked corners and rows. signoff/ringwell.toml adds the blocks (the drawn core with its layout, the inputs and the output stage), benches, simulator options, the project's own rows and three planted faults: a sense gate wired to its bias, a p-well keeper at half its width (caught by keeper_ratio_n; it moves the model's keeper current from 0.169 uA to -0.028 uA and its threshold from 15.5 fC to 14.6 fC at tt, from one run of the model bench with the patch applied), and a controller that changes EN and RNG on the edge that raises RST (caught by logic_bench). signoff/ringwell_core.toml (kind analog) judges the drawn core alone: DRC in KLayout and Magic, LVS, extraction, the row core_r0_20f and two planted faults.
+The project needs `signoff`, the sign-off command installed on the machine (read `signoff help`). Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands in signoff/pending, which lists the rows not met yet with their best figure and reason, and every part of the specification not built yet. signoff/ringwell.limits.toml and signoff/ringwell_core.limits.toml are equal copies of the locked corners and rows. signoff/ringwell.toml adds the blocks (the drawn core, inputs and output stage, each with its layout), benches, simulator options, the project's own rows and three planted faults: a p-well sense gate wired to its bias (missed there, because the layout draws each head from its own table of nets, and caught by LVS in signoff/ringwell_core.toml), a p-well keeper at twice its length (caught by keeper_ratio_n), and a controller that changes EN and RNG on the edge that raises RST (caught by logic_bench). signoff/ringwell_core.toml (kind analog) judges the drawn cells alone: DRC in KLayout and Magic, LVS, extraction, the row core_r0_20f and two planted faults (a missing contact on head 3's sense drain, and the sense-gate slip), both caught by LVS.
 
 ## Layout of the repository
 
 | Path | Content |
 |---|---|
 | spice/ | one block a file: ringwell_head_n, ringwell_head_p, ringwell_tail_n, ringwell_tail_p, ringwell_inputs, ringwell_outbuf, and the levels ringwell_core and ringwell |
-| tb/ | testbenches (strike, toggle, toggle_mc, quiescent, rearm, powerup, system, keeper, bias_loop), the monitored load and the bench drivers; tb/logic/ the controller's bench, reset test and sensor pin model |
+| tb/ | testbenches (strike and strike_line on the netlist of strike_common, toggle and toggle_mc on that of toggle_common, quiescent, idle, rearm, powerup, system, keeper, bias_loop), the monitored load and the bench drivers; tb/logic/ the controller's bench, reset test, sensor pin model and its pin timing |
 | rtl/ | ringwell_ctrl.sv, the controller |
 | flow/ | the controller's flow settings, constraints, flow script and timing script |
-| ringwell/ | kit header and runner, well estimate, device tables, sizing proposals, raw-file reader, measurement code, the model and its block runs, the map, the controller's bench runner, the flow's report reader, the datasheet, `make strike`, `make crossings`, `make mc` |
-| layout/ | core.py, the gdstk script that draws ringwell_core from the device lists in spice/ |
+| ringwell/ | kit header and runner, well estimate, device tables, sizing proposals, raw-file reader, measurement code, the model and its block runs, the map, the controller's bench runner, the flow's report reader, the datasheet, `make strike`, `make crossings`, `make mc`, and the run-time summary of the sign-off runs |
+| layout/ | core.py, the gdstk script that draws ringwell_core, ringwell_inputs and ringwell_outbuf with the sizes in spice/ |
 | mk/ | make fragments for the tables, the layout, the long runs, the logic, the flow and the datasheet |
 | tests/ | tests of the measurement, model, logic, flow and datasheet code, their cases, fixtures from the flow, and the planted faults |
 | doc/ | datasheet, model, detection map, sizing data and attempts, design review, design failures |
@@ -111,11 +110,12 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 | make tables | gm/ID, current density, off current and delay tables of the kit devices at tt, ss and ff, into build/tables |
 | make size | proposed tie and sense sizes from the tables, into build/size; spice/ is never written |
 | make strike | one strike at a chosen point, with inner nodes if PROBE names them; every argument has a default |
-| make layout | draws the core into build/gds/ringwell_core.gds (never committed); `make layout-picture` also renders doc/core_layout.png |
+| make layout | draws the core, the inputs and the output stage into build/gds/ (never committed); `make layout-picture` also renders doc/core_layout.png |
 | make crossings | the strike and idle benches at the crossing corners on the schematic, outside CI, into build/crossings and doc/corners.md; exits non-zero when a point misses |
 | make mc | both mismatch sets with a named seed (MC_SEED), outside CI, into build/mc and doc/mc.md; exits non-zero when a sample fails |
 | make map | the model bench at tt, ss and ff through `signoff sim`, then the detection map and its yield into build/map/map.json, doc/map.md and doc/map.png (about 6 minutes on eight cores) |
-| make logic | the controller's bench and reset test with the timing case in tests/cases/logic, into build/logic |
+| make timing | the model bench at tt, then the controller's pin timing from its saved parameters into tb/logic/sensor_timing.json |
+| make logic | the controller's bench and reset test with tb/logic/sensor_timing.json, into build/logic |
 | make flow | the controller through the OpenROAD flow, into build/flow; prints setup and hold slack and violations |
 | make datasheet | doc/datasheet.md and doc/delay_vs_charge.png from build/signoff and build/map, running `make signoff` or `make map` first where their outputs are missing |
 | make test | the tests, the layout, then both sign-off runs |

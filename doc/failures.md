@@ -160,11 +160,9 @@ Coupling capacitors of 6 x 6 um in every head (and XCS at 5 x 5 um) passed more 
 Fix: none kept. The heads keep 4 x 4 um, and the attempt is recorded with its figures.
 
 ## Still open
-- The drawn core misses both 20 fC range-0 rows, and its n-well side does not flag at ff (doc/sizing.md, drawn core).
-- N-well side at ss on the schematic: 20 fC flags in 1.66 ns with no wire loads, 2.48 ns with the 5 fF estimates of commit b5cbbf8.
-- Range 1 on the p-well side at ss: 50 fC does not flag.
-- FLAG at power-up at ff on the 1 ms ramp: 0.275 V on the drawn core, because ARM follows VDD below the input stage's threshold.
-- VBP jumps above VDD at each release (1.779 V to 1.825 V at tt) and returns over about 0.4 us. Three of 40 schematic mismatch samples at tt flag within 0.1 us of the release with the chains idle, while the 40 extracted samples of idle_mc hold.
+- The n-well side of the comparing heads misses 2 ns at every corner once drawn, and does not flag at ff (doc/sizing.md).
+- The p-well bias and VKN settle in about 69 us at ss against the 60 us reset hold.
+- The rearm bench's p-well strike at ss prints its whole window; the cause was not isolated.
 
 ## Model read the well 36 % fast at ss
 The first model forced the well with a source to take its capacitance and tie current, and drove that RC with the strike. At ss, 50 fC in range 0 on the p-well gave 0.65 ns against 1.09 ns on the strike bench, with a well peak of 0.83 V against 0.57 V. The strike source takes its charge from the struck drain as well. With the drain added, the model shows it running 0.7 V below ground at ss, where the inverter that drives it is weakest, until its junction to the well opens and returns charge. The strike bench's drain itself was not probed.

@@ -345,8 +345,9 @@ On the extracted core (`signoff sim signoff/ringwell_core.toml strike --corner t
 | D2, p-well driver 2 um | 1.24 / 1.93 / 1.29 ns | not run |
 | D3, and INV1's pull-up lvt 2/0.35 on DET | 1.14 / 1.72 / 1.23 ns | not run |
 
-D3 is kept. On the n-well side sn_ns grows from 1.35 ns on the schematic to 2.44 ns at ss: the sense drain's 4.9 fF behind the cascode lengthens the dead time that the strike's pull on that drain causes, and the sense gate carries half again its estimate.
 | D4, n-well replica of three sense devices in place of two | not rerun | 3.94 / 4.01 ns / no flag |
+
+D3 is kept. On the n-well side sn_ns grows from 1.35 ns on the schematic to 2.44 ns at ss: the sense drain's 4.9 fF behind the cascode lengthens the dead time that the strike's pull on that drain causes, and the sense gate carries half again its estimate.
 
 D4 is kept: the sensor drew 0.505 uA at tt with the replica of two in the sign-off run of commit 0deb81c, and draws 0.418 uA with three (`signoff sim signoff/ringwell.toml quiescent --corner tt`). The n-well rows miss with either.
 
