@@ -15,42 +15,36 @@ The design derives from the paper on the modular bulk built-in current sensor (m
 
 ## Results
 
-Figures from the whole `.ci/run` on a clean clone of commit 21a6b01 on 23 December 2026, which ran `make test` (224 tests, the layout, and both sign-off runs) in 15.5 minutes on eight cores and ended with both runs in SIGNOFF OPEN. The runs of commit c914f4a before it, and of 2a94ab5 and 7266a6f after it (19.3 minutes, the last code change), gave the same figures. doc/datasheet.md was then written by `make datasheet` in the same clone, which also ran `make map`. Every row of signoff/ringwell.toml runs on the extracted core (ringwell_core drawn by layout/core.py and extracted by sign-off) with the schematic inputs, output stage and monitored load around it; signoff labels these figures "schematic" because the inputs and output stage have no layout. The schematic column is `signoff sim --schematic` or `make strike` on the same spice/ with no wire loads, from earlier runs. Every unmet row stands in signoff/pending.
+Figures from the whole `.ci/run` on a clean clone of commit e534cdf on 23 December 2026 with an empty HOME, which ran `make test` (233 tests, the layout, and both sign-off runs) and ended with both runs in SIGNOFF OPEN. It took 20 minutes of wall time on eight cores, and the tool runs of both sign-off runs, faults included, summed 125.1 minutes (123.4 and 1.7), as `.ci/run` prints at its end. Every cell of both configurations is drawn, so every row runs on the extracted core, inputs and output stage; only the monitored load and the bench drivers are schematic. Every unmet row stands in signoff/pending with its reason.
 
-| Row | Limit | Extracted core, worst | Where | Schematic, no wire loads | Status |
-|---|---|---|---|---|---|
-| r0_pwell_20f, range 0, 20 fC, p-well | at most 2 ns | 3.88 ns | ss | 1.42 ns (ss) | unmet (2.73 ns tt, 1.93 ns ff) |
-| r0_nwell_20f, range 0, 20 fC, n-well | at most 2 ns | no flag in 20 ns | ff | 1.66 ns (ss) | unmet (6.40 ns tt, 4.82 ns ss) |
-| r1_pwell_50f, range 1, 50 fC, p-well | at most 2 ns | no flag in 20 ns | ss | | unmet (1.13 ns tt, 1.54 ns ff) |
-| r1_nwell_50f, range 1, 50 fC, n-well | at most 2 ns | no flag in 20 ns | ff | | unmet (4.22 ns tt, 1.19 ns ss) |
-| r1_pwell_10f, range 1, 10 fC, p-well | 0 flags | 0 | all | | met |
-| r1_nwell_10f, range 1, 10 fC, n-well | 0 flags | 0 | all | | met |
-| toggle_quiet, 1 us of 100 MHz toggling, chains in phase | 0 false flags | 0 | ff | | met |
-| mc_missed_20f, 40 samples a polarity | 0 missed | 0 | ss | | met (flags within the 20 ns window, not within 2 ns) |
-| mc_false_flags, 40 samples a range | 0 false flags | 0 | ff | | met |
-| bulk_offset | at most 5 mV | 0.0052 mV | ff | | met |
-| sensor_current | at most 0.5 uA | 0.530 uA | tt | 0.48 uA | unmet |
-| reset_clear | at most 5 ns | 20 ns (first strike not latched) | ss | | unmet (1.10 ns worst at tt) |
-| reset_rearm | at most 2 ns | no flag | ss | | unmet |
-| powerup_low | at most 0.1 V | 0.275 V | ff | | unmet (0.049 V worst elsewhere) |
-| function_typical | 0 errors | 0 | tt | | met |
-| function_corners | 0 errors | 2 | ss, ff | | unmet |
-| core_r0_20f (drawn core alone) | at most 2 ns | no flag (n-well) | ff | | unmet (p-well 2.69, 3.83, 1.93 ns; n-well 6.40, 4.82 ns at tt, ss) |
-| r0_pwell_20f_typical (project row) | at most 2 ns | 2.73 ns | tt | 0.89 ns | unmet |
-| powerup_release (project row) | at most 0.1 V | 0.0003 V | ff | | met |
-| idle_mc, 40 samples idle at tt (project row) | 0 false flags | 0 | tt | | met |
-| bias_settle (project row) | at most 60 us | 42.0 us | ss | | met |
-| bias_loop_margin (project row) | at least 45 deg | 50.8 deg | ss, under reset | | met (schematic tail) |
-| keeper_ratio_n, keeper_ratio_p (project rows) | at least 1.5 | 2.65, 2.37 | ff | | met (schematic cells) |
-| r0_fast (stretch) | at most 1 ns | no flag | ff | | printed, gates nothing |
-| model_agreement, model against the strike bench at 50 fC, range 0 | at most 20 % | 8.87 % | tt, n-well | | met |
-| logic_bench, failures of the controller's bench | 0 | 0 | RTL, tt timing | | met |
-| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | RTL | | met |
-| flow_setup, routed controller | at least 0 ns | 0.540 ns | slow corner | | met |
-| flow_hold, routed controller | at least 0 ns | 0.133 ns | fast corner | | met |
-| flow_violations, routed controller | 0 | 0 | | | met |
+| Row | Limit | Worst, extracted | Where | Status |
+|---|---|---|---|---|
+| r0_pwell_20f | at most 2 ns | 1.93 ns | ss, chain 6 | met |
+| r0_nwell_20f | at most 2 ns | no flag in 20 ns | ff | unmet (about 4 ns at tt and ss) |
+| r1_pwell_50f, r1_nwell_50f | at most 2 ns | 1.27 ns, 1.50 ns | ss | met |
+| r1_pwell_10f, r1_nwell_10f | 0 flags | 0 | all | met |
+| toggle_quiet | 0 false flags | 0 | ff | met |
+| mc_missed_20f, 40 samples a polarity | at most 2 ns each | 4.84 ns | ss, n-well | unmet (p-well samples met) |
+| mc_false_flags, 40 samples a range | 0 | 0 | ff | met |
+| bulk_offset | at most 5 mV | 0.0052 mV | ff | met |
+| sensor_current | at most 0.5 uA | 0.420 uA | tt | met |
+| reset_clear, reset_rearm | 5 ns, 2 ns | whole window | n-well, and p-well at ss | unmet (p-well 1.41 ns and 1.09 ns at tt and ff) |
+| powerup_low | at most 0.1 V | 0.073 V | ss | met |
+| function_typical, function_corners | 0 errors | 2 at tt, 5 at ss | | unmet (0 at ff) |
+| model_agreement | at most 20 % | no value | | unmet: the model bench stops on the comparing heads |
+| logic_bench, logic_reset | 0 | 0 | RTL | met |
+| flow_setup, flow_hold, flow_violations | at least 0, at least 0, 0 | 0.540 ns, 0.133 ns, 0 | slow and fast corners | met |
+| core_r0_20f (drawn core alone) | at most 2 ns | no flag (n-well) | ff | unmet (p-well met) |
+| r0_pwell_20f_typical (project row) | at most 2 ns | 1.31 ns | tt | met |
+| r0_line_100f, 100 fF more on each shared line (project row) | at most 2 ns | 4.98 ns (n-well) | ss | unmet (p-well 1.96 ns) |
+| powerup_release (project row) | at most 0.1 V | 0.00007 V | ff | met |
+| idle_mc, 40 samples (project row) | 0 false flags | 0 | tt | met |
+| sn_excursion, sp_excursion, 80 samples (project rows) | 99 mV, 54 mV | 108.3 mV, 18.6 mV | ff | SN unmet in 4 of 80 samples, SP met |
+| bias_settle (project row) | at most 60 us | 68.6 us (VKN) | ss | unmet |
+| bias_loop_margin (project row) | at least 45 deg | 46.6 deg | ss | met |
+| keeper_ratio_n, keeper_ratio_p, per head (project rows) | at least 8 | 9.13, 11.05 | ss, ff | met (schematic heads and tails in the keeper bench) |
 
-ringwell_core passes KLayout and Magic DRC with no errors and matches LVS (161 devices), and both its planted faults (a missing via on one head's sense drain, and the schematic slip of signoff/ringwell.toml) are caught by LVS. The schematic meets every detection row at tt, ss and ff except r1_pwell_50f at ss, but the drawn core's wiring (about 15 fF on each HEAD, 4 fF on each sense gate, 4 fF to 5 fF on each well pin) makes every 20 fC row miss. doc/sizing.md gives the four layout attempts and the analysis, doc/failures.md the failures met, doc/design_review.rst the review cases, doc/corners.md the crossing corners and doc/mc.md the mismatch runs. doc/datasheet.md is the integrator's summary, written by `make datasheet` from the sign-off run.
+ringwell_core, ringwell_inputs and ringwell_outbuf pass KLayout and Magic DRC with no errors and match LVS, and both layout-side faults are caught by LVS. The keeper fault is caught by keeper_ratio_n and the controller fault by logic_bench; the sense-gate slip is missed in signoff/ringwell.toml (signoff/pending). doc/sizing.md gives each stage's delay at ss against the budget and every attempt, doc/failures.md the failures met, and doc/design_review.rst the review cases K1 to K10 with the rows that cover them. The n-well side is the open work: drawn, its struck sense device behind the cascode flags 20 fC in about 4 ns.
 
 ## Model and detection map
 
