@@ -897,10 +897,11 @@ def fingers(device, count):
 
 GATE_CELLS = {
     "ringwell_inputs": {
-        "columns": ["tap", ("XPE", "XNE"), ("XPA1", "XNA1"), ("XPA2", "XNA2"), ("XPB", "XNB"), "slot:ARMB",
+        "columns": ["tap", ("XPE", "XNE"), ("XPA1", "XNA1"), ("XPA2", "XNA2"), ("XP1", "XN1"), ("XP2", "XN2"),
+                    ("XPM", "XNM"), "slot:ARM", ("XPB", "XNB"), "slot:ARMB",
                     ("XPR1", "XNR1"), ("XPR2", "XNR2"), "slot:RNGI", "tap"],
-        "top": ["ARMP", "ENB", "ARM", "ARMB", "RNGB", "RNGI"],
-        "bottom": ["ENB", "ARM", "ARMB", "RNGB", "RNGI"],
+        "top": ["ARMP", "ENB", "A0", "A1", "A2", "ARM", "ARMB", "RNGB", "RNGI"],
+        "bottom": ["ENB", "A0", "A1", "A2", "ARM", "ARMB", "RNGB", "RNGI"],
     },
     # The inverter sits beside the gate it drives, and FLAG, FLAGB and DETBN take the tracks
     # nearest the rows: this keeps their spines short and FLAG off the VDD rail, whose coupling
@@ -950,7 +951,7 @@ def gate_cell(name, devices, ports):
             offset = x_gate - (item.terminals[-1].x if column != "tap" else item.width // 2)
             placed.append((item, snap(offset)))
         if column != "tap":
-            gates[devices[column[0]].nets[1]] = x_gate
+            gates.setdefault(devices[column[0]].nets[1], []).append(x_gate)
         x += width + COLUMN_GAP
     right = x - COLUMN_GAP
 
@@ -967,11 +968,12 @@ def gate_cell(name, devices, ports):
 
     # GATE STRAPS
     straps = {}
-    for net, x_gate in gates.items():
-        low = min(t.y for t in bottom_terminals if t.net == net and t.x == x_gate and t.side == "up")
-        high = max(t.y for t in top_terminals if t.net == net and t.x == x_gate and t.side == "down")
-        shapes.append(("met1", x_gate - COLUMN // 2, low + 140, x_gate + COLUMN // 2, high - 140))
-        straps[net] = (x_gate - COLUMN // 2, y_middle - 150, x_gate + COLUMN // 2, y_middle + 150)
+    for net, columns in gates.items():
+        for x_gate in columns:
+            low = min(t.y for t in bottom_terminals if t.net == net and t.x == x_gate and t.side == "up")
+            high = max(t.y for t in top_terminals if t.net == net and t.x == x_gate and t.side == "down")
+            shapes.append(("met1", x_gate - COLUMN // 2, low + 140, x_gate + COLUMN // 2, high - 140))
+        straps[net] = (columns[0] - COLUMN // 2, y_middle - 150, columns[0] + COLUMN // 2, y_middle + 150)
 
     # TRACKS
     tracks = {}
@@ -987,8 +989,8 @@ def gate_cell(name, devices, ports):
             y_track = base + step * index if net != supply else rail
             half = (RAIL if net == supply else TRACK) // 2
             xs = [t.x for t in leaving if t.net == net]
-            spine = gates.get(net, slots.get(net))
-            xs += [spine] if spine is not None and net != supply else []
+            spines = gates.get(net, [slots[net]] if net in slots else [])
+            xs += spines if net != supply else []
             x0, x1 = (0, right) if net == supply else (min(xs) - 165, max(xs) + 165)
             shapes.append(("met2", x0, y_track - half, x1, y_track + half))
             tracks[side, net] = (x0, y_track - half, x1, y_track + half)
@@ -999,18 +1001,19 @@ def gate_cell(name, devices, ports):
                                ("via1", t.x - 75, y_track - 75, t.x + 75, y_track + 75)]
 
     # SPINES
+    # A net that is the gate of more than one column has a spine at each of them
     for net in sorted(set(plan["top"]) | set(plan["bottom"])):
-        points = [(tracks[side, net][1] + tracks[side, net][3]) // 2 for side in ("top", "bottom") if (side, net) in tracks]
-        x_spine = gates.get(net, slots.get(net))
-        if net in gates:
-            shapes += via_stack(x_spine, y_middle, 1, 3)
-            points.append(y_middle)
-        if len(points) < 2:
-            continue
-        if x_spine is None:
-            raise ValueError(f"{name}: {net} needs a spine and has no gate column or slot")
-        shapes.append(("met3", x_spine - 150, min(points), x_spine + 150, max(points)))
-        shapes += [shape for y in points if y != y_middle for shape in via_stack(x_spine, y, 2, 3)]
+        tracked = [(tracks[side, net][1] + tracks[side, net][3]) // 2 for side in ("top", "bottom") if (side, net) in tracks]
+        for x_spine in gates.get(net, [slots[net]] if net in slots else [None]):
+            points = tracked + ([y_middle] if net in gates else [])
+            if net in gates:
+                shapes += via_stack(x_spine, y_middle, 1, 3)
+            if len(points) < 2:
+                continue
+            if x_spine is None:
+                raise ValueError(f"{name}: {net} needs a spine and has no gate column or slot")
+            shapes.append(("met3", x_spine - 150, min(points), x_spine + 150, max(points)))
+            shapes += [shape for y in points if y != y_middle for shape in via_stack(x_spine, y, 2, 3)]
 
     # PINS
     labels = []
