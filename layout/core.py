@@ -57,7 +57,7 @@ CRITICAL = re.compile(r"^HEAD[NP]$")
 PART = re.compile(r"(.+)\[(\d+):(\d+)\]")
 SWITCHING = {"ARM", "ARMB", "RNGI", "RNGB", "DET", "DETB", "XTP.PARM", "XTN.NARM"}
 # A head's own nodes stay off the channels, joined in li beside their row
-LOCAL = re.compile(r"^XH[NP]\d\.(GATE|SN|SNB|SP|SPB)$")
+LOCAL = re.compile(r"^XH[NP]\d\.(GATE|SN|SNB|SP|SPB|DRAIN)$")
 
 
 def snap(value):
@@ -798,7 +798,7 @@ HEAD_P = [
     "~XSWD GATE ARMB GATE VDD",
     "~XSW GATE ARM VBP VDD",
     "~XRB GATE VBP VBP VDD",
-    "XMC SP VCP DRAIN VDD",
+    "|XMC SP VCP DRAIN VDD",
     "ntap:NB",
     "XMS DRAIN GATE VDD NB",
     "XMK SP VKP VSS VSS",
@@ -819,7 +819,7 @@ TAIL_N = [
     "XTN.XN1", "XTN.XN2", "XTN.XNA", "ptap",
     "ntap:VDD", "XTN.XP1", "XTN.XP2", "XTN.XPR", "ntap:VDD", [f"XTN.XKD{index}" for index in range(1, 9)],
     "XTN.XCK",
-    "ptap", ["XTP.XKD1", "XTP.XKD2"], "XTP.XFS", "ptap", "XTP.XCBP", "XTP.XCCP", "XTP.XCKP",
+    "ptap", ["XTP.XKD1", "XTP.XKD2", "XTP.XKD3"], "XTP.XFS", "ptap", "XTP.XCBP", "XTP.XCCP", "XTP.XCKP",
 ]
 # The reference copies sit between the replica's fingers, their cascodes beside them
 TAIL_P = [

@@ -30,8 +30,9 @@ XSWD GATE ARMB GATE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMC SP VCP DRAIN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * KEEPER
-* two 0.42/1 units: 11 to 14 times a head's idle current over corners, long for matching
-XMK SP VKP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=2 ad=0.1218 as=0.2436 pd=1 ps=2
+* one 0.42/1 unit: nine times a head's idle current by ratio, so the struck head still gains on it
+* at ff, where the idle sense device is near threshold
+XMK SP VKP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * RESET
 * minimum nfet: holds SP at VSS while disarmed, and its release charge pulls SP below VSS

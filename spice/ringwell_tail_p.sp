@@ -70,9 +70,8 @@ XFS2 FS VKP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.
 XCCP VCP VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * KEEPER REFERENCE
-* Three idle sense devices, each behind its own cascode as in a head, into a diode of two 0.42/1
-* units in series. Every head's keeper is two such units in parallel, 12 times a head's idle
-* current by ratio, 11 to 14 times as measured.
+* Three idle sense devices, each behind its own cascode as in a head, into a diode of three 0.42/1
+* units in series. Every head's keeper is one such unit, nine times a head's idle current by ratio.
 * sense device copy
 XRS1 RD1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 * its cascode, as in a head
@@ -86,9 +85,11 @@ XRS3 RD3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16
 * its cascode, as in a head
 XRC3 VKP VCP RD3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * keeper unit, diode-connected
-XKD1 VKP VKP KM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKD1 VKP VKP KM1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * keeper unit in series
-XKD2 KM VKP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKD2 KM1 VKP KM2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* keeper unit in series
+XKD3 KM2 VKP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 8 x 8 um to VDD, four times the keepers' gates: VKP starts at VDD at power-up
 XCKP VKP VDD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
