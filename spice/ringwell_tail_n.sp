@@ -49,8 +49,9 @@ XCK VKN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * INV1, HEAD TO DET
 * DET is the latch node itself, since the output gate sits beside the tail
-* lvt 2/0.35 over 0.42/0.15 trips high and drives DET to the output gate, 0.2 ns sooner at ss than 1 um
-XP1 DET HEAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt 3/0.35 over 0.42/0.15 trips high and drives DET to the output gate: 0.06 ns sooner at ss
+* than 2 um on the far head, which takes the longest
+XP1 DET HEAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * minimum
 XN1 DET HEAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
