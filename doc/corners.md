@@ -37,24 +37,22 @@ Each run has its own folder build/crossings/POINT/RUN with the deck, the ngspice
 
 ## Results
 
-`make crossings` on commit 5a2f7b1 with uncommitted changes, on the schematic netlists of spice/. It made 112 runs, at most 3 at a time, in 12.6 minutes of wall time. Delays are the worst of hits 1 and 6, and the 10 fC columns count the hits that flagged.
+`make crossings` on commit c1f1c04, on the schematic netlists of spice/. It made 112 runs, at most 3 at a time, in 4.8 minutes of wall time. Delays are the worst of hits 1 and 6, and the 10 fC columns count the hits that flagged.
 
 | Point | 20 fC, range 0, POL n | 20 fC, range 0, POL p | 50 fC, range 1, POL n | 50 fC, range 1, POL p | 10 fC, range 1, POL n | 10 fC, range 1, POL p | idle, range 0 | idle, range 1 |
 |---|---|---|---|---|---|---|---|---|
-| ss_1v98_cold (ss, 1.98 V, -40 C, res/cap high) | 0.829 ns | 0.93 ns | 0.419 ns | 0.48 ns | 0 of 2 flagged | 0 of 2 flagged | 0 false flags | 0 false flags |
-| ff_1v4_hot (ff, 1.4 V, 85 C, res/cap low) | 0.992 ns | 1.02 ns | 0.53 ns | 0.562 ns | 0 of 2 flagged | 0 of 2 flagged | 0 false flags | 0 false flags |
-| sf_1v4_hot (sf, 1.4 V, 85 C, res/cap typical) | 1.2 ns | **2.69 ns (hits 1 and 6), missed** | 0.816 ns | 0.891 ns | 0 of 2 flagged | 0 of 2 flagged | 0 false flags | 0 false flags |
-| sf_1v98_cold (sf, 1.98 V, -40 C, res/cap typical) | 0.506 ns | 0.736 ns | 0.33 ns | 0.425 ns | 0 of 2 flagged | 0 of 2 flagged | 0 false flags | 0 false flags |
-| fs_1v4_hot (fs, 1.4 V, 85 C, res/cap typical) | 1.96 ns | **no flag in 20 ns (hits 1 and 6), missed** | 0.643 ns | 0.701 ns | 0 of 2 flagged | 0 of 2 flagged | 0 false flags | 0 false flags |
-| fs_1v98_cold (fs, 1.98 V, -40 C, res/cap typical) | 0.761 ns | 0.805 ns | 0.398 ns | 0.467 ns | 0 of 2 flagged | 0 of 2 flagged | 0 false flags | 0 false flags |
-| ff_rc_high (ff, 1.98 V, 85 C, res/cap high) | 0.69 ns | 0.787 ns | 0.381 ns | 0.459 ns | 0 of 2 flagged | 0 of 2 flagged | 0 false flags | 0 false flags |
-| ss_rc_low (ss, 1.4 V, -40 C, res/cap low) | 1.56 ns | 1.77 ns | **no flag in 20 ns (hits 1 and 6), missed** | 0.721 ns | 0 of 2 flagged | 0 of 2 flagged | 0 false flags | 0 false flags |
+| ss_1v98_cold (ss, 1.98 V, -40 C, res/cap high) | 0.475 ns | 0.767 ns | 0.297 ns | 0.433 ns | 0 of 2 flagged | 0 of 2 flagged | 0 false flags | 0 false flags |
+| ff_1v4_hot (ff, 1.4 V, 85 C, res/cap low) | 0.713 ns | 0.805 ns | 0.429 ns | 0.574 ns | 0 of 2 flagged | 0 of 2 flagged | 0 false flags | 0 false flags |
+| sf_1v4_hot (sf, 1.4 V, 85 C, res/cap typical) | 0.726 ns | 1.53 ns | 0.523 ns | 0.739 ns | 0 of 2 flagged | 0 of 2 flagged | 0 false flags | 0 false flags |
+| sf_1v98_cold (sf, 1.98 V, -40 C, res/cap typical) | 0.346 ns | 0.612 ns | 0.255 ns | 0.378 ns | 0 of 2 flagged | 0 of 2 flagged | 0 false flags | 0 false flags |
+| fs_1v4_hot (fs, 1.4 V, 85 C, res/cap typical) | 1.52 ns | 1.05 ns | 0.525 ns | 0.687 ns | 0 of 2 flagged | 0 of 2 flagged | 0 false flags | 0 false flags |
+| fs_1v98_cold (fs, 1.98 V, -40 C, res/cap typical) | 0.442 ns | 0.805 ns | 0.264 ns | 0.491 ns | 0 of 2 flagged | 0 of 2 flagged | 0 false flags | 0 false flags |
+| ff_rc_high (ff, 1.98 V, 85 C, res/cap high) | 0.475 ns | 0.67 ns | 0.274 ns | 0.454 ns | 0 of 2 flagged | 0 of 2 flagged | 0 false flags | 0 false flags |
+| ss_rc_low (ss, 1.4 V, -40 C, res/cap low) | 0.892 ns | 1.34 ns | 0.712 ns | 0.76 ns | 0 of 2 flagged | 0 of 2 flagged | 0 false flags | 0 false flags |
 
 Missed:
 
-- sf_1v4_hot, 20 fC, range 0, POL p: 2.69 ns (hits 1 and 6)
-- fs_1v4_hot, 20 fC, range 0, POL p: no flag in 20 ns (hits 1 and 6)
-- ss_rc_low, 50 fC, range 1, POL n: no flag in 20 ns (hits 1 and 6)
+- none
 
 Failed to run:
 

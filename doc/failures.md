@@ -160,9 +160,8 @@ Coupling capacitors of 6 x 6 um in every head (and XCS at 5 x 5 um) passed more 
 Fix: none kept. The heads keep 4 x 4 um, and the attempt is recorded with its figures.
 
 ## Still open
-- The n-well side of the comparing heads misses 2 ns at every corner once drawn, and does not flag at ff (doc/sizing.md).
+- The n-well side of the comparing heads misses 2 ns at tt and ss once drawn (doc/sizing.md).
 - The p-well bias and VKN settle in about 69 us at ss against the 60 us reset hold.
-- The rearm bench's p-well strike at ss prints its whole window; the cause was not isolated.
 
 ## Model read the well 36 % fast at ss
 The first model forced the well with a source to take its capacitance and tie current, and drove that RC with the strike. At ss, 50 fC in range 0 on the p-well gave 0.65 ns against 1.09 ns on the strike bench, with a well peak of 0.83 V against 0.57 V. The strike source takes its charge from the struck drain as well. With the drain added, the model shows it running 0.7 V below ground at ss, where the inverter that drives it is weakest, until its junction to the well opens and returns charge. The strike bench's drain itself was not probed.
@@ -240,3 +239,21 @@ Fix: an hvt 8/0.15 pull-up in four fingers, an lvt 2/0.15 pull-down, and an lvt 
 
 ## Probes of DET and DETB inside the core
 DET and DETB are ports of ringwell_core, so their nodes are xdut.det and xdut.detb, and a probe of xdut.xcore.det stopped the write of the record.
+
+## Arming lines took 15 ns to switch at ss
+The drawn ARM and ARMB carry about 190 fF and 155 fF, 41 fF of it between the two lines, and the inputs drove ARM from two 1.68 um pfets in series and ARMB from a 0.84/0.42 inverter. At ss ARM took about 15 ns to rise after RST fell, ARMB first rose to 1.57 V on the coupling and fell only 9 ns later, and a 2 ns reset pulse took ARM no lower than 0.56 V, so no head or tail was reset. This is why the rearm bench's p-well strike at ss printed its whole window. The slow release also left the p-well sense gates about 8 mV above their bias at the strike (probe of the strike bench, extracted core, commit 48c8ab5).
+
+Fix: A0 = EN and not RST from a small gate, a predriver, and an 8/4 um inverter each for ARM and ARMB. The rearm bench at ss now clears FLAG in 1.52 ns and flags the p-well strike 1.71 ns after it (`signoff sim signoff/ringwell.toml rearm --corner ss`, commit 2e602c3). The far p-well head's 20 fC flag at ss went from 1.93 ns to 2.00 ns, because its gate now starts at its bias; the p-well INV1 pull-up of lvt 3/0.35 brought it to 1.92 ns.
+
+## The n-well sense drain was routed on the channels
+Only a head's gate, SN, SNB, SP and SPB were joined inside the head, so each n-well sense drain went down to a metal-2 channel track and back up to its cascode, 4.9 fF of wiring, 2.6 fF of it to VDD. The drain must rise about 0.3 V before the cascode passes the strike's current, and at ss this took about 0.7 ns before SP moved.
+
+Fix: the drain is joined in li beside its row, with the cascode mirrored so its source faces the sense device, 0.8 fF (`signoff sim signoff/ringwell_core.toml strike` on the working tree of commit 0cf38d8 without its keeper change). The n-well flag at ss went from 4.02 ns to 3.51 ns.
+
+## No n-well flag at ff once drawn
+At ff the idle n-well sense device is near its threshold, since the bias sits at the lvt device's zero-Vgs leakage, and each head idles at about 0.54 uA. The struck device reached only 14 times that, 7.6 uA, against a keeper of 12 times, so SP stopped at 0.42 V below its inverter's trip (current probe of the extracted core, outside the repository's commands).
+
+Fix: each n-well keeper is one 0.42/1 unit against a reference diode of three units in series, nine times the idle current by ratio and 8.5 to 9.4 times as measured (keeper bench, tt, ss and ff). The n-well 20 fC strike flags in 1.52 ns at ff, and the smaller keeper also took 0.26 ns off at ss. mc_false_flags (0 of 80 at ff) and idle_mc (0 of 40 at tt) stay met.
+
+## A feedback pfet on SP slowed the n-well head
+A 0.42/0.15 pfet from VDD onto SP, gated by SPB, was tried to make the n-well head regenerate once SPB fell. Its drain and the longer SP strap added about 0.6 fF to SP, and the n-well strike at ss went from 4.02 ns to 4.41 ns. It was not kept.

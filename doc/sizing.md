@@ -346,10 +346,32 @@ On the extracted core (`signoff sim signoff/ringwell_core.toml strike --corner t
 | D3, and INV1's pull-up lvt 2/0.35 on DET | 1.14 / 1.72 / 1.23 ns | not run |
 
 | D4, n-well replica of three sense devices in place of two | not rerun | 3.94 / 4.01 ns / no flag |
+| D5, ARM and ARMB from 8/4 um drivers (commit 2e602c3) | 1.16 / 1.78 / 1.22 ns | 4.01 / 4.02 ns / no flag |
+| D6, as D5 with a 0.42/0.15 feedback pfet from VDD onto SP, gated by SPB (not kept) | | 4.51 / 4.41 ns / no flag |
+| D7, as D5 with the n-well sense drain joined in li (0.8 fF in place of 4.9 fF) | | 3.31 / 3.51 ns / no flag |
+| D8, as D7 with one keeper unit against a diode of three (commit 0cf38d8) | 1.16 / 1.77 / 1.22 ns | 2.73 / 3.25 / 1.52 ns |
 
 D3 is kept. On the n-well side sn_ns grows from 1.35 ns on the schematic to 2.44 ns at ss: the sense drain's 4.9 fF behind the cascode lengthens the dead time that the strike's pull on that drain causes, and the sense gate carries half again its estimate.
 
 D4 is kept: the sensor drew 0.505 uA at tt with the replica of two in the sign-off run of commit 0deb81c, and draws 0.418 uA with three (`signoff sim signoff/ringwell.toml quiescent --corner tt`). The n-well rows miss with either.
+
+D5 to D8 are kept but D6. With D8 the sensor draws 0.429 uA at tt (`signoff sim signoff/ringwell.toml quiescent --corner tt`, commit c1f1c04), the keeper bench reads 8.5 to 9.4 on the n-well side over the three corners, and the far p-well head (chain 6) flags in 1.92 ns at ss once INV1's pull-up is lvt 3/0.35 (1.99 ns with 2/0.35, 1.91 ns with 4/0.35).
+
+The following were tried on copies of the extracted core's netlist from D7 (runs outside the repository's commands, each device changed in all six n-well heads), in ns at tt / ss / ff for the n-well strike on chain 1:
+
+| Change | Flag | sn_ns at ss |
+|---|---|---|
+| none (D7) | 3.29 / 3.51 / no flag | 2.38 |
+| inverter pull-up 0.42/12 in place of 0.42/4 | 4.06 / 4.07 / no flag (on D5) | 2.96 |
+| inverter pull-up 0.42/1 with its gate on VCP, a current source | 3.20 / 3.49 / no flag | 2.35 |
+| inverter pull-down lvt 0.42 in place of 0.84 | 3.27 / 3.61 / no flag | 2.43 |
+| cascode gate on the sense gate (a self-cascode of 1 um under 4 um) | no flag at any corner | |
+| driver 6 um in place of 4.5 um (on D8) | 2.71 / 3.18 / 1.50 | 2.15 |
+| INV1 pull-down lvt 2/0.15 in place of 1/0.15 (on D8) | 2.65 / 3.15 / 1.44 | 2.13 |
+| keeper and reset sources on an ideal 0.3 V / 0.45 V / 0.2 V in place of VSS (on D8) | 1.97 / 2.54 / 0.92 | 1.44 |
+| as above at 0.35 V / 0.5 V / 0.25 V | 1.89 / 2.46 / false flag at ff | 1.35 |
+
+The pull-up in triode puts half its channel on SPB, so a longer one slows SPB more than its lower trip gains. The last two rows rest SP near its inverter's trip, which a real bias could only approach. Even with an ideal source, the n-well strike stays 0.46 ns over 2 ns at ss, because SPB to FLAG alone takes 1.1 ns there: SPB must fall below about 0.6 V before the standard-Vt driver conducts, HEADP carries 42 fF, and DETB passes three stages to FLAG. The current probe at ss shows the struck sense device peaking near 1.9 uA on about 6 fF of SP, with 0.8 V to the trip.
 
 ## CI time
 
