@@ -818,7 +818,7 @@ TAIL_N = [
     "ptap", "XTN.XRP[0:3]", "XTN.XRF", "XTN.XRP[3:6]", "XTN.XVD", "ptap",
     "XTN.XN1", "XTN.XN2", "XTN.XNA", "ptap",
     "ntap:VDD", "XTN.XP1", "XTN.XP2", "XTN.XPR", "ntap:VDD", [f"XTN.XKD{index}" for index in range(1, 9)],
-    "XTN.XCK",
+    "XTN.XCK", "XTN.XCS", "ptap", "XTN.XSF", "XTN.XSD",
     "ptap", ["XTP.XKD1", "XTP.XKD2"], "XTP.XFS", "ptap", "XTP.XCBP", "XTP.XCCP", "XTP.XCKP",
 ]
 # The reference copies sit between the replica's fingers, their cascodes beside them

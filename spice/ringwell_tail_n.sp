@@ -14,6 +14,17 @@ XPB8 PB8 VSS PB7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.121
 XPB9 PB9 VSS PB8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPB10 VBN VSS PB9 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* START-UP
+* A fast supply ramp lifts START through XCS, and XSF then charges VBN and the six sense gates
+* from the rail until VBN, through XSD, pulls START back down. START then rests at VSS with XSF's
+* gate below its source, so none of the three carries current while armed.
+* 4x4 MIM: START reaches 1.15 V on the 1 us ramp at ss over its 12 fF of wiring, where 3x3 left VBN 14 us
+XCS START VDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* 0.42/1: VBN within 2 % 0.9 us after the 1 us ramp at ss, against 59 us on IB alone
+XSF VDD START VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* one sense unit, as XRF: stops the kick within 95 mV over VBN's level at every corner; 4 um stopped it short at ss
+XSD START VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * REPLICA
 * six sense units: each idles at IB/6 with its drain at VBN
 XRP VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
@@ -44,7 +55,7 @@ XKD7 KD7 VKN KD6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.121
 XKD8 VKN VKN KD7 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * VKN starts at VSS on its capacitor, so every keeper starts strong at power-up.
-* 3x3 MIM, 18 fF against about 1 fF of the six keepers' overlap to SN; 6x6 settled 5 us later at ss
+* 3x3 MIM, 18 fF against about 1 fF of the six keepers' overlap to SN; 6x6 settled 5 us later at ss before the start-up
 XCK VKN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * INV1, HEAD TO DET
