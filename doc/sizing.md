@@ -351,6 +351,40 @@ D3 is kept. On the n-well side sn_ns grows from 1.35 ns on the schematic to 2.44
 
 D4 is kept: the sensor drew 0.505 uA at tt with the replica of two in the sign-off run of commit 0deb81c, and draws 0.418 uA with three (`signoff sim signoff/ringwell.toml quiescent --corner tt`). The n-well rows miss with either.
 
+### P-well bias start-up
+
+Under reset VBN carries the replica, the reference and the six sense gates behind their refresh switches, about 0.54 pF at ss judged from its 7.9 mV/us rise after the 1 us ramp. The ten-stack's 4.3 nA took VBN to its level in 59 us. Meanwhile the keeper diode, fed by a reference that was still off, lifted VKN to 1.02 V against its 0.87 V level, so the keepers were weak through most of the hold and VKN settled last.
+
+The tail now kicks VBN from the rail at power-up. The fast ramp lifts START through XCS, XSF follows START with VBN, and XSD, one sense unit on VBN, pulls START down as VBN nears its level. START then rests at VSS with XSF's gate below its source, so the armed sensor draws nothing through them. A 1 ms ramp lifts START by only tens of picoamperes of displacement current, and the bias settles within that ramp as before.
+
+Figures at ss after the 1 us ramp, reset held. S1 and S4 are probe decks of the held ramp on the extracted netlist that `signoff sim` writes, run outside the repository's commands; the others are `signoff sim signoff/ringwell.toml powerup --corner ss -j 2`.
+
+| Attempt | Change | VBN / VKN settled | bias_settle | Tree |
+|---|---|---|---|---|
+| before | IB alone | 59.3 / 68.3 us | 68.3 us (VKN) | commit 2e602c3 |
+| S1 | XCS 3x3 um, XSF 0.42/1, XSD 2/0.15, added to the extracted netlist without START's wiring | 2.4 / 4.4 us | | probe on commit 2e602c3 |
+| S2 | S1 drawn: START carries 11 fF of wiring and peaks at 1.05 V | 13.6 / 17.6 us | 34.6 us (VCP) | working tree of 2e602c3 with S1 |
+| S3, kept | XCS 4x4 um: START peaks at 1.15 V | 0.93 / 3.94 us | 34.8 us (VCP) | commit 46a4ce1 |
+| S4 | S3 with XSD 4 um, and 8 um | 9.6 / 10.6 us, 15.5 / 19.5 us | | probe on commit 46a4ce1 |
+
+With S3 VBN settles in 4.4 us at tt and 4.0 us at ff and VKN in 3.2 us and 2.9 us, so the row is now set by the n-well tail's VCP at ss. At ss VKN rises to its level from below (peak 3 mV over it), and at tt and ff it overshoots by 29 mV and 48 mV for about 2 us, where before it stood 150 mV to 170 mV over its level at every corner. VBN overshoots by 3 mV at ss, 94 mV at tt and 80 mV at ff for about 1 us, while every SN is held by its reset device. A wider XSD ends the kick short of the level at ss (S4).
+
+The rows that trade against the bias, each from `signoff sim` of the bench named with -j 2:
+
+| Row | Bench, corner | 2e602c3 | 46a4ce1 |
+|---|---|---|---|
+| sensor_current | quiescent, tt | 0.408 uA | 0.410 uA |
+| keeper_ratio_n | keeper, ss | 9.13 | 9.13 |
+| bias_loop_margin | bias_loop, ss | 46.6 deg | 46.6 deg |
+| powerup_low | powerup, ss | 0.0748 V | 0.0762 V |
+| powerup_release | powerup, ss | 0.00013 V | 0.00013 V |
+| idle_mc, 40 samples | idle, tt | 0 | 0 |
+| r0_pwell_20f, chain 1 / chain 6 | strike --at pol=0, ss | 1.777 / 2.005 ns | 1.768 / 1.909 ns |
+| core_r0_20f, p-well | strike of signoff/ringwell_core.toml, ss | 1.777 ns | 1.768 ns |
+| function_corners | system, ss | 0 | 0 |
+
+With the three devices added to the extracted netlist of 2e602c3 (probes outside the repository's commands), chain 6 moved by 0.003 ns, five mismatch samples of chain 1 by at most 0.016 ns and the supply current by 0.05 nA. The rest of those differences comes from the redrawn route: the tail row is 0.4 um taller, and ARMB's route no longer passes PB5 (0.40 fF of coupling before, 0.003 fF now). The 0.40 fF put back took chain 6 to 1.99 ns again. FLAG's 1.1 mV higher peak on the fast ramp at ss comes with the kick itself (same probe), and its path was not isolated. The mismatch set of the strike bench is drawn again once the netlist holds three more devices, so mc_missed_20f's p-well samples are not comparable one by one: 2 of 40 were over 2 ns on 2e602c3 (worst 2.23 ns) and 6 of 40 on 46a4ce1 (worst 2.29 ns).
+
 ## CI time
 
 ngspice spent most of each short run expanding the kit's device subcircuits, and the strike bench stepped at 20 ps through its whole 32 ns. With `set skywaterpdk`, breakpoints over the strike and 1 ns steps in the toggle benches, the whole sign-off run of commit 0deb81c (both configurations, faults included, eight busy cores, 200 ps toggle steps) summed 159.4 minutes of tool run time and took 23 minutes of wall time. Its largest benches were toggle_mc (57.7 minutes, 80 runs), strike (33.3 minutes, 116 runs), the model bench (25.1 minutes, which stops on the comparing heads), idle (9.9) and system (7.6). The toggle benches then moved to 1 ns steps, which read each head's SN and SP excursion within 2 % of 200 ps steps (two samples at ff) and cut toggle_mc's runs from about 43 s to about 25 s. Each bench's `minutes` is at least three times its longest run in that whole run; the powerup runs at tt and ss were cut at their 1 minute there and have 6.
