@@ -355,7 +355,7 @@ D4 is kept: the sensor drew 0.505 uA at tt with the replica of two in the sign-o
 
 Under reset VBN carries the replica, the reference and the six sense gates behind their refresh switches, about 0.54 pF at ss judged from its 7.9 mV/us rise after the 1 us ramp. The ten-stack's 4.3 nA took VBN to its level in 59 us. Meanwhile the keeper diode, fed by a reference that was still off, lifted VKN to 1.02 V against its 0.87 V level, so the keepers were weak through most of the hold and VKN settled last.
 
-The tail now kicks VBN from the rail at power-up. The fast ramp lifts START through XCS, XSF follows START with VBN, and XSD, one sense unit on VBN, pulls START down as VBN nears its level. START then rests at VSS with XSF's gate below its source, so the armed sensor draws nothing through them. A 1 ms ramp lifts START by only tens of picoamperes of displacement current, and the bias settles within that ramp as before.
+The tail now kicks VBN from the rail at power-up. The fast ramp lifts START through XCS, XSF follows START with VBN, and XSD, one sense unit on VBN, pulls START down as VBN nears its level. START then rests at VSS with XSF's gate below its source, so the armed sensor draws nothing through them. On a 1 ms ramp XCS passes only tens of picoamperes, so START follows the supply only while VBN is still low, and every bias settles within that ramp as before.
 
 Figures at ss after the 1 us ramp, reset held. S1 and S4 are probe decks of the held ramp on the extracted netlist that `signoff sim` writes, run outside the repository's commands; the others are `signoff sim signoff/ringwell.toml powerup --corner ss -j 2`.
 
