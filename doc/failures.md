@@ -161,7 +161,6 @@ Fix: none kept. The heads keep 4 x 4 um, and the attempt is recorded with its fi
 
 ## Still open
 - The n-well side of the comparing heads misses 2 ns at tt and ss once drawn (doc/sizing.md).
-- The p-well bias and VKN settle in about 69 us at ss against the 60 us reset hold.
 
 ## Model read the well 36 % fast at ss
 The first model forced the well with a source to take its capacitance and tie current, and drove that RC with the strike. At ss, 50 fC in range 0 on the p-well gave 0.65 ns against 1.09 ns on the strike bench, with a well peak of 0.83 V against 0.57 V. The strike source takes its charge from the struck drain as well. With the drain added, the model shows it running 0.7 V below ground at ss, where the inverter that drives it is weakest, until its junction to the well opens and returns charge. The strike bench's drain itself was not probed.
@@ -257,3 +256,8 @@ Fix: each n-well keeper is one 0.42/1 unit against a reference diode of three un
 
 ## A feedback pfet on SP slowed the n-well head
 A 0.42/0.15 pfet from VDD onto SP, gated by SPB, was tried to make the n-well head regenerate once SPB fell. Its drain and the longer SP strap added about 0.6 fF to SP, and the n-well strike at ss went from 4.02 ns to 4.41 ns. It was not kept.
+
+## The p-well bias took 68 us to settle at ss
+Under reset VBN carries the replica, the reference and the six sense gates behind their refresh switches, about 0.54 pF at ss, and the ten-stack's 4.3 nA took 59 us to bring it to its level after the 1 us ramp. VKN, fed by a reference that was still off, rose to 1.02 V against its 0.87 V level and settled last, at 68.3 us, against the 60 us reset hold. A 6 x 6 um capacitor on VKN gave 73.9 us (a powerup run on the working tree ahead of commit 3073132), and the 3 x 3 um one kept there 68.6 us (CI run of commit 3073132).
+
+Fix: a start-up kick on VBN (doc/sizing.md, P-well bias start-up). VBN settles in 0.93 us and VKN in 3.9 us at ss, and the row is set by VCP at 34.8 us (`signoff sim signoff/ringwell.toml powerup --corner ss`, commit 46a4ce1).
