@@ -50,7 +50,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R8
      - CI time rested on unmeasured run times.
      - Erodes margin
-     - Each bench's time is measured at ss and ff and written as its ``minutes``. The planted circuit faults aim at short rows (the typical-corner system row and the keeper bench), and the logic fault at the controller's RTL bench. The model bench took 3.7 minutes for its two polarities side by side at tt (`signoff sim signoff/ringwell.toml model --corner tt -j 2`).
+     - Each bench's time is measured at ss and ff and written as its ``minutes``. The planted circuit faults aim at short rows (the typical-corner system row and the keeper bench), and the logic fault at the controller's RTL bench. The model bench took 3.7 minutes for its two polarities side by side at tt (``signoff sim signoff/ringwell.toml model --corner tt -j 2``).
      - CI log
    * - A1
      - Built as planned, the gate-on-well head moved HEADN by 30 mV for 20 fC at tt and never flagged.
@@ -145,22 +145,22 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - K5
      - With the n-well heads idling on their drain-induced leakage the sensor stayed over 0.5 uA at tt.
      - Blocks a row
-     - Each n-well sense drain and its reference copies sit behind a cascode whose gate VCP the tail sets from two lvt diodes below VDD. The n-well replica was later cut to two sense devices to buy current at ss (K7), which spends most of the margin this gave.
+     - Each n-well sense drain and its reference copies sit behind a cascode whose gate VCP the tail sets from two lvt diodes below VDD. The n-well replica, cut to two sense devices for a while to buy current at ss (K7), is three again, and the sensor draws 0.429 uA at tt (``signoff sim signoff/ringwell.toml quiescent``, commit c1f1c04).
      - ``sensor_current``
    * - K6
      - A per-head keeper window of 4 to 10 could not absorb one pair's mismatch.
      - Blocks a row
-     - No upper bound but the range 1 window. Each keeper is one unit of its side's reference diode (lvt 0.42/0.5 on the p-well side, two nfet 0.42/1 units on the n-well side), and the keeper bench reads each head's keeper at its inverter's trip over its idle sense current at every corner, against at least 8.
+     - No upper bound but the range 1 window. Each keeper is one unit of its side's reference diode (lvt 0.42/0.5 on the p-well side, nfet 0.42/1 on the n-well side against a diode of three units, nine times by ratio, because at ff the idle n-well sense device is near threshold and a keeper of twelve left the struck head no gain), and the keeper bench reads each head's keeper at its inverter's trip over its idle sense current at every corner, against at least 8: 9.13 (p-well heads, ss) and 8.55 (n-well heads, ff) on commit 0cf38d8.
      - ``keeper_ratio_n``, ``keeper_ratio_p`` (own rows, at least 8), ``mc_false_flags``, ``idle_mc``, fault ``keeper_half``
    * - K7
      - The drafted budget put the n-well flag at 1.8 ns to 2.0 ns at ss, since SP must swing about 0.7 V on about 5 fF.
      - Erodes margin
-     - The budget table in doc/sizing.md gives each stage measured at ss. On the schematic with the lumped loads the n-well flag is 2.09 ns at ss; drawn, the strike's pull on the cascoded sense drain and the larger gate wiring make it slower. The attempts and the analysis that bounds it are in doc/sizing.md, and the rows stay in signoff/pending.
+     - The budget table in doc/sizing.md gives each stage measured at ss. On the schematic with the lumped loads the n-well flag is 2.09 ns at ss; drawn, it is 3.25 ns on chain 1 and 3.50 ns on chain 6 once the sense drain is strapped beside its cascode and the keeper is nine times the idle current (``signoff sim signoff/ringwell.toml strike --samples 0``, commit c1f1c04). Even SP rested on an ideal source near its trip left 2.46 ns, since SPB to FLAG takes 1.1 ns at ss. The attempts and the analysis that bounds it are in doc/sizing.md, and the rows stay in signoff/pending.
      - strike bench ``sn_ns`` and ``det_ns``, ``r0_nwell_20f``, doc/sizing.md
    * - K8
      - A keeper bias decoupled to the wrong rail starts with every keeper off at power-up.
      - Erodes margin
-     - VKN is decoupled to VSS and VKP to VDD, so both keepers start strong. The powerup bench reads the settling of VBN, VBP, VKN, VKP and VCP.
+     - VKN is decoupled to VSS and VKP to VDD, so both keepers start strong, and a start-up kick charges VBN from the rail on a fast ramp, so VKN now rises to its level from below at ss. The powerup bench reads the settling of VBN, VBP, VKN, VKP and VCP: 34.8 us at ss, set by VCP (``signoff sim signoff/ringwell.toml powerup --corner ss``, commit 46a4ce1).
      - ``bias_settle``, ``powerup_release``
    * - K9
      - Toggling moved the old shared line 19 mV to 82 mV, as much as it could move a 4 fF node.
