@@ -55,8 +55,9 @@ XKD7 KD7 VKN KD6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.121
 XKD8 VKN VKN KD7 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * VKN starts at VSS on its capacitor, so every keeper starts strong at power-up.
-* 3x3 MIM, 18 fF against about 1 fF of the six keepers' overlap to SN; 6x6 settled 5 us later at ss before the start-up
-XCK VKN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* 6x6 MIM, 72 fF: the release lifted VKN 82 mV over about 2 fF of drawn wiring to ARM with 3x3,
+* which left the keepers a seventh of their current and SN 111 mV below VDD at ff
+XCK VKN VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * INV1, HEAD TO DET
 * DET is the latch node itself, since the output gate sits beside the tail

@@ -261,3 +261,8 @@ A 0.42/0.15 pfet from VDD onto SP, gated by SPB, was tried to make the n-well he
 Under reset VBN carries the replica, the reference and the six sense gates behind their refresh switches, about 0.54 pF at ss, and the ten-stack's 4.3 nA took 59 us to bring it to its level after the 1 us ramp. VKN, fed by a reference that was still off, rose to 1.02 V against its 0.87 V level and settled last, at 68.3 us, against the 60 us reset hold. A 6 x 6 um capacitor on VKN gave 73.9 us (a powerup run on the working tree ahead of commit 3073132), and the 3 x 3 um one kept there 68.6 us (CI run of commit 3073132).
 
 Fix: a start-up kick on VBN (doc/sizing.md, P-well bias start-up). VBN settles in 0.93 us and VKN in 3.9 us at ss, and the row is set by VCP at 34.8 us (`signoff sim signoff/ringwell.toml powerup --corner ss`, commit 46a4ce1).
+
+## The release lifted VKN and weakened every p-well keeper
+With the arming lines switching in 0.3 ns, ARM's rise lifted VKN by 82 mV over 2.1 fF of drawn route against about 67 fF on VKN, and VKN took microseconds to return. Every p-well keeper then kept about a seventh of its current, VBN also fell 17 mV, and at ff the weakest head's SN sank 111 mV below VDD while armed, against the 99 mV of sn_excursion (4 of 80 samples over on commit 9eb7f57; probe of sample 29 on commit 2e602c3).
+
+Fix: XCK is 6 x 6 um, and the worst SN moves 73.0 mV (doc/sizing.md, SN excursion at ff). A second keeper unit also met the row but doubled every keeper.

@@ -407,6 +407,31 @@ The rows that trade against the bias, each from `signoff sim` of the bench named
 
 With the three devices added to the extracted netlist of 2e602c3 (probes outside the repository's commands), chain 6 moved by 0.003 ns, five mismatch samples of chain 1 by at most 0.016 ns and the supply current by 0.05 nA. The rest of those differences comes from the redrawn route: the tail row is 0.4 um taller, and ARMB's route no longer passes PB5 (0.40 fF of coupling before, 0.003 fF now). The 0.40 fF put back took chain 6 to 1.99 ns again. FLAG's 1.1 mV higher peak on the fast ramp at ss comes with the kick itself (same probe), and its path was not isolated. The mismatch set of the strike bench is drawn again once the netlist holds three more devices, so mc_missed_20f's p-well samples are not comparable one by one: 2 of 40 were over 2 ns on 2e602c3 (worst 2.23 ns) and 6 of 40 on 46a4ce1 (worst 2.29 ns).
 
+### SN excursion at ff
+
+sn_excursion is each SN's whole move while armed, at ff over the 40 mismatch samples of toggle_mc in each range. On commit 2e602c3, whose arming lines switch in about 0.3 ns, the worst head moved 135.5 mV in range 0 and 134.9 mV in range 1, both in sample 29, and on commit 9eb7f57 111.4 mV in range 0 (sample 30, 4 of 80 over 99 mV). No sample flagged.
+
+A copy of sample 29's run deck (range 1, commit 2e602c3) that saves every head's nodes shows where the move comes from. The worst head is XHN3.
+
+- At release the channel charge of XMR lifts SN 34 mV above VDD, and 22 mV of that is left when the window opens at 12 ns.
+- ARM's rise lifts VKN by 82 mV (1.791 V to 1.873 V). The extraction has 2.1 fF of route between ARM and VKN, against about 67 fF of wiring and capacitor on VKN. The reference diode carries only IB/6, so VKN takes microseconds to come back, and in weak inversion every keeper keeps only about a seventh of its current for the whole run.
+- VBN falls 17 mV at release and recovers over hundreds of nanoseconds. Each sense gate keeps the level its switch left, 21 mV above VBN, so the idle sense current rises about 1.7 times.
+- With its keeper weakened and its sense device stronger, the weakest pair's SN sinks to 1.869 V at 100 ns, 111 mV below VDD.
+- The toggling itself moves SN by 2 mV peak to peak (PB 15 mV, sense gate 13 mV).
+
+On copies of that extracted netlist, taking out the ARM to VKN route capacitor left 58.6 mV on the worst head, and a second keeper unit on each SN left 41.2 mV. These decks must run with sign-off's start-up file (`set ngbehavior=hsa`, `set skywaterpdk`), since without it ngspice draws other mismatch values and sample 29 read 95.9 mV.
+
+| Attempt | Change | sn_excursion, range 0 / range 1 | Run |
+|---|---|---|---|
+| S1 | none | 135.5 / 134.9 mV (sample 29) | commit 2e602c3 |
+| S2 | XMK two fingers of the diode unit (lvt 0.84/0.5, nf 2) | 48.2 / 48.4 mV (sample 9) | commit 0e4980c of a side branch |
+| S3 | S2 with MS in two 1 um fingers, to halve its drain junction on SN | not run | working tree of 2e602c3 with S2 |
+| S4, kept | XCK 6 x 6 um in place of 3 x 3 um, so the ARM edge moves VKN about a third as much | 73.0 mV worst (range 1, sample 34) | working tree of commit b0d898a with S4 applied |
+
+Each figure is `signoff sim signoff/ringwell.toml toggle_mc --corner ff` after `make layout`. S3 was dropped after the keeper bench: the 1 um fingers idle at 9.2 nA at tt against 14.6 nA for the 2 um device, which no longer matches its reference copies in the tail, and 20 fC on chain 6 took 2.59 ns at ss.
+
+S2 doubles every keeper (keeper_ratio_n 19.6 to 24.4), which costs about 0.02 ns of 20 fC detection at ss in the bench and 0.06 ns with 3 ps steps, and leaves the planted keeper_half fault (one unit) with a ratio of about 10, which keeper_ratio_n would not catch. S4 takes the cause instead and leaves the keeper at one unit. With S4, mc_false_flags is 0 of 80, keeper_ratio_n reads 10.67, 9.13 and 11.25 at tt, ss and ff, idle_mc 0 of 40 at tt, bias_settle 31.6 us at ss, and chain 6 flags 20 fC in 1.85 ns at ss (`signoff sim` of the toggle_mc, keeper, idle, powerup and strike benches on the same tree). The strike bench's mismatch set is drawn again whenever the netlist changes, so its p-well samples are not comparable one by one: 4 of 40 exceed 2 ns at ss with S4 (worst 2.16 ns), 2 of 40 without (worst 2.12 ns).
+
 ## CI time
 
 ngspice spent most of each short run expanding the kit's device subcircuits, and the strike bench stepped at 20 ps through its whole 32 ns. With `set skywaterpdk`, breakpoints over the strike and 1 ns steps in the toggle benches, the whole sign-off run of commit 0deb81c (both configurations, faults included, eight busy cores, 200 ps toggle steps) summed 159.4 minutes of tool run time and took 23 minutes of wall time. Its largest benches were toggle_mc (57.7 minutes, 80 runs), strike (33.3 minutes, 116 runs), the model bench (25.1 minutes, which stops on the comparing heads), idle (9.9) and system (7.6). The toggle benches then moved to 1 ns steps, which read each head's SN and SP excursion within 2 % of 200 ps steps (two samples at ff) and cut toggle_mc's runs from about 43 s to about 25 s. Each bench's `minutes` is at least three times its longest run in that whole run; the powerup runs at tt and ss were cut at their 1 minute there and have 6.
