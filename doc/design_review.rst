@@ -125,7 +125,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - K1
      - One struck sense device had to move the shared HEAD, about 15 fF of route plus six drains, by 0.3 V to 0.45 V from a few nanoamperes of idle current. The extracted core flagged 20 fC in 3.88 ns (p-well) and 4.82 ns (n-well) at ss, and the n-well side not at all at ff.
      - Blocks rows
-     - Each head compares its sense current with its own keeper on SN or SP, of about 2 fF of wiring once drawn, and a rail-powered driver pulls the shared line, whose capacitance now costs tenths of a nanosecond. The tails are plain latches. The p-well side meets 2 ns on the extracted sensor; the n-well side does not (K7), and its rows stay in signoff/pending.
+     - Each head compares its sense current with its own keeper on SN or SP, of about 2 fF of wiring once drawn, and a rail-powered driver pulls the shared line, whose capacitance now costs tenths of a nanosecond. The tails are plain latches. The p-well side meets 2 ns on the extracted sensor at every corner (1.85 ns at ss), though 4 of its 40 mismatch samples at ss do not; the n-well side does not (K7, 3.51 ns at ss), and its rows stay in signoff/pending (``.ci/run`` on a clean clone of commit f3309ec).
      - every detection row on the extracted sensor, ``r0_line_100f`` (own row, 100 fF more on each shared line at ss), strike bench ``sn_ns``
    * - K2
      - ``.ci/run`` took 38 minutes on eight cores and failed: the model and logic commands timed out at 8 minutes inside the whole run, and the spec group alone added to about 229 CPU minutes.

@@ -15,36 +15,37 @@ The design derives from the paper on the modular bulk built-in current sensor (m
 
 ## Results
 
-Figures from the whole `.ci/run` on a clean clone of commit e534cdf on 23 December 2026 with an empty HOME, which ran `make test` (233 tests, the layout, and both sign-off runs) and ended with both runs in SIGNOFF OPEN. It took 20 minutes of wall time on eight cores, and the tool runs of both sign-off runs, faults included, summed 125.1 minutes (123.4 and 1.7), as `.ci/run` prints at its end. Every cell of both configurations is drawn, so every row runs on the extracted core, inputs and output stage; only the monitored load and the bench drivers are schematic. Every unmet row stands in signoff/pending with its reason.
+Figures from the whole `.ci/run` on a clean clone of commit f3309ec on 23 December 2026 with an empty HOME, which ran `make test` (233 tests, the layout, and both sign-off runs) and ended with both runs in SIGNOFF OPEN. It took 9 minutes of wall time on eight cores, and the tool runs of both sign-off runs, faults included, summed 56.6 minutes (55.7 and 1.0), as `.ci/run` prints at its end. Every cell of both configurations is drawn, so every row runs on the extracted core, inputs and output stage; only the monitored load and the bench drivers are schematic. Every unmet row stands in signoff/pending with its reason.
 
 | Row | Limit | Worst, extracted | Where | Status |
 |---|---|---|---|---|
-| r0_pwell_20f | at most 2 ns | 1.93 ns | ss, chain 6 | met |
-| r0_nwell_20f | at most 2 ns | no flag in 20 ns | ff | unmet (about 4 ns at tt and ss) |
-| r1_pwell_50f, r1_nwell_50f | at most 2 ns | 1.27 ns, 1.50 ns | ss | met |
+| r0_pwell_20f | at most 2 ns | 1.85 ns | ss, chain 6 | met |
+| r0_nwell_20f | at most 2 ns | 3.51 ns | ss, chain 6 | unmet (3.03 ns at tt, 1.67 ns at ff) |
+| r1_pwell_50f, r1_nwell_50f | at most 2 ns | 1.23 ns, 1.39 ns | ss | met |
 | r1_pwell_10f, r1_nwell_10f | 0 flags | 0 | all | met |
 | toggle_quiet | 0 false flags | 0 | ff | met |
-| mc_missed_20f, 40 samples a polarity | at most 2 ns each | 4.84 ns | ss, n-well | unmet (p-well samples met) |
+| mc_missed_20f, 40 samples a polarity | at most 2 ns each | 4.11 ns | ss, n-well | unmet (every n-well sample, and 4 of 40 p-well samples up to 2.16 ns) |
 | mc_false_flags, 40 samples a range | 0 | 0 | ff | met |
 | bulk_offset | at most 5 mV | 0.0052 mV | ff | met |
-| sensor_current | at most 0.5 uA | 0.420 uA | tt | met |
-| reset_clear, reset_rearm | 5 ns, 2 ns | whole window | n-well, and p-well at ss | unmet (p-well 1.41 ns and 1.09 ns at tt and ff) |
-| powerup_low | at most 0.1 V | 0.073 V | ss | met |
-| function_typical, function_corners | 0 errors | 2 at tt, 5 at ss | | unmet (0 at ff) |
+| sensor_current | at most 0.5 uA | 0.430 uA | tt | met |
+| reset_clear | at most 5 ns | 1.52 ns | ss | met |
+| reset_rearm | at most 2 ns | 2.98 ns | ss, n-well | unmet (p-well 1.65 ns at ss) |
+| powerup_low | at most 0.1 V | 0.075 V | ss | met |
+| function_typical, function_corners | 0 errors | 0 | all | met |
 | model_agreement | at most 20 % | no value | | unmet: the model bench stops on the comparing heads |
 | logic_bench, logic_reset | 0 | 0 | RTL | met |
 | flow_setup, flow_hold, flow_violations | at least 0, at least 0, 0 | 0.540 ns, 0.133 ns, 0 | slow and fast corners | met |
-| core_r0_20f (drawn core alone) | at most 2 ns | no flag (n-well) | ff | unmet (p-well met) |
-| r0_pwell_20f_typical (project row) | at most 2 ns | 1.31 ns | tt | met |
-| r0_line_100f, 100 fF more on each shared line (project row) | at most 2 ns | 4.98 ns (n-well) | ss | unmet (p-well 1.96 ns) |
-| powerup_release (project row) | at most 0.1 V | 0.00007 V | ff | met |
+| core_r0_20f (drawn core alone) | at most 2 ns | 3.27 ns (n-well) | ss | unmet (p-well 1.71 ns) |
+| r0_pwell_20f_typical (project row) | at most 2 ns | 1.23 ns | tt | met |
+| r0_line_100f, 100 fF more on each shared line (project row) | at most 2 ns | 4.06 ns (n-well) | ss | unmet (p-well 2.10 ns) |
+| powerup_release (project row) | at most 0.1 V | 0.00045 V | ff | met |
 | idle_mc, 40 samples (project row) | 0 false flags | 0 | tt | met |
-| sn_excursion, sp_excursion, 80 samples (project rows) | 99 mV, 54 mV | 108.3 mV, 18.6 mV | ff | SN unmet in 4 of 80 samples, SP met |
-| bias_settle (project row) | at most 60 us | 68.6 us (VKN) | ss | unmet |
+| sn_excursion, sp_excursion, 80 samples (project rows) | 99 mV, 54 mV | 73.0 mV, 18.1 mV | ff | met |
+| bias_settle (project row) | at most 60 us | 31.6 us | ss | met |
 | bias_loop_margin (project row) | at least 45 deg | 46.6 deg | ss | met |
-| keeper_ratio_n, keeper_ratio_p, per head (project rows) | at least 8 | 9.13, 11.05 | ss, ff | met (schematic heads and tails in the keeper bench) |
+| keeper_ratio_n, keeper_ratio_p, per head (project rows) | at least 8 | 9.13, 8.55 | ss, ff | met (schematic heads and tails in the keeper bench) |
 
-ringwell_core, ringwell_inputs and ringwell_outbuf pass KLayout and Magic DRC with no errors and match LVS, and both layout-side faults are caught by LVS. The keeper fault is caught by keeper_ratio_n and the controller fault by logic_bench; the sense-gate slip is missed in signoff/ringwell.toml (signoff/pending). doc/sizing.md gives each stage's delay at ss against the budget and every attempt, doc/failures.md the failures met, and doc/design_review.rst the review cases K1 to K10 with the rows that cover them. The n-well side is the open work: drawn, its struck sense device behind the cascode flags 20 fC in about 4 ns.
+ringwell_core, ringwell_inputs and ringwell_outbuf pass KLayout and Magic DRC with no errors and match LVS, and both layout-side faults are caught by LVS. The keeper fault is caught by keeper_ratio_n and the controller fault by logic_bench; the sense-gate slip is missed in signoff/ringwell.toml (signoff/pending). doc/sizing.md gives each stage's delay at ss against the budget and every attempt, doc/failures.md the failures met, and doc/design_review.rst the review cases K1 to K10 with the rows that cover them. The n-well side is the open work: drawn, its struck sense device charges SP through 0.8 V at about 1.9 uA at ss, and 20 fC flags in 3.3 ns to 3.5 ns there.
 
 ## Model and detection map
 
