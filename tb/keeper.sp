@@ -1,9 +1,5 @@
 * ringwell keeper bench
 .param gaten=0 gatep=0 forcedn=0 forcedp=0
-.include spice/ringwell_head_n.sp
-.include spice/ringwell_head_p.sp
-.include spice/ringwell_tail_n.sp
-.include spice/ringwell_tail_p.sp
 .include tb/drivers.sp
 
 * SUPPLY
@@ -16,30 +12,16 @@ XBARMB 0 armb vdd 0 ringwell_tb_buf
 XBRNGI 0 rngi vdd 0 ringwell_tb_buf
 XBRNGB vdd rngb vdd 0 ringwell_tb_buf
 
-* P-WELL SIDE
-* Six heads on their tail, so VBN and VKN carry their real load. Head 0's compared node is forced
-* by VSN. BGN holds its sense gate at VBN, where each reset leaves it (in an operating point it
-* would drift to where junction leakage leaves it), or at VSS to leave the keeper alone on SN.
-XTN headn arm det vbn vkn vdd 0 ringwell_tail_n
-XHN0 pb0 headn rngi vbn vkn arm armb vdd 0 ringwell_head_n
-XHN1 pb1 headn rngi vbn vkn arm armb vdd 0 ringwell_head_n
-XHN2 pb2 headn rngi vbn vkn arm armb vdd 0 ringwell_head_n
-XHN3 pb3 headn rngi vbn vkn arm armb vdd 0 ringwell_head_n
-XHN4 pb4 headn rngi vbn vkn arm armb vdd 0 ringwell_head_n
-XHN5 pb5 headn rngi vbn vkn arm armb vdd 0 ringwell_head_n
-VSN xhn0.sn 0 {forcedn}
-BGN xhn0.gate 0 V = (1 - gaten) * v(vbn)
-
-* N-WELL SIDE
-XTP headp armb detb vbp vkp vcp vdd 0 ringwell_tail_p
-XHP0 nb0 headp rngb vbp vkp vcp arm armb vdd 0 ringwell_head_p
-XHP1 nb1 headp rngb vbp vkp vcp arm armb vdd 0 ringwell_head_p
-XHP2 nb2 headp rngb vbp vkp vcp arm armb vdd 0 ringwell_head_p
-XHP3 nb3 headp rngb vbp vkp vcp arm armb vdd 0 ringwell_head_p
-XHP4 nb4 headp rngb vbp vkp vcp arm armb vdd 0 ringwell_head_p
-XHP5 nb5 headp rngb vbp vkp vcp arm armb vdd 0 ringwell_head_p
-VSP xhp0.sp 0 {forcedp}
-BGP xhp0.gate 0 V = v(vdd) - (1 - gatep) * (v(vdd) - v(vbp))
+* CORE
+* The drawn core with its six heads a side on their tails, so VBN, VBP, VKN and VKP carry their
+* real load. Head 0's compared nodes are forced by VSN and VSP. BGN and BGP hold its sense gates
+* at their bias, where each reset leaves them (in an operating point they would drift to where
+* junction leakage leaves them), or off to leave each keeper alone on its node.
+XCORE pb0 pb1 pb2 pb3 pb4 pb5 nb0 nb1 nb2 nb3 nb4 nb5 arm armb rngi rngb det detb vdd 0 ringwell_core
+VSN xcore.xhn0.sn 0 {forcedn}
+BGN xcore.xhn0.gate 0 V = (1 - gaten) * v(xcore.vbn)
+VSP xcore.xhp0.sp 0 {forcedp}
+BGP xcore.xhp0.gate 0 V = v(vdd) - (1 - gatep) * (v(vdd) - v(xcore.vbp))
 
 .control
 set num_threads=1
@@ -54,20 +36,20 @@ set top = "$&supply"
 dc vsn 0 $top 10m
 let halfway = $top / 2
 set half = "$&halfway"
-let low_n = v(xhn0.snb) gt $half
+let low_n = v(xcore.xhn0.snb) gt $half
 if low_n[0] = 0
   echo "keeper: SNB is low with SN at VSS"
   set valid = 0
 end
-let trip_n_v = vecmax(v(xhn0.sn) * low_n)
+let trip_n_v = vecmax(v(xcore.xhn0.sn) * low_n)
 set trip_n = "$&trip_n_v"
 dc vsp 0 $top 10m
-let low_p = v(xhp0.spb) lt $half
+let low_p = v(xcore.xhp0.spb) lt $half
 if low_p[length(low_p) - 1] = 0
   echo "keeper: SPB is high with SP at VDD"
   set valid = 0
 end
-let trip_p_v = vecmin(v(xhp0.sp) + 10 * (1 - low_p))
+let trip_p_v = vecmin(v(xcore.xhp0.sp) + 10 * (1 - low_p))
 set trip_p = "$&trip_p_v"
 
 * IDLE SENSE CURRENT

@@ -43,7 +43,7 @@ Figures from the whole `.ci/run` on a clean clone of commit f3309ec on 23 Decemb
 | sn_excursion, sp_excursion, 80 samples (project rows) | 99 mV, 54 mV | 73.0 mV, 18.1 mV | ff | met |
 | bias_settle (project row) | at most 60 us | 31.6 us | ss | met |
 | bias_loop_margin (project row) | at least 45 deg | 46.6 deg | ss | met |
-| keeper_ratio_n, keeper_ratio_p, per head (project rows) | at least 8 | 9.13, 8.55 | ss, ff | met (schematic heads and tails in the keeper bench) |
+| keeper_ratio_n, keeper_ratio_p, per head (project rows) | at least 8 | 8.90, 8.50 | ss, ff | met |
 
 ringwell_core, ringwell_inputs and ringwell_outbuf pass KLayout and Magic DRC with no errors and match LVS, and both layout-side faults are caught by LVS. The keeper fault is caught by keeper_ratio_n and the controller fault by logic_bench; the sense-gate slip is missed in signoff/ringwell.toml (signoff/pending). doc/sizing.md gives each stage's delay at ss against the budget and every attempt, doc/failures.md the failures met, and doc/design_review.rst the review cases K1 to K10 with the rows that cover them. The n-well side is the open work: drawn, its struck sense device charges SP through 0.8 V at about 1.9 uA at ss, and 20 fC flags in 3.3 ns to 3.5 ns there.
 
