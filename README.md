@@ -15,7 +15,7 @@ The design derives from the paper on the modular bulk built-in current sensor (m
 
 ## Results
 
-Figures from the whole `.ci/run` on a clean clone of commit f3309ec on 23 December 2026 with an empty HOME, which ran `make test` (233 tests, the layout, and both sign-off runs) and ended with both runs in SIGNOFF OPEN. It took 9 minutes of wall time on eight cores, and the tool runs of both sign-off runs, faults included, summed 56.6 minutes (55.7 and 1.0), as `.ci/run` prints at its end. Every cell of both configurations is drawn, so every row runs on the extracted core, inputs and output stage; only the monitored load and the bench drivers are schematic. Every unmet row stands in signoff/pending with its reason.
+Figures from the whole `.ci/run` on a clean clone of commit aaf4751 on 23 December 2026 with an empty HOME, which ran `make test` (233 tests, the layout, and both sign-off runs) and ended with both runs in SIGNOFF OPEN. It took 9 minutes of wall time on eight cores, and the tool runs of both sign-off runs, faults included, summed 55.0 minutes (54.1 and 0.8), as `.ci/run` prints at its end. The keeper rows come from this run; every other figure is the same to the digit as in the CI run of commit f3309ec, which the pending reasons name. Every cell of both configurations is drawn, so every row runs on the extracted core, inputs and output stage; only the monitored load and the bench drivers are schematic. Every unmet row stands in signoff/pending with its reason.
 
 | Row | Limit | Worst, extracted | Where | Status |
 |---|---|---|---|---|
