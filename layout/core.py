@@ -966,6 +966,10 @@ def gate_cell(name, devices, ports):
     top_shapes, top_terminals = gate_row(p_row, y_top)
     shapes += top_shapes
 
+    def spines(net):
+        """x of each spine a net takes: its gate columns, else its slot."""
+        return gates.get(net, [slots[net]] if net in slots else [])
+
     # GATE STRAPS
     straps = {}
     for net, columns in gates.items():
@@ -989,8 +993,7 @@ def gate_cell(name, devices, ports):
             y_track = base + step * index if net != supply else rail
             half = (RAIL if net == supply else TRACK) // 2
             xs = [t.x for t in leaving if t.net == net]
-            spines = gates.get(net, [slots[net]] if net in slots else [])
-            xs += spines if net != supply else []
+            xs += spines(net) if net != supply else []
             x0, x1 = (0, right) if net == supply else (min(xs) - 165, max(xs) + 165)
             shapes.append(("met2", x0, y_track - half, x1, y_track + half))
             tracks[side, net] = (x0, y_track - half, x1, y_track + half)
@@ -1004,14 +1007,14 @@ def gate_cell(name, devices, ports):
     # A net that is the gate of more than one column has a spine at each of them
     for net in sorted(set(plan["top"]) | set(plan["bottom"])):
         tracked = [(tracks[side, net][1] + tracks[side, net][3]) // 2 for side in ("top", "bottom") if (side, net) in tracks]
-        for x_spine in gates.get(net, [slots[net]] if net in slots else [None]):
-            points = tracked + ([y_middle] if net in gates else [])
+        points = tracked + ([y_middle] if net in gates else [])
+        if len(points) >= 2 and not spines(net):
+            raise ValueError(f"{name}: {net} needs a spine and has no gate column or slot")
+        for x_spine in spines(net):
             if net in gates:
                 shapes += via_stack(x_spine, y_middle, 1, 3)
             if len(points) < 2:
                 continue
-            if x_spine is None:
-                raise ValueError(f"{name}: {net} needs a spine and has no gate column or slot")
             shapes.append(("met3", x_spine - 150, min(points), x_spine + 150, max(points)))
             shapes += [shape for y in points if y != y_middle for shape in via_stack(x_spine, y, 2, 3)]
 
