@@ -31,8 +31,8 @@ XP2 A2 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5
 XN2 A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * ARM AND ARMB DRIVERS
-* 8/0.15 in four fingers: raises 190 fF in about 0.3 ns at ss, so the heads are armed within the
-* 2 ns reset pulse's release
+* 8/0.15 in four fingers: ARM rises 10 % to 90 % in 0.8 ns at ss against ARMB's fall, so the heads
+* are armed well inside the 3 ns from release to the rearm bench's strike
 XPM ARM A1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 * 4/0.15 in two fingers: ARM falls as fast as it rises, which clears FLAG and starts the reset
 XNM ARM A1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16

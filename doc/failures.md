@@ -242,7 +242,7 @@ DET and DETB are ports of ringwell_core, so their nodes are xdut.det and xdut.de
 ## Arming lines took 15 ns to switch at ss
 The drawn ARM and ARMB carry about 190 fF and 155 fF, 41 fF of it between the two lines, and the inputs drove ARM from two 1.68 um pfets in series and ARMB from a 0.84/0.42 inverter. At ss ARM took about 15 ns to rise after RST fell, ARMB first rose to 1.57 V on the coupling and fell only 9 ns later, and a 2 ns reset pulse took ARM no lower than 0.56 V, so no head or tail was reset. This is why the rearm bench's p-well strike at ss printed its whole window. The slow release also left the p-well sense gates about 8 mV above their bias at the strike (probe of the strike bench, extracted core, commit 48c8ab5).
 
-Fix: A0 = EN and not RST from a small gate, a predriver, and an 8/4 um inverter each for ARM and ARMB. The rearm bench at ss now clears FLAG in 1.52 ns and flags the p-well strike 1.71 ns after it (`signoff sim signoff/ringwell.toml rearm --corner ss`, commit 2e602c3). The far p-well head's 20 fC flag at ss went from 1.93 ns to 2.00 ns, because its gate now starts at its bias; the p-well INV1 pull-up of lvt 3/0.35 brought it to 1.92 ns.
+Fix: A0 = EN and not RST from a small gate, a predriver, and an 8/4 um inverter each for ARM and ARMB. The rearm bench at ss now clears FLAG in 1.52 ns and flags the p-well strike 1.71 ns after it (`signoff sim signoff/ringwell.toml rearm --corner ss`, commit 2e602c3). The far p-well head's 20 fC flag at ss went from 1.93 ns to 2.00 ns. With the slow release its sense gate had started about 4 mV above its bias (8 mV on chain 1), and ARMB's route also moved off PB5 in a later drawing, so the share of each was not isolated; the p-well INV1 pull-up of lvt 3/0.35 brought it to 1.92 ns.
 
 ## The n-well sense drain was routed on the channels
 Only a head's gate, SN, SNB, SP and SPB were joined inside the head, so each n-well sense drain went down to a metal-2 channel track and back up to its cascode, 4.9 fF of wiring, 2.6 fF of it to VDD. The drain must rise about 0.3 V before the cascode passes the strike's current, and at ss this took about 0.7 ns before SP moved.
@@ -263,6 +263,6 @@ Under reset VBN carries the replica, the reference and the six sense gates behin
 Fix: a start-up kick on VBN (doc/sizing.md, P-well bias start-up). VBN settles in 0.93 us and VKN in 3.9 us at ss, and the row is set by VCP at 34.8 us (`signoff sim signoff/ringwell.toml powerup --corner ss`, commit 46a4ce1).
 
 ## The release lifted VKN and weakened every p-well keeper
-With the arming lines switching in 0.3 ns, ARM's rise lifted VKN by 82 mV over 2.1 fF of drawn route against about 67 fF on VKN, and VKN took microseconds to return. Every p-well keeper then kept about a seventh of its current, VBN also fell 17 mV, and at ff the weakest head's SN sank 111 mV below VDD while armed, against the 99 mV of sn_excursion (4 of 80 samples over on commit 9eb7f57; probe of sample 29 on commit 2e602c3).
+With the arming lines switching within 1 ns (ARM rises 10 % to 90 % in 0.8 ns and ARMB falls in 0.27 ns at ss, strike bench of the extracted core, commit d38ba7c), ARM's rise lifted VKN by 82 mV over 2.1 fF of drawn route against about 67 fF on VKN, and VKN took microseconds to return. Every p-well keeper then kept about a seventh of its current, VBN also fell 17 mV, and at ff the weakest head's SN sank 111 mV below VDD while armed, against the 99 mV of sn_excursion (4 of 80 samples over on commit 9eb7f57; probe of sample 29 on commit 2e602c3).
 
 Fix: XCK is 6 x 6 um, and the worst SN moves 73.0 mV (doc/sizing.md, SN excursion at ff). A second keeper unit also met the row but doubled every keeper.

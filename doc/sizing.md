@@ -409,7 +409,7 @@ With the three devices added to the extracted netlist of 2e602c3 (probes outside
 
 ### SN excursion at ff
 
-sn_excursion is each SN's whole move while armed, at ff over the 40 mismatch samples of toggle_mc in each range. On commit 2e602c3, whose arming lines switch in about 0.3 ns, the worst head moved 135.5 mV in range 0 and 134.9 mV in range 1, both in sample 29, and on commit 9eb7f57 111.4 mV in range 0 (sample 30, 4 of 80 over 99 mV). No sample flagged.
+sn_excursion is each SN's whole move while armed, at ff over the 40 mismatch samples of toggle_mc in each range. On commit 2e602c3, whose arming lines switch within 1 ns, the worst head moved 135.5 mV in range 0 and 134.9 mV in range 1, both in sample 29, and on commit 9eb7f57 111.4 mV in range 0 (sample 30, 4 of 80 over 99 mV). No sample flagged.
 
 A copy of sample 29's run deck (range 1, commit 2e602c3) that saves every head's nodes shows where the move comes from. The worst head is XHN3.
 
