@@ -172,3 +172,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Record; the locked row changed
      - The locked row now reads each sample's flag delay against 2 ns, and the project copies the changed lock. ``make mc`` prints the worst figure of each set.
      - ``mc_missed_20f``
+   * - H1
+     - Armed for milliseconds at 85 C, each p-well sense gate sank up to 123 mV below VBN on its junctions' leakage, and 20 fC went unflagged.
+     - Blocks rows
+     - Hold and refresh devices in an isolated p-well on VBN.
+     - ``sense_gate_armed``, ``sense_gate_hold``, ``r0_pwell_20f_armed``, ``r1_pwell_50f_armed``

@@ -18,7 +18,7 @@ LAYER = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvi": (75, 20), "npc": (95, 20),
-    "hvtp": (78, 44),
+    "hvtp": (78, 44), "dnwell": (64, 18),
 }
 TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
@@ -49,6 +49,17 @@ ROW_MARGIN = 250
 ROW_SEPARATION = 3000
 GUARD = 1000
 PAD = 370
+
+# ISOLATED P-WELLS
+# A deep n-well holds one or more p-wells, each an opening in the n-well that covers the rest of
+# the deep n-well and rings it, and each tapped to its own net
+HOLE_MARGIN = 400
+RING_INSIDE = 1030
+RING_OUTSIDE = 400
+DEEP_GAP = 2400
+DEEP_EXIT = 2000
+HOLE_GAP = 2000
+DEEP_KEEP = 4500
 
 WELL_PIN = re.compile(r"[PN]B\d+$")
 SUPPLIES = {"VDD", "VSS"}
@@ -180,6 +191,8 @@ class Item:
     tap_of: str = None
     stretch: tuple = None
     before: bool = False
+    body: str = None
+    deep: str = None
 
     @property
     def key(self):
@@ -242,7 +255,7 @@ def mos(device, first=0, count=None):
     if lvt or device.model in HVT:
         shapes.append(("lvtn" if lvt else "hvtp", sd - 180, -180, width - sd + 180, width_finger + 180))
     return Item(shapes, terminals, width, (0, 0, width, width_finger), polarity,
-                device.nets[3] if polarity == "p" else None, thick)
+                device.nets[3] if polarity == "p" else None, thick, body=device.nets[3])
 
 
 def stack(devices, turned=()):
@@ -420,11 +433,19 @@ def build_row(items, flip=False):
             left = [items[i].diff[3] for i in solid if i < index][-1:]
             right = [items[i].diff[3] for i in solid if i > index][:1]
             height = max([420] + left + right)
-            items[index] = tap(*item.stretch, height=height)
-    places, x, previous = [], 0, None
+            items[index] = dataclasses.replace(tap(*item.stretch, height=height), deep=item.deep)
+    places, x, previous, inside = [], 0, None, False
     for item in items:
         if previous:
-            x += gap(previous, item)
+            if item.deep == "end":
+                pass
+            elif item.deep:
+                x += HOLE_GAP if inside else DEEP_GAP
+            elif previous.deep == "end":
+                x += DEEP_EXIT
+            else:
+                x += gap(previous, item)
+        inside = bool(item.deep) and item.deep != "end" or inside and item.deep != "end"
         places.append((item, x))
         x += item.width
         previous = item
@@ -440,6 +461,7 @@ def build_row(items, flip=False):
         tabs += [(net, x0 + a, x0 + b, y, side) for net, a, b, y, side in item.tabs]
     shapes += implants(places)
     shapes += wells(places)
+    shapes += deep_wells(places)
     terminals = local_straps(shapes, terminals)
 
     if flip:
@@ -448,6 +470,7 @@ def build_row(items, flip=False):
         tabs = [(net, a, b, -y, "down" if side == "up" else "up") for net, a, b, y, side in tabs]
     bottom = min(shape[2] for shape in shapes) - ROW_MARGIN
     top = max(shape[4] for shape in shapes) + ROW_MARGIN
+    shapes = [shape for shape in shapes if shape[0] != "keep"]
     metal = [(shape[1], shape[3]) for shape in shapes if shape[0] == "met1"]
     metal += [(t.x - COLUMN // 2, t.x + COLUMN // 2) for t in terminals]
     return Row(shapes, terminals, tabs, bottom, top, x, metal)
@@ -533,6 +556,57 @@ def wells(placed):
             if box:
                 marker = tuple(min(m, b - 100) if i < 2 else max(m, b + 100) for i, (m, b) in enumerate(zip(marker, box)))
             shapes.append(("hvi",) + marker)
+    return shapes
+
+
+def deep_wells(placed):
+    """Deep n-wells with their n-well rings and the p-wells they isolate, and a keep-out around each.
+
+    Each p-well opens at a tap on its own net and ends at the next opening or at the end marker.
+    The ring is tied to VDD through the tap or p-channel device that must follow the end marker,
+    whose n-well merges with it. The keep-out holds other rows' wells and deep n-wells at their spacing.
+    """
+    shapes, holes, groups, isolated = [], [], [], set()
+    for index, (item, x) in enumerate(placed):
+        if item.deep == "end":
+            following = placed[index + 1][0] if index + 1 < len(placed) else None
+            if not following or following.well != "VDD":
+                raise ValueError("a deep n-well must be followed by a tap or device in the VDD n-well, which ties its ring")
+            groups.append(holes)
+            holes = []
+        elif item.deep:
+            holes.append({"net": item.deep, "items": []})
+        if holes and item.deep != "end":
+            holes[-1]["items"].append((item, x))
+            isolated.add(id(item))
+    if holes:
+        raise ValueError("a deep n-well is opened and never closed")
+    for item, _ in placed:
+        if item.implant == "n" and item.body not in (None, "VSS") and id(item) not in isolated:
+            raise ValueError(f"an n-channel device outside an isolated p-well has its body on {item.body}")
+    for group in groups:
+        boxes = []
+        for hole in group:
+            for item, x in hole["items"]:
+                if item.implant == "n" and item.body != hole["net"]:
+                    raise ValueError(f"a device in the p-well on {hole['net']} has its body on {item.body}")
+                if item.well or item.thick:
+                    raise ValueError(f"only thin n-channel devices and taps go in the p-well on {hole['net']}")
+            parts = [(x + item.diff[0], item.diff[1], x + item.diff[2], item.diff[3]) for item, x in hole["items"]]
+            boxes.append((min(p[0] for p in parts) - HOLE_MARGIN, min(p[1] for p in parts) - HOLE_MARGIN,
+                          max(p[2] for p in parts) + HOLE_MARGIN, max(p[3] for p in parts) + HOLE_MARGIN))
+        low, high = min(b[1] for b in boxes), max(b[3] for b in boxes)
+        deep = (boxes[0][0] - RING_INSIDE, low - RING_INSIDE, boxes[-1][2] + RING_INSIDE, high + RING_INSIDE)
+        ring = (deep[0] - RING_OUTSIDE, deep[1] - RING_OUTSIDE, deep[2] + RING_OUTSIDE, deep[3] + RING_OUTSIDE)
+        shapes.append(("dnwell",) + deep)
+        edges = [ring[0]] + [edge for box in boxes for edge in (box[0], box[2])] + [ring[2]]
+        for index, (a, b) in enumerate(zip(edges, edges[1:])):
+            if index % 2 == 0:
+                shapes.append(("nwell", a, ring[1], b, ring[3]))
+            else:
+                box = boxes[index // 2]
+                shapes += [("nwell", a, ring[1], b, box[1]), ("nwell", a, box[3], b, ring[3])]
+        shapes.append(("keep", deep[0] - DEEP_KEEP, deep[1] - DEEP_KEEP, deep[2] + DEEP_KEEP, deep[3] + DEEP_KEEP))
     return shapes
 
 
@@ -777,10 +851,12 @@ HEAD_N = [
     "~|XCC GATE PB",
     "ptap",
     "~XMT1 PB RNGI VSS VSS",
-    "~XSWD GATE ARM GATE VSS",
-    "~XSW GATE ARMB VBN VSS",
-    "~XRB GATE VBN VBN VSS",
     "XMS SN GATE VSS VSS",
+    "well:VBN",
+    "~XSWD GATE ARM GATE VBN",
+    "~XSW GATE ARMB VBN VBN",
+    "~XRB GATE VBN VBN VBN",
+    "well",
     "XMK SN VKN VDD VDD",
     "XMR SN ARM VDD VDD",
     "~XIP SNB SN VDD VDD",
@@ -1112,6 +1188,10 @@ def main():
             return item and dataclasses.replace(item, before=True)
         if token in ("ptap", "mvptap"):
             return tap("p", "VSS", token == "mvptap")
+        if token == "well":
+            return Item([], [], 0, deep="end")
+        if isinstance(token, str) and token.startswith("well:"):
+            return dataclasses.replace(tap("p", token[5:]), deep=token[5:])
         if isinstance(token, str) and token.startswith(("ntap:", "mvtap:")):
             kind, net = token.split(":", 1)
             return tap("n", net, kind == "mvtap")
@@ -1141,9 +1221,6 @@ def main():
         return mos(one)
 
     rows = [([item for item in map(placement, tokens) if item], flip) for tokens, flip in plan]
-    for one in devices:
-        if MOS.get(one.model, ("",))[0] == "n" and one.nets[3] != "VSS":
-            raise ValueError(f"{one.name}: an nfet's body must be the substrate, VSS")
     critical = {net for device in devices for net in device.nets if CRITICAL.search(net)}
     cell = build(rows, ports, critical)
 

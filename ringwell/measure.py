@@ -318,6 +318,18 @@ def read_info(path):
     return info
 
 
+def dc_operating_point(text):
+    """Raises unless an ngspice log shows an operating point that the DC solver itself found.
+
+    When gmin and source stepping fail, ngspice ramps the circuit in a transient instead and goes
+    on, which leaves a bench that needs the settled state with whatever the ramp reached.
+    """
+    if "Transient op started" in text:
+        raise ValueError("the operating point came from a transient ramp after the DC solver failed")
+    if "Initial Transient Solution" not in text:
+        raise ValueError("the log shows no operating point")
+
+
 def _format(value):
     if isinstance(value, (int, np.integer)):
         return str(int(value))
@@ -326,12 +338,18 @@ def _format(value):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2 or argv[0] not in KINDS:
-        print(f"usage: python3 -m ringwell.measure {{{','.join(KINDS)}}} DIR", file=sys.stderr)
+    settled = argv[2:] == ["--dc-op"]
+    if len(argv) not in (2, 3) or argv[0] not in KINDS or len(argv) == 3 and not settled:
+        print(f"usage: python3 -m ringwell.measure {{{','.join(KINDS)}}} DIR [--dc-op]", file=sys.stderr)
         return 2
     kind, folder = argv[0], Path(argv[1])
 
     try:
+        if settled:
+            try:
+                dc_operating_point((folder / "run.log").read_text(errors="replace"))
+            except OSError as error:
+                raise ValueError(f"cannot read the deck's log: {error}") from None
         data = read_raw(folder / f"{kind}.raw")
         info = read_info(folder / f"{kind}.txt")
         figures = KINDS[kind](data, info)

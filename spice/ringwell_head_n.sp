@@ -13,17 +13,18 @@ XMS SN GATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * 5x5 MIM, 50 fF: about 0.88 of the well's excursion reaches the gate
 XCC GATE PB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* GATE LEAK
+* GATE HOLD AND REFRESH
+* XRB, XSW and XSWD sit in an isolated p-well on VBN, so every junction on the gate rests at zero
+* bias and nothing leaks from it while armed. In the substrate, the leakage of these junctions
+* pulled the gate up to 114 mV below VBN at 85 C within milliseconds.
 * lvt 0.42/0.15: holds the gate at VBN between resets and saturates over a strike
-XRB GATE VBN VBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* GATE REFRESH
+XRB GATE VBN VBN VBN sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The dummy, half the switch with both ends on the gate, takes back the switch's channel and
 * overlap charge at release.
 * 0.84/0.15 sets the gate to VBN within a reset
-XSW GATE ARMB VBN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+XSW GATE ARMB VBN VBN sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 * half of XSW
-XSWD GATE ARM GATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSWD GATE ARM GATE VBN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * KEEPER
 * lvt 0.42/0.5, the unit of the tail's reference diode: 9 to 11 times the idle sense current at the trip

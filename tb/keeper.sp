@@ -15,8 +15,7 @@ XBRNGB vdd rngb vdd 0 ringwell_tb_buf
 * CORE
 * The drawn core with its six heads a side on their tails, so VBN, VBP, VKN and VKP carry their
 * real load. Head 0's compared nodes are forced by VSN and VSP. BGN and BGP hold its sense gates
-* at their bias, where each reset leaves them (in an operating point they would drift to where
-* junction leakage leaves them), or off to leave each keeper alone on its node.
+* at their bias, where each reset leaves them, or off to leave each keeper alone on its node.
 XCORE pb0 pb1 pb2 pb3 pb4 pb5 nb0 nb1 nb2 nb3 nb4 nb5 arm armb rngi rngb det detb vdd 0 ringwell_core
 VSN xcore.xhn0.sn 0 {forcedn}
 BGN xcore.xhn0.gate 0 V = (1 - gaten) * v(xcore.vbn)

@@ -6,8 +6,8 @@
 VDD vdd 0 {vdd}
 
 * CONTROLS
-* RST is released at 3 ns and the range is set from the start, so no mode change is near the strike
-VRST rst_src 0 PWL(0 {vdd} 3n {vdd} 3.05n 0)
+* The including deck drives rst_src. The range is set from the start, so no mode change is near
+* the strike.
 VEN en_src 0 {vdd}
 VRNG rng_src 0 {rng*vdd}
 XBRST rst_src rst vdd 0 ringwell_tb_buf
@@ -95,6 +95,14 @@ BDET detv 0 V = pw0*v(det) + pw1*(v(vdd) - v(detb))
 .param h1={hit==1} h2={hit==2} h3={hit==3} h4={hit==4} h5={hit==5} h6={hit==6}
 BWELL wellv 0 V = h1*(pw0*v(pb0) + pw1*v(nb0)) + h2*(pw0*v(pb1) + pw1*v(nb1)) + h3*(pw0*v(pb2) + pw1*v(nb2)) + h4*(pw0*v(pb3) + pw1*v(nb3)) + h5*(pw0*v(pb4) + pw1*v(nb4)) + h6*(pw0*v(pb5) + pw1*v(nb5))
 
+* The struck head's sense gate less its bias, in mV
+BGATE gatev 0 V = 1000*(h1*(pw0*(v(xcore.xhn0.gate) - v(xcore.vbn)) + pw1*(v(xcore.xhp0.gate) - v(xcore.vbp)))
++ + h2*(pw0*(v(xcore.xhn1.gate) - v(xcore.vbn)) + pw1*(v(xcore.xhp1.gate) - v(xcore.vbp)))
++ + h3*(pw0*(v(xcore.xhn2.gate) - v(xcore.vbn)) + pw1*(v(xcore.xhp2.gate) - v(xcore.vbp)))
++ + h4*(pw0*(v(xcore.xhn3.gate) - v(xcore.vbn)) + pw1*(v(xcore.xhp3.gate) - v(xcore.vbp)))
++ + h5*(pw0*(v(xcore.xhn4.gate) - v(xcore.vbn)) + pw1*(v(xcore.xhp4.gate) - v(xcore.vbp)))
++ + h6*(pw0*(v(xcore.xhn5.gate) - v(xcore.vbn)) + pw1*(v(xcore.xhp5.gate) - v(xcore.vbp))))
+
 * The struck head's inverter output, rising as its node passes the trip: SNB of a p-well head,
 * the inverse of SPB of an n-well head
 BSN snv 0 V = h1*(pw0*v(xcore.xhn0.snb) + pw1*(v(vdd) - v(xcore.xhp0.spb)))
@@ -106,8 +114,9 @@ BSN snv 0 V = h1*(pw0*v(xcore.xhn0.snb) + pw1*(v(vdd) - v(xcore.xhp0.spb)))
 
 .control
 set num_threads=1
-save v(flag) v(detv) v(wellv) v(snv) v(vdd) v(polv)
+save v(flag) v(detv) v(wellv) v(snv) v(vdd) v(polv) v(gatev)
 tran 5p 32n 0 100p
+meas tran sense_gate_mv find v(gatev) at=11.9n
 let det = v(detv)
 let well = v(wellv)
 let sn = v(snv)

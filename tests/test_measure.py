@@ -1,6 +1,7 @@
 """Tests of the raw file reader and the sign-off measurements."""
 
 import importlib.util
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -346,6 +347,30 @@ def test_cli_errors(argv, message, capsys):
     assert message in captured.err
 
 
+@pytest.mark.parametrize("log, message", [
+    ("dc.log", None),
+    ("ramped.log", "transient ramp"),
+    ("empty.log", "no operating point"),
+    (None, "cannot read the deck's log"),
+])
+def test_cli_needs_a_dc_operating_point(tmp_path, log, message, capsys):
+    for name in ("strike.raw", "strike.txt"):
+        shutil.copy(CASES / "strike" / name, tmp_path / name)
+    if log:
+        shutil.copy(CASES / "armed" / log, tmp_path / "run.log")
+    status = measure.main(["strike", str(tmp_path), "--dc-op"])
+    captured = capsys.readouterr()
+    if message is None:
+        assert status == 0 and "delay_ns = 0.825" in captured.out
+    else:
+        assert status != 0 and captured.out == "" and message in captured.err
+
+
+def test_cli_rejects_an_unknown_option(capsys):
+    assert measure.main(["strike", str(CASES / "strike"), "--settled"]) == 2
+    assert "usage" in capsys.readouterr().err
+
+
 def test_cli_exit_status_as_module():
     result = subprocess.run([sys.executable, "-m", "ringwell.measure", "strike", str(CASES / "nokey")],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
@@ -358,7 +383,7 @@ def test_cli_exit_status_as_module():
 
 # Cases of the crossing and mismatch summaries, the controller, the flow and the datasheet are
 # written by hand
-HAND_WRITTEN = ("crossings", "mc", "logic", "flow", "datasheet")
+HAND_WRITTEN = ("crossings", "mc", "logic", "flow", "datasheet", "armed")
 
 
 def test_cases_match_generator():

@@ -266,3 +266,8 @@ Fix: a start-up kick on VBN (doc/sizing.md, P-well bias start-up). VBN settles i
 With the arming lines switching within 1 ns (ARM rises 10 % to 90 % in 0.8 ns and ARMB falls in 0.27 ns at ss, strike bench of the extracted core, commit d38ba7c), ARM's rise lifted VKN by 82 mV over 2.1 fF of drawn route against about 67 fF on VKN, and VKN took microseconds to return. Every p-well keeper then kept about a seventh of its current, VBN also fell 17 mV, and at ff the weakest head's SN sank 111 mV below VDD while armed, against the 99 mV of sn_excursion (4 of 80 samples over on commit 9eb7f57; probe of sample 29 on commit 2e602c3).
 
 Fix: XCK is 6 x 6 um, and the worst SN moves 73.0 mV (doc/sizing.md, SN excursion at ff). A second keeper unit also met the row but doubled every keeper.
+
+## P-well sense gates sagged once armed at 85 C
+Once RST was released each p-well sense gate floated on XRB, whose current at zero Vgs is a few picoamperes at 85 C (about 0.1 pA at ss). The n+ junctions of XRB, XSW and XSWD on the gate, reverse biased by VBN against the substrate, leaked about 1.45 pA at 85 C at every corner. Over about 10 ms the gate settled where XRB's reverse conduction matched that leakage: 42 mV to 48 mV below VBN at tt, 114 mV to 123 mV at ss and 9 mV to 10 mV at ff (`signoff sim signoff/ringwell.toml strike_armed`, armed operating point of the drawn sensor, commit c6957d4 with the armed bench added). The idle sense current fell with the sag and its keeper did not, so 20 fC in range 0 raised no flag at tt and ss, and 50 fC in range 1 none at ss and 1.4 V. The strike benches struck 9 ns after the release, before any sag, and no locked corner is hot and slow.
+
+Fix: XRB, XSW and XSWD sit in an isolated p-well on VBN inside a deep n-well, so every junction on the gate rests at zero bias. The armed gate now sits within 0.01 mV of VBN at 85 C (same bench), and the p-well heads and tail alone hold it within 0.45 mV at -40 C, 27 C and 85 C and both supply ends at every corner, against 5.7 mV to 190 mV before (`signoff sim signoff/ringwell.toml hold`, schematic; at -40 C the old figure is mostly the solver's gmin across the reverse-biased junctions). 50 fC in range 1 then flags within 1.61 ns armed at 85 C. 20 fC in range 0 still takes up to 7.9 ns, and at ss and 1.98 V raises no flag, because a sense gate at its bias gains too little on its keeper at 85 C. The operating point of the whole sensor does not converge below 85 C at some corners, so the armed strike rows are held at 85 C, and the armed bench fails a run whose operating point came from ngspice's transient ramp.
