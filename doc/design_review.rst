@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan added cases C1 to C4, and a review of the first circuit added F1 to F5, G1 and G2. The table keeps each failing case, how serious it is, what was done, and the test or run that covers it. A1 to A3 record the changes of architecture made since, each checked against the same cases by the runs named in its row. A review of the drawn core added K1 to K10, which led to the heads that compare locally.
+The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan added cases C1 to C4, and a review of the first circuit added F1 to F5, G1 and G2. The table keeps each failing case, how serious it is, what was done, and the test or run that covers it. A1 to A3 record the changes of architecture made since, each checked against the same cases by the runs named in its row. A review of the drawn core added K1 to K10, which led to the heads that compare locally. H1 and H2 are faults of the p-well heads found at 85 C on the drawn sensor.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +173,12 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - The locked row now reads each sample's flag delay against 2 ns, and the project copies the changed lock. ``make mc`` prints the worst figure of each set.
      - ``mc_missed_20f``
    * - H1
-     - Armed for milliseconds at 85 C, each p-well sense gate sank up to 123 mV below VBN on its junctions' leakage, and 20 fC went unflagged.
+     - Armed for milliseconds at 85 C, p-well sense gates sank up to 123 mV below VBN on junction leakage, and 20 fC went unflagged.
      - Blocks rows
      - Hold and refresh devices in an isolated p-well on VBN.
      - ``sense_gate_armed``, ``sense_gate_hold``, ``r0_pwell_20f_armed``, ``r1_pwell_50f_armed``
+   * - H2
+     - At 85 C the struck p-well sense device gains less per volt, and at 1.4 V IB falls, so 20 fC took up to 5.6 ns.
+     - Blocks rows
+     - Body-tied sense device, each head at IB/4. 1.4 V still misses.
+     - ``r0_pwell_20f_hot``, ``reset_rearm_hot``, ``r0_pwell_20f_armed``

@@ -851,11 +851,12 @@ HEAD_N = [
     "~|XCC GATE PB",
     "ptap",
     "~XMT1 PB RNGI VSS VSS",
-    "XMS SN GATE VSS VSS",
     "well:VBN",
     "~XSWD GATE ARM GATE VBN",
     "~XSW GATE ARMB VBN VBN",
     "~XRB GATE VBN VBN VBN",
+    "well:PB",
+    "XMS SN GATE VSS PB",
     "well",
     "XMK SN VKN VDD VDD",
     "XMR SN ARM VDD VDD",
@@ -891,7 +892,7 @@ HEAD_P = [
 # tail_p's keeper diode, cascode bias source and capacitors end the row, which is otherwise the narrowest.
 TAIL_N = [
     "mvtap:VDD", [f"XTN.XPB{index}" for index in range(1, 11)], "mvtap:VDD",
-    "ptap", "XTN.XRP[0:3]", "XTN.XRF", "XTN.XRP[3:6]", "XTN.XVD", "ptap",
+    "ptap", "XTN.XRP[0:2]", "XTN.XRF", "XTN.XRP[2:4]", "XTN.XVD", "ptap",
     "XTN.XN1", "XTN.XN2", "XTN.XNA", "ptap",
     "ntap:VDD", "XTN.XP1", "XTN.XP2", "XTN.XPR", "ntap:VDD", [f"XTN.XKD{index}" for index in range(1, 9)],
     "XTN.XCK", "XTN.XCS", "ptap", "XTN.XSF", "XTN.XSD",

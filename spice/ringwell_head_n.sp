@@ -8,8 +8,11 @@ XMT0 PB VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 
 XMT1 PB RNGI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SENSE
+* The sense device sits in an isolated p-well of its own tied to PB, so the well's excursion
+* drives its body as well as its gate. The body adds about a third to the gate's swing, which
+* makes up the subthreshold gain that 85 C takes away.
 * 2/0.15, the tail's replica and reference unit: least gate charge for the most current at ss
-XMS SN GATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS SN GATE VSS PB sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 5x5 MIM, 50 fF: about 0.88 of the well's excursion reaches the gate
 XCC GATE PB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 

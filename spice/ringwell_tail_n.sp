@@ -26,8 +26,8 @@ XSF VDD START VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 XSD START VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * REPLICA
-* six sense units: each idles at IB/6 with its drain at VBN
-XRP VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+* four sense units: each idles at IB/4 with its drain at VBN
+XRP VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 * Nine fingers take up the refresh switches' charge left on VBN at release
 XVD VBN ARM VBN VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 nf=9 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
@@ -55,9 +55,9 @@ XKD7 KD7 VKN KD6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.121
 XKD8 VKN VKN KD7 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * VKN starts at VSS on its capacitor, so every keeper starts strong at power-up.
-* 6x6 MIM, 72 fF: the release lifted VKN 82 mV over about 2 fF of drawn wiring to ARM with 3x3,
-* which left the keepers a seventh of their current and SN 111 mV below VDD at ff
-XCK VKN VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* 12x12 MIM, 288 fF: ARM's rise couples into VKN over about 3 fF of drawn wiring, and VKN takes
+* microseconds to return, so the decoupling sets how much keeper current the release leaves
+XCK VKN VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * INV1, HEAD TO DET
 * DET is the latch node itself, since the output gate sits beside the tail
@@ -76,7 +76,7 @@ XN2 HEAD DET NARM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XNA NARM ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 
 * RESET
-* 1/0.15 restores HEAD within the 2 ns pulse at ss
-XPR HEAD ARM VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2/0.15 restores HEAD past INV1's trip within the 2 ns pulse at ss, against 44 fF of drawn line
+XPR HEAD ARM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends ringwell_tail_n

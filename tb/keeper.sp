@@ -1,5 +1,5 @@
 * ringwell keeper bench
-.param gaten=0 gatep=0 forcedn=0 forcedp=0
+.param gaten=0 gatep=0 forcedn=0 forcedp=0 rhold=1e15 vbnhold=0
 .include tb/drivers.sp
 
 * SUPPLY
@@ -15,10 +15,16 @@ XBRNGB vdd rngb vdd 0 ringwell_tb_buf
 * CORE
 * The drawn core with its six heads a side on their tails, so VBN, VBP, VKN and VKP carry their
 * real load. Head 0's compared nodes are forced by VSN and VSP. BGN and BGP hold its sense gates
-* at their bias, where each reset leaves them, or off to leave each keeper alone on its node.
+* at their bias, where each reset leaves them, or off to leave each keeper alone on its node. The
+* p-well gate goes 0.25 V below VBN to turn off, which leaves its sense current under a hundredth
+* of idle. The hold devices then draw current from VBN into the forced gate, so RHOLD holds VBN at
+* its armed level for that run and keeps VKN and every keeper where they are; otherwise its
+* 1e15 ohm loads VBN with femtoamperes.
 XCORE pb0 pb1 pb2 pb3 pb4 pb5 nb0 nb1 nb2 nb3 nb4 nb5 arm armb rngi rngb det detb vdd 0 ringwell_core
 VSN xcore.xhn0.sn 0 {forcedn}
-BGN xcore.xhn0.gate 0 V = (1 - gaten) * v(xcore.vbn)
+BGN xcore.xhn0.gate 0 V = v(xcore.vbn) - 0.25 * gaten
+RHOLD xcore.vbn vbn_hold {rhold}
+VHOLD vbn_hold 0 {vbnhold}
 VSP xcore.xhp0.sp 0 {forcedp}
 BGP xcore.xhp0.gate 0 V = v(vdd) - (1 - gatep) * (v(vdd) - v(xcore.vbp))
 
@@ -59,6 +65,8 @@ reset
 op
 let idle_n = -i(vsn)
 let idle_p = i(vsp)
+let vbn_armed = v(xcore.vbn)
+set vbn_armed = "$&vbn_armed"
 set idle_n = "$&idle_n"
 set idle_p = "$&idle_p"
 
@@ -66,6 +74,8 @@ set idle_p = "$&idle_p"
 * Sense gates off, so each forcing source carries its keeper alone
 alterparam gaten=1
 alterparam gatep=1
+alterparam rhold=1
+alterparam vbnhold=$vbn_armed
 alterparam forcedn=$trip_n
 alterparam forcedp=$trip_p
 reset

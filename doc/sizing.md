@@ -432,6 +432,32 @@ Each figure is `signoff sim signoff/ringwell.toml toggle_mc --corner ff` after `
 
 S2 doubles every keeper (keeper_ratio_n 19.6 to 24.4), which costs about 0.02 ns of 20 fC detection at ss in the bench and 0.06 ns with 3 ps steps, and leaves the planted keeper_half fault (one unit) with a ratio of about 10, which keeper_ratio_n would not catch. S4 takes the cause instead and leaves the keeper at one unit. With S4, mc_false_flags is 0 of 80, keeper_ratio_n reads 10.67, 9.13 and 11.25 at tt, ss and ff, idle_mc 0 of 40 at tt, bias_settle 31.6 us at ss, and chain 6 flags 20 fC in 1.85 ns at ss (`signoff sim` of the toggle_mc, keeper, idle, powerup and strike benches on the same tree). The strike bench's mismatch set is drawn again whenever the netlist changes, so its p-well samples are not comparable one by one: 4 of 40 exceed 2 ns at ss with S4 (worst 2.16 ns), 2 of 40 without (worst 2.12 ns).
 
+## P-well heads at 85 C
+
+A struck sense device idles in weak inversion, so its current grows about e-fold for each n kT/q of gate swing. From 27 C to 85 C kT/q grows by a fifth, and at tt and 1.8 V on the extracted sensor the struck device of chain 6 peaked at 5.5 uA in place of 10.8 uA for the same 0.31 V of gate swing, while SN needed the same charge. At 1.4 V the thick-oxide stack that sources IB has only about 0.45 V of overdrive, and each head idled at 4.7 nA (tt) and 3.0 nA (ss) at 85 C against 15.4 nA at tt and 1.8 V. Both losses multiply. Probes of the strike bench on the extracted sensor, outside the repository's commands.
+
+The rows r0_pwell_20f_hot, reset_rearm_hot and r0_pwell_20f_armed hold 20 fC in range 0 at 85 C, 1.4 V and 1.98 V, at tt, ss and ff. Each figure below is the worst of chains 1 and 6 from `signoff sim signoff/ringwell.toml strike strike_armed rearm --samples 0` with the rows' points, in ns.
+
+| Attempt | Change | Hot, 1.4 V tt / ss | Hot, 1.98 V ss | Re-arm, 1.4 V tt / ss | Armed, 1.4 V tt / ss | Armed, 1.98 V ss |
+|---|---|---|---|---|---|---|
+| before | commit c6957d4 with the new benches | 4.53 / 5.56 | 2.79 | 3.58 / 4.87 | no flag | no flag |
+| H0 | hold and refresh devices in an isolated p-well on VBN (commit f253c3b) | not run | not run | not run | 7.92 / 8.02 | no flag |
+| H1, kept | sense device in an isolated p-well tied to PB, so the well drives its body too | 2.61 / 3.92 | 2.07 | 2.13 / 3.00 | 2.82 / 4.12 | 2.24 |
+| H2, kept | replica of four sense units in place of six, so each head idles at IB/4 | 2.19 / 3.12 | 1.66 | 1.87 / 2.58 | 2.32 / 3.24 | 1.79 |
+
+H1's isolated p-well puts about 6 fF more wiring on PB, so the 20 fC excursion fell from 0.36 V to 0.31 V at tt, and the body still gained more than the excursion lost. H1 ran with the reset device and VKN capacitor that the islands needed (doc/failures.md). H2 costs the tt supply current: the sensor draws 0.485 uA in place of 0.436 uA, against 0.5 uA. The keeper ratio is unchanged, since the keeper reference is one sense unit on VBN.
+
+H3 changed the struck head's output stage on copies of H2's extracted netlist, armed at tt, 1.4 V and 85 C on chain 6 (2.32 ns as built); none was kept.
+
+| H3 change, every p-well head | Flag |
+|---|---|
+| inverter pull-down 0.42/0.25 in place of 0.42/0.15, a higher trip | 2.47 ns |
+| inverter pull-down 0.42/0.35 | 2.51 ns |
+| inverter pull-up lvt 1.26/0.35 in place of 0.84/0.35 | 2.31 ns |
+| driver 3 um in place of 2 um | 2.32 ns |
+
+What is left at 1.4 V is the bias. A current added to VBN on copies of H1's extracted netlist, armed at 85 C and 1.4 V on chain 6, took tt from 2.84 ns to 2.09, 1.80 and 1.66 ns with IB doubled, tripled and quadrupled, and ss from 4.09 ns to 2.85, 2.42 and 2.19 ns. A bias that holds IB at its 1.8 V value down to 1.4 V would meet the tt points, and the ss points would still miss by about 0.2 ns. The supply current at tt leaves no room to raise IB at every supply, so these rows stay in signoff/pending.
+
 ## CI time
 
 ngspice spent most of each short run expanding the kit's device subcircuits, and the strike bench stepped at 20 ps through its whole 32 ns. With `set skywaterpdk`, breakpoints over the strike and 1 ns steps in the toggle benches, the whole sign-off run of commit 0deb81c (both configurations, faults included, eight busy cores, 200 ps toggle steps) summed 159.4 minutes of tool run time and took 23 minutes of wall time. Its largest benches were toggle_mc (57.7 minutes, 80 runs), strike (33.3 minutes, 116 runs), the model bench (25.1 minutes, which stops on the comparing heads), idle (9.9) and system (7.6). The toggle benches then moved to 1 ns steps, which read each head's SN and SP excursion within 2 % of 200 ps steps (two samples at ff) and cut toggle_mc's runs from about 43 s to about 25 s. Each bench's `minutes` is at least three times its longest run in that whole run; the powerup runs at tt and ss were cut at their 1 minute there and have 6.
