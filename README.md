@@ -2,7 +2,7 @@
 
 ringwell is a modular bulk built-in current sensor for a secure microcontroller on SKY130 (sky130A, 1.8 V devices). Heads tie each monitored well of the logic to its rail through a long-channel device and sense the excursion that a laser or particle strike causes. Six heads share one latching tail per polarity, and FLAG rises when either tail flips. FLAG stays high until RST, and pin RNG selects a fine (0) or coarse (1) detection range. The bulk carries no offset in normal operation, and there is no trim.
 
-The design derives from the paper on the modular bulk built-in current sensor (mBBICS), sections III.B to III.D, and the paper on the single BBICS for pull-up and pull-down networks. It differs in the heads: each sense device idles at a current set by its tail's bias, the well reaches its gate through a MIM capacitor, and the sense current is compared with the head's own keeper on a node of a few femtofarads (SN in a p-well head, SP in an n-well head). When the sense current wins, the head's inverter turns on a driver that pulls the line shared by six heads, and the tail, the plain latch of the mBBICS paper, flips. Each keeper is one unit of its side's reference diode, fed by idle copies of the sense device, so the keeper holds eight to fifteen times its head's idle current at every corner. The n-well sense device takes its body from the well and sits behind a cascode, so it idles at its bias and not on its drain-induced leakage.
+The design derives from the paper on the modular bulk built-in current sensor (mBBICS), sections III.B to III.D, and the paper on the single BBICS for pull-up and pull-down networks. It differs in the heads: each sense device idles at a current set by its tail's bias, the well reaches its gate through a MIM capacitor, and the sense current is compared with the head's own keeper on a node of a few femtofarads (SN in a p-well head, SP in an n-well head). When the sense current wins, the head's inverter turns on a driver that pulls the line shared by six heads, and the tail, the plain latch of the mBBICS paper, flips. Each keeper is one unit of its side's reference diode, fed by idle copies of the sense device, so the keeper holds eight to fifteen times its head's idle current at every corner. The n-well sense device takes its body from the well and sits behind a cascode, so it idles at its bias and not on its drain-induced leakage. The p-well sense device sits in an isolated p-well tied to its monitored well, so a strike drives its body as well as its gate, and the devices that hold and refresh its gate sit in an isolated p-well on VBN, so no junction on the gate leaks while the sensor stays armed.
 
 ```
             head_n x6: tie, sense, keeper, SN, inverter, driver
@@ -15,37 +15,43 @@ The design derives from the paper on the modular bulk built-in current sensor (m
 
 ## Results
 
-Figures from the whole `.ci/run` on a clean clone of commit aaf4751 on 23 December 2026 with an empty HOME, which ran `make test` (233 tests, the layout, and both sign-off runs) and ended with both runs in SIGNOFF OPEN. It took 9 minutes of wall time on eight cores, and the tool runs of both sign-off runs, faults included, summed 55.0 minutes (54.1 and 0.8), as `.ci/run` prints at its end. The keeper rows come from this run; every other figure is the same to the digit as in the CI run of commit f3309ec, which the pending reasons name. Every cell of both configurations is drawn, so every row runs on the extracted core, inputs and output stage; only the monitored load and the bench drivers are schematic. Every unmet row stands in signoff/pending with its reason.
+Figures from `signoff run signoff/ringwell.toml --only spec` and `signoff run signoff/ringwell_core.toml --only spec,drc,lvs` on the tree of commit 7cba7de, run on eight cores on 24 December 2026. Every row runs on the extracted core, inputs and output stage except bias_loop_margin and sense_gate_hold, which run on the schematic head and tail cells; the monitored load and the bench drivers are schematic throughout. Every unmet row stands in signoff/pending with its reason.
 
-| Row | Limit | Worst, extracted | Where | Status |
+| Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| r0_pwell_20f | at most 2 ns | 1.85 ns | ss, chain 6 | met |
-| r0_nwell_20f | at most 2 ns | 3.51 ns | ss, chain 6 | unmet (3.03 ns at tt, 1.67 ns at ff) |
-| r1_pwell_50f, r1_nwell_50f | at most 2 ns | 1.23 ns, 1.39 ns | ss | met |
+| r0_pwell_20f | at most 2 ns | 1.54 ns | ss, chain 6 | met at the locked corners; at 85 C and 1.4 V these strikes fail at tt and ss (r0_pwell_20f_hot, r0_pwell_20f_armed) |
+| r0_nwell_20f | at most 2 ns | 3.50 ns | ss, chain 6 | unmet (3.03 ns at tt, 1.68 ns at ff) |
+| r1_pwell_50f, r1_nwell_50f | at most 2 ns | 1.07 ns, 1.39 ns | ss | met; the p-well strike also flags within 1.14 ns armed at 85 C (r1_pwell_50f_armed) |
 | r1_pwell_10f, r1_nwell_10f | 0 flags | 0 | all | met |
 | toggle_quiet | 0 false flags | 0 | ff | met |
-| mc_missed_20f, 40 samples a polarity | at most 2 ns each | 4.11 ns | ss, n-well | unmet (every n-well sample, and 4 of 40 p-well samples up to 2.16 ns) |
+| mc_missed_20f, 40 samples a polarity | at most 2 ns each | 3.86 ns | ss, n-well | unmet (every n-well sample; the p-well samples flag within 1.64 ns) |
 | mc_false_flags, 40 samples a range | 0 | 0 | ff | met |
-| bulk_offset | at most 5 mV | 0.0052 mV | ff | met |
-| sensor_current | at most 0.5 uA | 0.430 uA | tt | met |
-| reset_clear | at most 5 ns | 1.52 ns | ss | met |
-| reset_rearm | at most 2 ns | 2.98 ns | ss, n-well | unmet (p-well 1.65 ns at ss) |
-| powerup_low | at most 0.1 V | 0.075 V | ss | met |
+| bulk_offset | at most 5 mV | 0.0081 mV | ff | met |
+| sensor_current | at most 0.5 uA | 0.485 uA | tt | met |
+| reset_clear | at most 5 ns | 1.54 ns | ss | met |
+| reset_rearm | at most 2 ns | 2.97 ns | ss, n-well | unmet (p-well 1.40 ns at ss) |
+| powerup_low | at most 0.1 V | 0.072 V | ss | met |
 | function_typical, function_corners | 0 errors | 0 | all | met |
 | model_agreement | at most 20 % | no value | | unmet: the model bench stops on the comparing heads |
 | logic_bench, logic_reset | 0 | 0 | RTL | met |
 | flow_setup, flow_hold, flow_violations | at least 0, at least 0, 0 | 0.540 ns, 0.133 ns, 0 | slow and fast corners | met |
-| core_r0_20f (drawn core alone) | at most 2 ns | 3.27 ns (n-well) | ss | unmet (p-well 1.71 ns) |
-| r0_pwell_20f_typical (project row) | at most 2 ns | 1.23 ns | tt | met |
-| r0_line_100f, 100 fF more on each shared line (project row) | at most 2 ns | 4.06 ns (n-well) | ss | unmet (p-well 2.10 ns) |
-| powerup_release (project row) | at most 0.1 V | 0.00045 V | ff | met |
+| core_r0_20f (drawn core alone) | at most 2 ns | 3.26 ns (n-well) | ss | unmet (p-well 1.46 ns) |
+| r0_pwell_20f_typical (project row) | at most 2 ns | 1.01 ns | tt | met |
+| r0_pwell_20f_hot, 9 ns after release at 85 C (project row) | at most 2 ns | 3.12 ns | ss, 1.4 V, chain 6 | unmet at 1.4 V (2.19 ns at tt); 1.66 ns worst at 1.98 V, 1.63 ns at ff |
+| reset_rearm_hot, p-well at 85 C (project row) | at most 2 ns | 2.58 ns | ss, 1.4 V | unmet at ss and 1.4 V; 1.87 ns at tt and 1.4 V |
+| r0_pwell_20f_armed, armed for a long time at 85 C (project row) | at most 2 ns | 3.24 ns | ss, 1.4 V, chain 6 | unmet at 1.4 V (2.32 ns at tt); 1.79 ns worst at 1.98 V, 1.73 ns at ff |
+| r1_pwell_50f_armed, armed at 85 C (project row) | at most 2 ns | 1.14 ns | ss, 1.4 V | met |
+| sense_gate_armed, armed at 85 C (project row) | within 5 mV of VBN | -0.0064 mV | ff | met |
+| sense_gate_hold, -40 C to 85 C (project row) | within 5 mV of VBN | 0.46 mV (schematic, head and tail cells) | ss, -40 C | met |
+| r0_line_100f, 100 fF more on each shared line (project row) | at most 2 ns | 4.05 ns (n-well) | ss | unmet (p-well 1.79 ns) |
+| powerup_release (project row) | at most 0.1 V | 0.00042 V | ff | met |
 | idle_mc, 40 samples (project row) | 0 false flags | 0 | tt | met |
-| sn_excursion, sp_excursion, 80 samples (project rows) | 99 mV, 54 mV | 73.0 mV, 18.1 mV | ff | met |
-| bias_settle (project row) | at most 60 us | 31.6 us | ss | met |
-| bias_loop_margin (project row) | at least 45 deg | 46.6 deg | ss | met |
-| keeper_ratio_n, keeper_ratio_p, per head (project rows) | at least 8 | 8.90, 8.50 | ss, ff | met |
+| sn_excursion, sp_excursion, 80 samples (project rows) | 99 mV, 54 mV | 57.0 mV, 17.5 mV | ff | met |
+| bias_settle (project row) | at most 60 us | 33.4 us | ss | met |
+| bias_loop_margin (project row) | at least 45 deg | 46.6 deg (schematic, head and tail cells) | ss | met |
+| keeper_ratio_n, keeper_ratio_p, per head (project rows) | at least 8 | 8.95, 8.50 | ss, ff | met |
 
-ringwell_core, ringwell_inputs and ringwell_outbuf pass KLayout and Magic DRC with no errors and match LVS, and both layout-side faults are caught by LVS. The keeper fault is caught by keeper_ratio_n and the controller fault by logic_bench; the sense-gate slip is missed in signoff/ringwell.toml (signoff/pending). doc/sizing.md gives each stage's delay at ss against the budget and every attempt, doc/failures.md the failures met, and doc/design_review.rst the review cases K1 to K10 with the rows that cover them. The n-well side is the open work: drawn, its struck sense device charges SP through 0.8 V at about 1.9 uA at ss, and 20 fC flags in 3.3 ns to 3.5 ns there.
+20 fC p-well strikes at 85 C and 1.4 V fail at tt and ss, both just after release and after the sensor has been armed for a long time; at 1.98 V and at ff they meet. The thick-oxide stack that sources the p-well bias leaves each head a third of its idle current at 1.4 V, and doc/sizing.md (P-well heads at 85 C) gives the attempts. 20 fC p-well strikes at ss, 1.4 V and 27 C, which no row holds, take up to 2.10 ns as well. ringwell_core, ringwell_inputs and ringwell_outbuf pass KLayout and Magic DRC with no errors and match LVS. The faults were last judged in the CI run of commit aaf4751: both layout-side faults caught by LVS, the keeper fault by keeper_ratio_n and the controller fault by logic_bench, and the sense-gate slip missed in signoff/ringwell.toml (signoff/pending). doc/sizing.md gives each stage's delay at ss against the budget and every attempt, doc/failures.md the failures met, and doc/design_review.rst the review cases K1 to K10, H1 and H2 with the rows that cover them. The n-well side is the open work: drawn, its struck sense device charges SP through 0.8 V at about 1.9 uA at ss, and 20 fC flags in 3.3 ns to 3.5 ns there.
 
 ## Model and detection map
 
@@ -73,7 +79,7 @@ make test        # the tests, the layout, then both sign-off runs
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.4 V to 1.98 V, one domain with the monitored logic |
-| RST | input | high clears FLAG and re-arms both tails. Hold it at least 60 us after VDD is in range, while the sense bias settles. A reset pulse is at least 2 ns wide, and after a strike RST is released no sooner than three tie time constants (tau0, up to 15 ns at ss) |
+| RST | input | high clears FLAG and re-arms both tails. Hold it at least 60 us after VDD is in range, while the sense bias settles. A reset pulse is at least 2 ns wide, and after a strike RST is released no sooner than 65 ns after the strike, the delay that the rearm bench holds at every corner |
 | EN | input | low holds both tails in reset and FLAG low. Change it only while RST is high, and hold RST 60 ns after a change |
 | RNG | input | 0 fine, 1 coarse. Change it only while RST is high, and hold RST 60 ns after a change |
 | FLAG | output | high after a detected strike, until reset, and gated by ARM |
@@ -89,7 +95,7 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 | Path | Content |
 |---|---|
 | spice/ | one block a file: ringwell_head_n, ringwell_head_p, ringwell_tail_n, ringwell_tail_p, ringwell_inputs, ringwell_outbuf, and the levels ringwell_core and ringwell |
-| tb/ | testbenches (strike and strike_line on the netlist of strike_common, toggle and toggle_mc on that of toggle_common, quiescent, idle, rearm, powerup, system, keeper, bias_loop), the monitored load and the bench drivers; tb/logic/ the controller's bench, reset test, sensor pin model and its pin timing |
+| tb/ | testbenches (strike, strike_line and strike_armed on the netlist of strike_common, toggle and toggle_mc on that of toggle_common, quiescent, idle, rearm, powerup, system, keeper, bias_loop, hold), the monitored load and the bench drivers; tb/logic/ the controller's bench, reset test, sensor pin model and its pin timing |
 | rtl/ | ringwell_ctrl.sv, the controller |
 | flow/ | the controller's flow settings, constraints, flow script and timing script |
 | ringwell/ | kit header and runner, well estimate, device tables, sizing proposals, raw-file reader, measurement code, the model and its block runs, the map, the controller's bench runner, the flow's report reader, the datasheet, `make strike`, `make crossings`, `make mc`, and the run-time summary of the sign-off runs |

@@ -53,9 +53,9 @@ The reset, range and enable pins must follow these rules.
 | RNG and EN changes | only while RST is held high |
 | RST held after an RNG or EN change | at least 60 ns |
 | RST pulse width | at least 2 ns |
-| RST released after a strike (re-arm) | no sooner than three tie time constants |
+| RST released after a strike (re-arm) | no sooner than 65 ns after the strike, as the rearm bench holds at every corner |
 
-A strike raises its well, which decays back to the rail with the tie time constant. A re-arm before the well has settled flags the same strike again.
+A strike raises its well, which decays back to the rail through its tie. A re-arm before the well has settled flags the same strike again.
 
 ## Results
 
