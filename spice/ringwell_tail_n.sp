@@ -22,7 +22,7 @@ XPB10 VBN VSS PB9 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.12
 XCS START VDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * 0.42/1: VBN within 2 % 0.9 us after the 1 us ramp at ss, against 59 us on IB alone
 XSF VDD START VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* one sense unit, as XRF: stops the kick within 95 mV over VBN's level at every corner; 4 um stopped it short at ss
+* one sense unit, as XRF: ends the kick as VBN nears its level; 4 um stopped it short at ss
 XSD START VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * REPLICA
