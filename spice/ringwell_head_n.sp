@@ -9,8 +9,7 @@ XMT1 PB RNGI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.1 ad=0.1218 as=0.1218 pd
 
 * SENSE
 * The sense device sits in an isolated p-well of its own tied to PB, so the well's excursion
-* drives its body as well as its gate. The body adds about a third to the gate's swing, which
-* makes up the subthreshold gain that 85 C takes away.
+* drives its body as well as its gate, which keeps the struck device's gain at 85 C.
 * 2/0.15, the tail's replica and reference unit: least gate charge for the most current at ss
 XMS SN GATE VSS PB sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 5x5 MIM, 50 fF: about 0.88 of the well's excursion reaches the gate
@@ -18,8 +17,7 @@ XCC GATE PB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * GATE HOLD AND REFRESH
 * XRB, XSW and XSWD sit in an isolated p-well on VBN, so every junction on the gate rests at zero
-* bias and nothing leaks from it while armed. In the substrate, the leakage of these junctions
-* pulled the gate up to 114 mV below VBN at 85 C within milliseconds.
+* bias and nothing leaks from it while armed.
 * lvt 0.42/0.15: holds the gate at VBN between resets and saturates over a strike
 XRB GATE VBN VBN VBN sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The dummy, half the switch with both ends on the gate, takes back the switch's channel and

@@ -9,6 +9,7 @@ VDD vdd 0 {vdd}
 * CONTROLS
 * Armed, range 0, for as long as it takes: the operating point is where each sense gate settles
 XBARM vdd arm vdd 0 ringwell_tb_buf
+XBARMB 0 armb vdd 0 ringwell_tb_buf
 XBRNGI 0 rngi vdd 0 ringwell_tb_buf
 
 * P-WELL TAIL AND HEADS
@@ -20,7 +21,6 @@ XHN2 0 headn rngi vbn vkn arm armb vdd 0 ringwell_head_n
 XHN3 0 headn rngi vbn vkn arm armb vdd 0 ringwell_head_n
 XHN4 0 headn rngi vbn vkn arm armb vdd 0 ringwell_head_n
 XHN5 0 headn rngi vbn vkn arm armb vdd 0 ringwell_head_n
-XBARMB 0 armb vdd 0 ringwell_tb_buf
 
 * The latch is held armed while the operating point is found
 .ic v(headn)={vdd} v(det)=0
