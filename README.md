@@ -15,11 +15,11 @@ The design derives from the paper on the modular bulk built-in current sensor (m
 
 ## Results
 
-Figures from `signoff run signoff/ringwell.toml --only spec` and `signoff run signoff/ringwell_core.toml --only spec,drc,lvs` on the tree of commit 7cba7de, run on eight cores on 24 December 2026. Every row runs on the extracted core, inputs and output stage except bias_loop_margin and sense_gate_hold, which run on the schematic head and tail cells; the monitored load and the bench drivers are schematic throughout. Every unmet row stands in signoff/pending with its reason.
+Figures from `signoff run signoff/ringwell.toml --only spec` and `signoff run signoff/ringwell_core.toml --only spec,drc,lvs` on the tree of commit 7cba7de, run on eight cores on 24 December 2026. The whole `.ci/run` on a clean clone of commit a2f54a1 with an empty HOME, which changes only comments and documents since, gave every figure the same to the digit and ended with both sign-off runs in SIGNOFF OPEN. It ran `make test` (238 tests, the layout, and both sign-off runs) in 11 minutes of wall time on eight cores, and the tool runs of both sign-off runs, faults included, summed 64.1 minutes (63.0 and 1.2), as `.ci/run` prints at its end. Every row runs on the extracted core, inputs and output stage except bias_loop_margin and sense_gate_hold, which run on the schematic head and tail cells; the monitored load and the bench drivers are schematic throughout. Every unmet row stands in signoff/pending with its reason.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| r0_pwell_20f | at most 2 ns | 1.54 ns | ss, chain 6 | met at the locked corners; at 85 C and 1.4 V these strikes fail at tt and ss (r0_pwell_20f_hot, r0_pwell_20f_armed) |
+| r0_pwell_20f | at most 2 ns | 1.54 ns | ss, chain 6 | within the limit at the locked corners only: at 85 C and 1.4 V these strikes fail at tt and ss (r0_pwell_20f_hot, r0_pwell_20f_armed) |
 | r0_nwell_20f | at most 2 ns | 3.50 ns | ss, chain 6 | unmet (3.03 ns at tt, 1.68 ns at ff) |
 | r1_pwell_50f, r1_nwell_50f | at most 2 ns | 1.07 ns, 1.39 ns | ss | met; the p-well strike also flags within 1.14 ns armed at 85 C (r1_pwell_50f_armed) |
 | r1_pwell_10f, r1_nwell_10f | 0 flags | 0 | all | met |
@@ -51,7 +51,7 @@ Figures from `signoff run signoff/ringwell.toml --only spec` and `signoff run si
 | bias_loop_margin (project row) | at least 45 deg | 46.6 deg (schematic, head and tail cells) | ss | met |
 | keeper_ratio_n, keeper_ratio_p, per head (project rows) | at least 8 | 8.95, 8.50 | ss, ff | met |
 
-20 fC p-well strikes at 85 C and 1.4 V fail at tt and ss, both just after release and after the sensor has been armed for a long time; at 1.98 V and at ff they meet. The thick-oxide stack that sources the p-well bias leaves each head a third of its idle current at 1.4 V, and doc/sizing.md (P-well heads at 85 C) gives the attempts. 20 fC p-well strikes at ss, 1.4 V and 27 C, which no row holds, take up to 2.10 ns as well. ringwell_core, ringwell_inputs and ringwell_outbuf pass KLayout and Magic DRC with no errors and match LVS. The faults were last judged in the CI run of commit aaf4751: both layout-side faults caught by LVS, the keeper fault by keeper_ratio_n and the controller fault by logic_bench, and the sense-gate slip missed in signoff/ringwell.toml (signoff/pending). doc/sizing.md gives each stage's delay at ss against the budget and every attempt, doc/failures.md the failures met, and doc/design_review.rst the review cases K1 to K10, H1 and H2 with the rows that cover them. The n-well side is the open work: drawn, its struck sense device charges SP through 0.8 V at about 1.9 uA at ss, and 20 fC flags in 3.3 ns to 3.5 ns there.
+20 fC p-well strikes at 85 C and 1.4 V fail at tt and ss, both just after release and after the sensor has been armed for a long time; at 1.98 V and at ff they meet. The thick-oxide stack that sources the p-well bias leaves each head a third of its idle current at 1.4 V, and doc/sizing.md (P-well heads at 85 C) gives the attempts. 20 fC p-well strikes at ss, 1.4 V and 27 C, which no row holds, take up to 2.10 ns as well. ringwell_core, ringwell_inputs and ringwell_outbuf pass KLayout and Magic DRC with no errors and match LVS. In that CI run both layout-side faults were caught by LVS, the keeper fault by keeper_ratio_n and the controller fault by logic_bench, and the sense-gate slip was missed in signoff/ringwell.toml (signoff/pending). doc/sizing.md gives each stage's delay at ss against the budget and every attempt, doc/failures.md the failures met, and doc/design_review.rst the review cases K1 to K10, H1 and H2 with the rows that cover them. The n-well side is the open work: drawn, its struck sense device charges SP through 0.8 V at about 1.9 uA at ss, and 20 fC flags in 3.3 ns to 3.5 ns there.
 
 ## Model and detection map
 
