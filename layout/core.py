@@ -436,16 +436,15 @@ def build_row(items, flip=False):
             items[index] = dataclasses.replace(tap(*item.stretch, height=height), deep=item.deep)
     places, x, previous, inside = [], 0, None, False
     for item in items:
-        if previous:
-            if item.deep == "end":
-                pass
-            elif item.deep:
+        if previous and item.deep != "end":
+            if item.deep:
                 x += HOLE_GAP if inside else DEEP_GAP
             elif previous.deep == "end":
                 x += DEEP_EXIT
             else:
                 x += gap(previous, item)
-        inside = bool(item.deep) and item.deep != "end" or inside and item.deep != "end"
+        if item.deep:
+            inside = item.deep != "end"
         places.append((item, x))
         x += item.width
         previous = item

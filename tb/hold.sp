@@ -29,30 +29,12 @@ XHN5 0 headn rngi vbn vkn arm armb vdd 0 ringwell_head_n
 set num_threads=1
 op
 let worst = 0
-let drift = abs(1000 * (v(xhn0.gate) - v(vbn)))
-if drift > worst
-  let worst = drift
-end
-let drift = abs(1000 * (v(xhn1.gate) - v(vbn)))
-if drift > worst
-  let worst = drift
-end
-let drift = abs(1000 * (v(xhn2.gate) - v(vbn)))
-if drift > worst
-  let worst = drift
-end
-let drift = abs(1000 * (v(xhn3.gate) - v(vbn)))
-if drift > worst
-  let worst = drift
-end
-let drift = abs(1000 * (v(xhn4.gate) - v(vbn)))
-if drift > worst
-  let worst = drift
-end
-let drift = abs(1000 * (v(xhn5.gate) - v(vbn)))
-if drift > worst
-  let worst = drift
-end
+let worst = max(worst, abs(1000 * (v(xhn0.gate) - v(vbn))))
+let worst = max(worst, abs(1000 * (v(xhn1.gate) - v(vbn))))
+let worst = max(worst, abs(1000 * (v(xhn2.gate) - v(vbn))))
+let worst = max(worst, abs(1000 * (v(xhn3.gate) - v(vbn))))
+let worst = max(worst, abs(1000 * (v(xhn4.gate) - v(vbn))))
+let worst = max(worst, abs(1000 * (v(xhn5.gate) - v(vbn))))
 echo "sense_gate_drift_mv = $&worst"
 .endc
 .end

@@ -15,7 +15,7 @@ The design derives from the paper on the modular bulk built-in current sensor (m
 
 ## Results
 
-Figures from `signoff run signoff/ringwell.toml --only spec` and `signoff run signoff/ringwell_core.toml --only spec,drc,lvs` on the tree of commit 7cba7de, run on eight cores on 24 December 2026. The whole `.ci/run` on a clean clone of commit a2f54a1 with an empty HOME, which changes only comments and documents since, gave every figure the same to the digit and ended with both sign-off runs in SIGNOFF OPEN. It ran `make test` (238 tests, the layout, and both sign-off runs) in 11 minutes of wall time on eight cores, and the tool runs of both sign-off runs, faults included, summed 64.1 minutes (63.0 and 1.2), as `.ci/run` prints at its end. Every row runs on the extracted core, inputs and output stage except bias_loop_margin and sense_gate_hold, which run on the schematic head and tail cells; the monitored load and the bench drivers are schematic throughout. Every unmet row stands in signoff/pending with its reason.
+Figures from `signoff run signoff/ringwell.toml --only spec` and `signoff run signoff/ringwell_core.toml --only spec,drc,lvs` on the tree of commit 7cba7de, run on eight cores on 24 December 2026. The whole `.ci/run` on a clean clone of commit a2f54a1 with an empty HOME, which changes only comments, documents and the order of two lines in tb/hold.sp since, gave every figure the same to the digit but sense_gate_hold, and ended with both sign-off runs in SIGNOFF OPEN. The hold bench's sub-millivolt residues at -40 C move with the solver's ordering of the netlist, and the table gives that row from the CI run. It ran `make test` (238 tests, the layout, and both sign-off runs) in 11 minutes of wall time on eight cores, and the tool runs of both sign-off runs, faults included, summed 64.1 minutes (63.0 and 1.2), as `.ci/run` prints at its end. Every row runs on the extracted core, inputs and output stage except bias_loop_margin and sense_gate_hold, which run on the schematic head and tail cells; the monitored load and the bench drivers are schematic throughout. Every unmet row stands in signoff/pending with its reason.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ Figures from `signoff run signoff/ringwell.toml --only spec` and `signoff run si
 | r0_pwell_20f_armed, armed for a long time at 85 C (project row) | at most 2 ns | 3.24 ns | ss, 1.4 V, chain 6 | unmet at 1.4 V (2.32 ns at tt); 1.79 ns worst at 1.98 V, 1.73 ns at ff |
 | r1_pwell_50f_armed, armed at 85 C (project row) | at most 2 ns | 1.14 ns | ss, 1.4 V | met |
 | sense_gate_armed, armed at 85 C (project row) | within 5 mV of VBN | -0.0064 mV | ff | met |
-| sense_gate_hold, -40 C to 85 C (project row) | within 5 mV of VBN | 0.46 mV (schematic, head and tail cells) | ss, -40 C | met |
+| sense_gate_hold, -40 C to 85 C (project row) | within 5 mV of VBN | 0.28 mV (schematic, head and tail cells) | ss, -40 C, 1.4 V | met |
 | r0_line_100f, 100 fF more on each shared line (project row) | at most 2 ns | 4.05 ns (n-well) | ss | unmet (p-well 1.79 ns) |
 | powerup_release (project row) | at most 0.1 V | 0.00042 V | ff | met |
 | idle_mc, 40 samples (project row) | 0 false flags | 0 | tt | met |

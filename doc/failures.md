@@ -268,9 +268,9 @@ With the arming lines switching within 1 ns (ARM rises 10 % to 90 % in 0.8 ns an
 Fix: XCK is 6 x 6 um, and the worst SN moves 73.0 mV (doc/sizing.md, SN excursion at ff). A second keeper unit also met the row but doubled every keeper.
 
 ## P-well sense gates sagged once armed at 85 C
-Once RST was released each p-well sense gate floated on XRB, whose current at zero Vgs is a few picoamperes at 85 C (about 0.1 pA at ss). The n+ junctions of XRB, XSW and XSWD on the gate, reverse biased by VBN against the substrate, leaked about 1.45 pA at 85 C at every corner. Over about 10 ms the gate settled where XRB's reverse conduction matched that leakage: 42 mV to 48 mV below VBN at tt, 114 mV to 123 mV at ss and 9 mV to 10 mV at ff (`signoff sim signoff/ringwell.toml strike_armed`, armed operating point of the drawn sensor, commit c6957d4 with the armed bench added). The idle sense current fell with the sag and its keeper did not, so 20 fC in range 0 raised no flag at tt and ss, and 50 fC in range 1 none at ss and 1.4 V. The strike benches struck 9 ns after the release, before any sag, and no locked corner is hot and slow.
+Once RST was released each p-well sense gate floated on XRB, which carries about 0.4 pA at ss, 1.2 pA at tt and 6.9 pA at ff at zero Vgs and 85 C, its own drain junction included. The n+ junctions of XRB, XSW and XSWD on the gate, reverse biased by VBN against the substrate, leaked about 1.45 pA at 85 C at every corner (operating points of the devices alone, outside the repository's commands). Over about 10 ms the gate settled where XRB's reverse conduction matched that leakage: 42 mV to 48 mV below VBN at tt, 114 mV to 123 mV at ss and 9 mV to 10 mV at ff (`signoff sim signoff/ringwell.toml strike_armed`, armed operating point of the drawn sensor, commit c6957d4 with the armed bench added). The idle sense current fell with the sag and its keeper did not, so 20 fC in range 0 raised no flag at tt and ss, and 50 fC in range 1 none at ss and 1.4 V. The strike benches struck 9 ns after the release, before any sag, and no locked corner is hot and slow.
 
-Fix: XRB, XSW and XSWD sit in an isolated p-well on VBN inside a deep n-well, so every junction on the gate rests at zero bias. The armed gate now sits within 0.01 mV of VBN at 85 C (same bench), and the p-well heads and tail alone hold it within 0.45 mV at -40 C, 27 C and 85 C and both supply ends at every corner, against 5.7 mV to 190 mV before (`signoff sim signoff/ringwell.toml hold`, schematic; at -40 C the old figure is mostly the solver's gmin across the reverse-biased junctions). 50 fC in range 1 then flags within 1.61 ns armed at 85 C. 20 fC in range 0 still takes up to 7.9 ns, and at ss and 1.98 V raises no flag, because a sense gate at its bias gains too little on its keeper at 85 C. The operating point of the whole sensor does not converge below 85 C at some corners, so the armed strike rows are held at 85 C, and the armed bench fails a run whose operating point came from ngspice's transient ramp.
+Fix: XRB, XSW and XSWD sit in an isolated p-well on VBN inside a deep n-well, so every junction on the gate rests at zero bias. The armed gate now sits within 0.01 mV of VBN at 85 C (same bench), and the p-well heads and tail alone hold it within 0.45 mV at -40 C, 27 C and 85 C and both supply ends at every corner, against 5.7 mV to 190 mV before (`signoff sim signoff/ringwell.toml hold` on the tree of commit f253c3b and of its parent, schematic; at -40 C the old figure is mostly the solver's gmin across the reverse-biased junctions). 50 fC in range 1 then flags within 1.61 ns armed at 85 C. 20 fC in range 0 still takes up to 7.9 ns, and at ss and 1.98 V raises no flag, because a sense gate at its bias gains too little on its keeper at 85 C. The operating point of the whole sensor does not converge below 85 C at some corners, so the armed strike rows are held at 85 C, and the armed bench fails a run whose operating point came from ngspice's transient ramp.
 
 ## P-well strikes were slow at 85 C off the ff corner
 Just after release at 85 C, 20 fC in range 0 on a p-well flagged in up to 4.53 ns at tt and 5.56 ns at ss at 1.4 V, 2.79 ns at ss and 1.98 V and 2.16 ns at ff and 1.4 V, and the strike after a 2 ns reset took up to 11.7 ns (ff, 1.4 V) (`signoff sim signoff/ringwell.toml strike rearm`, commit c6957d4). The struck sense device idles in weak inversion and gains e-fold per n kT/q of gate swing, a fifth less per volt at 85 C than at 27 C, and at 1.4 V the thick-oxide IB stack left each head a third of its 1.8 V idle current. The one hot locked corner is ff at 1.98 V, where the flag took 1.41 ns.
@@ -278,16 +278,16 @@ Just after release at 85 C, 20 fC in range 0 on a p-well flagged in up to 4.53 n
 Fix, in part: the sense device sits in an isolated p-well tied to PB, so the excursion drives its body as well as its gate, and the replica is four sense units, so each head idles at IB/4. At 1.98 V every point now flags within 1.79 ns, and at 1.4 V ff meets, tt misses by up to 0.32 ns on chain 6 and ss by up to 1.24 ns (doc/sizing.md, P-well heads at 85 C). The remaining loss at 1.4 V is the IB stack's dependence on the supply.
 
 ## The reset stopped clearing the p-well latch at ss
-With the deep n-wells and their keep-out the head rows stand further apart, HEADN carried 43.7 fF of wiring in place of 39.9 fF, and the 1/0.15 reset device lifted it only to 1.02 V within the 2 ns pulse at ss, short of INV1's trip, so DET stayed high and the rearm bench read its whole window for reset_clear (`signoff run signoff/ringwell.toml --only spec` on the working tree with the body-tied sense device).
+With the deep n-wells and their keep-out the head rows stand further apart, HEADN carried 43.7 fF of wiring in place of 39.9 fF (`signoff extract signoff/ringwell_core.toml ringwell_core`), and the 1/0.15 reset device lifted it only to 1.02 V within the 2 ns pulse at ss, short of INV1's trip, so DET stayed high (probe of the rearm bench's deck at ss) and the rearm bench read its whole window for reset_clear (`signoff run signoff/ringwell.toml --only spec` on the working tree with the body-tied sense device).
 
 Fix: the reset device is 2/0.15. reset_clear reads 1.54 ns at ss.
 
 ## The release lifted VKN further
-The same drawing put 3.1 fF between ARM and VKN in place of 2.1 fF, and ARM's rise at release lifted VKN by about 50 mV at ff with the 6 x 6 um capacitor. With every keeper weakened, the weakest head's SN sank 110 mV at ff, over the 99 mV of sn_excursion (4 of 80 samples; same run).
+The same drawing put 3.1 fF between ARM and VKN in place of 2.1 fF. With every keeper weakened by the release, the weakest head's SN sank 164 mV at ff with the 6 x 6 um capacitor (12 of 80 samples over the 99 mV of sn_excursion) and 110 mV with an 8 x 8 um one (4 of 80; same run with each capacitor). With 8 x 8 um ARM's rise still lifted VKN by about 50 mV (probe of sample 17 of toggle_mc at ff).
 
 Fix: XCK is 12 x 12 um. sn_excursion reads at most 78 mV, and 57 mV once each head idles at IB/4 (the same run after each change). bias_settle stays at 33 us at ss.
 
 ## The keeper bench pulled VBN through the hold devices' p-well
-The keeper bench turns head 0's sense device off by forcing its gate. Forced to 0 V, the gate sat 0.44 V below the hold devices' p-well on VBN, which forward biased it and turned XRB on, so VBN fell 29 mV, VKN rose 42 mV and keeper_ratio_n read 3.9 at ss. No armed state puts the gate there.
+The keeper bench turns head 0's sense device off by forcing its gate. Forced to 0 V, the gate sat 0.44 V below the hold devices' p-well on VBN, which forward biased it and turned XRB on, so VBN fell 29 mV, VKN rose 42 mV (probe of the keeper bench's deck at ss) and keeper_ratio_n read 3.9 at ss. No armed state puts the gate there.
 
 Fix: the gate is forced 0.25 V below VBN, which leaves under a hundredth of the idle sense current, and VBN is held at its armed level for that run. keeper_ratio_n reads 8.95, 11.27 and 12.99 at ss, tt and ff (`signoff sim signoff/ringwell.toml keeper`).

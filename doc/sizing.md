@@ -445,7 +445,7 @@ The rows r0_pwell_20f_hot, reset_rearm_hot and r0_pwell_20f_armed hold 20 fC in 
 | H1, kept | sense device in an isolated p-well tied to PB, so the well drives its body too | 2.61 / 3.92 | 2.07 | 2.13 / 3.00 | 2.82 / 4.12 | 2.24 |
 | H2, kept | replica of four sense units in place of six, so each head idles at IB/4 | 2.19 / 3.12 | 1.66 | 1.87 / 2.58 | 2.32 / 3.24 | 1.79 |
 
-H1's isolated p-well puts about 6 fF more wiring on PB, so the 20 fC excursion fell from 0.36 V to 0.31 V at tt, and the body still gained more than the excursion lost. H1 ran with the reset device and VKN capacitor that the islands needed (doc/failures.md). H2 costs the tt supply current: the sensor draws 0.485 uA in place of 0.436 uA, against 0.5 uA. The keeper ratio is unchanged, since the keeper reference is one sense unit on VBN.
+H1's isolated p-well puts about 6 fF more wiring on PB (`signoff extract signoff/ringwell_core.toml ringwell_core`), so the 20 fC excursion fell from 0.36 V to 0.31 V at tt, and the body still gained more than the excursion lost. H1 ran with the reset device and VKN capacitor that the islands needed (doc/failures.md). H2 costs the tt supply current: the sensor draws 0.485 uA in place of 0.436 uA, against 0.5 uA. The keeper ratio is unchanged, since the keeper reference is one sense unit on VBN.
 
 H3 changed the struck head's output stage on copies of H2's extracted netlist, armed at tt, 1.4 V and 85 C on chain 6 (2.32 ns as built); none was kept.
 
